@@ -1,0 +1,30 @@
+pipvane closed-loop ac response
+.include ../circuits/pipvane_afe.spice
+
+vdd vdd 0 {vdd}
+vref ref 0 {vdd}
+iref ref ibias 1u
+vcm vocm 0 0.9
+vfs fast_settle 0 0
+
+vsp sp 0 dc 0.9 ac 0.5
+vsn sn 0 dc 0.9 ac -0.5
+rsp sp inp 1k
+rsn sn inn 1k
+clp outp 0 10p
+cln outn 0 10p
+
+xdut vdd 0 inp inn outp outn vocm ibias fast_settle pipvane_afe
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(xdut.vinp) v(xdut.vinn)
+op
+let out_cm = (v(outp) + v(outn)) / 2
+let in_cm = (v(xdut.vinp) + v(xdut.vinn)) / 2
+echo "out_cm_v = $&out_cm"
+echo "vin_cm_v = $&in_cm"
+ac dec 20 0.01 100meg
+wrdata ac.txt v(outp) v(outn)
+.endc
+.end

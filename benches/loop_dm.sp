@@ -1,0 +1,62 @@
+pipvane differential loop gain
+.include ../circuits/pipvane_afe.spice
+
+vdd vdd 0 {vdd}
+vref ref 0 {vdd}
+iref ref ibias 1u
+vcm vocm 0 0.9
+vfs fast_settle 0 0
+
+vsp sp 0 0.9
+vsn sn 0 0.9
+rsp sp inp 1k
+rsn sn inn 1k
+clp outp 0 10p
+cln outn 0 10p
+
+* the top level of pipvane_afe, opened at the ota inputs for injection
+xcore vdd 0 gatep gaten outp outn outp outn vocm vbn vbp ota_core
+xfeedback vdd 0 inp inn vinp vinn outp outn fast_settle vgp vgn feedback_net
+xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
+cw_vinp vinp 0 15f
+cw_vinn vinn 0 15f
+cw_outp outp 0 30f
+cw_outn outn 0 30f
+cw_vbn vbn 0 20f
+cw_vbp vbp 0 20f
+cw_vgp vgp 0 15f
+cw_vgn vgn 0 15f
+
+* middlebrook injection, differential
+vzp gatep vinp dc 0 ac 1
+vzn gaten vinn dc 0 ac -1
+izp 0 gatep dc 0 ac 0
+izn 0 gaten dc 0 ac 0
+
+.control
+set num_threads=1
+save v(gatep) v(vinp) i(vzp) v(vdd)
+op
+let high = v(vdd)
+set high = "$&high"
+ac dec 20 10 1g
+wrdata loop_v.txt v(gatep) v(vinp)
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=1
+alter izn acmag=-1
+ac dec 20 10 1g
+wrdata loop_i.txt i(vzp)
+
+alter vfs dc=$high
+op
+ac dec 20 10 1g
+wrdata loop_settle_i.txt i(vzp)
+alter vzp acmag=1
+alter vzn acmag=-1
+alter izp acmag=0
+alter izn acmag=0
+ac dec 20 10 1g
+wrdata loop_settle_v.txt v(gatep) v(vinp)
+.endc
+.end

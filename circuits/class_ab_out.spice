@@ -1,0 +1,38 @@
+.subckt class_ab_out vdd vss dna dnb dpa dpb outp outn
+
+* outp source
+xmpda1 dna dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit, lvt keeps dna above 0.65 v at ss_cold
+xmpda2 dna dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit, lvt keeps dna above 0.65 v at ss_cold
+xmpoa1 outp dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, three of them set the 1.5 ratio
+xmpoa2 outp dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, three of them set the 1.5 ratio
+xmpoa3 outp dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, three of them set the 1.5 ratio
+
+* outp sink
+xmnda1 dpa dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit, lvt keeps dpa 0.2 v under the pmos pair source at ff_hot, long for low flicker
+xmnda2 dpa dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit, lvt keeps dpa 0.2 v under the pmos pair source at ff_hot, long for low flicker
+xmnoa1 outp dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, 12 um long for output resistance
+xmnoa2 outp dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, 12 um long for output resistance
+xmnoa3 outp dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, 12 um long for output resistance
+
+* outn source
+xmpdb1 dnb dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit, lvt keeps dnb above 0.65 v at ss_cold
+xmpdb2 dnb dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit, lvt keeps dnb above 0.65 v at ss_cold
+xmpob1 outn dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, three of them set the 1.5 ratio
+xmpob2 outn dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, three of them set the 1.5 ratio
+xmpob3 outn dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, three of them set the 1.5 ratio
+
+* outn sink
+xmndb1 dpb dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit, lvt keeps dpa 0.2 v under the pmos pair source at ff_hot, long for low flicker
+xmndb2 dpb dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit, lvt keeps dpa 0.2 v under the pmos pair source at ff_hot, long for low flicker
+xmnob1 outn dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, 12 um long for output resistance
+xmnob2 outn dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, 12 um long for output resistance
+xmnob3 outn dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, 12 um long for output resistance
+
+* wire load
+cw_dna dna vss 5f
+cw_dnb dnb vss 5f
+cw_dpa dpa vss 5f
+cw_dpb dpb vss 5f
+cw_outp outp vss 10f
+cw_outn outn vss 10f
+.ends class_ab_out

@@ -1,0 +1,22 @@
+.include ota_input.spice
+.include wta_tail_n.spice
+.include wta_tail_p.spice
+.include class_ab_out.spice
+.include cmfb.spice
+
+* sensep and sensen are the cmfb's kelvin taps, joined to outp and outn at the pins
+.subckt ota_core vdd vss vinp vinn outp outn sensep sensen vocm vbn vbp
+xinput vdd vss vinp vinn sn sp dna dnb dpa dpb ota_input
+xtailn vdd vss vinp vinn sn vbp wta_tail_n
+xtailp vdd vss vinp vinn sp vbn wta_tail_p
+xout vdd vss dna dnb dpa dpb outp outn class_ab_out
+xcmfb vdd vss outp outn sensep sensen vocm vbn vbp cmfb
+
+* wire estimates between the blocks
+cw_sn sn vss 8f
+cw_sp sp vss 8f
+cw_dna dna vss 10f
+cw_dnb dnb vss 10f
+cw_dpa dpa vss 10f
+cw_dpb dpb vss 10f
+.ends ota_core

@@ -1,0 +1,29 @@
+.subckt wta_tail_p vdd vss vinp vinn sp vbn
+
+* followers
+* one 50/0.4 unit each, a quarter of one pair side, so a pair device carries 4x
+xfa y1 vinp sp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xfb y2 vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* follower loads
+* one nmos bias unit each, 0.5 ua
+xla y1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb y2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* drivers
+* standard-vt 6/2 sources the slew current with sp near vdd - 0.2 v at ss_cold.
+* the high threshold keeps y below sp at ff_hot, so the followers stay saturated
+xda sp y1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdb sp y2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* loop compensation
+* returned to vdd like the driver sources. bottom plate on vdd
+xca y1 vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcb y2 vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* wire load
+cw_sp sp vss 10f
+cw_y1 y1 vss 3f
+cw_y2 y2 vss 3f
+
+.ends

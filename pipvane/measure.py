@@ -1,0 +1,238 @@
+"""Measurements on ngspice output for the Pipvane benches."""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+from scipy import optimize
+
+
+class MeasureError(Exception):
+    pass
+
+
+_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def read_columns(path, columns=None):
+    """Read a whitespace table as written by ngspice's wrdata."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if not all(_NUMBER.match(field) for field in fields):
+                raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
+            if rows and len(fields) != len(rows[0]):
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {len(rows[0])}")
+            rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    if columns is not None and table.shape[1] != columns:
+        raise MeasureError(f"{path}: {table.shape[1]} columns, expected {columns}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return table
+
+
+def read_wave(path, signals, end=None):
+    """Time and one array a signal from a transient wrdata file.
+
+    wrdata writes a (time, value) pair for each vector.  With end given,
+    a run that stops short of it is refused as truncated.
+    """
+    table = read_columns(path, 2 * signals)
+    time = table[:, 0]
+    for index in range(1, signals):
+        if not np.allclose(table[:, 2 * index], time):
+            raise MeasureError(f"{path}: signal {index} has its own time axis")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    if end is not None and time[-1] < end * (1 - 1e-6):
+        raise MeasureError(f"{path}: truncated at {time[-1]:.4g} s, expected {end:.4g} s")
+    return time, [table[:, 2 * index + 1] for index in range(signals)]
+
+
+def read_complex(path, signals):
+    """Frequency and one complex array a signal from an AC wrdata file."""
+    table = read_columns(path, 3 * signals)
+    frequency = table[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequency does not increase")
+    return frequency, [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(signals)]
+
+
+def worst(values, kind):
+    """The worst of several figures: the lowest for kind 'min', the highest for 'max'."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no values to choose from")
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("a value is not finite")
+    if kind == "min":
+        return min(values)
+    if kind == "max":
+        return max(values)
+    raise MeasureError(f"unknown kind {kind!r}")
+
+
+def peak_slew(time, voltage, direction, start=None, stop=None):
+    """Largest dV/dt in the step's direction (+1 rising, -1 falling), in V/s.
+
+    The window must hold the whole step: the waveform has to move by a
+    net amount in the stated direction, or the edge is taken as swapped.
+    """
+    time = np.asarray(time, float)
+    voltage = np.asarray(voltage, float)
+    if direction not in (1, -1):
+        raise MeasureError("direction must be +1 or -1")
+    if len(time) != len(voltage) or len(time) < 3:
+        raise MeasureError("waveform too short")
+    if start is not None or stop is not None:
+        low = time[0] if start is None else start
+        high = time[-1] if stop is None else stop
+        if low < time[0] or high > time[-1]:
+            raise MeasureError(f"window {low:.4g} to {high:.4g} s lies outside the waveform")
+        keep = (time >= low) & (time <= high)
+        time, voltage = time[keep], voltage[keep]
+        if len(time) < 3:
+            raise MeasureError("window holds fewer than three points")
+    swing = voltage[-1] - voltage[0]
+    span = np.ptp(voltage)
+    if span <= 0 or direction * swing < 0.5 * span:
+        raise MeasureError("the step does not move in the stated direction (swapped edge)")
+    slope = np.diff(voltage) / np.diff(time)
+    return float(np.max(direction * slope))
+
+
+def band_rms(frequency, density, low, high):
+    """RMS of a density (unit/sqrt(Hz)) integrated from low to high, log-interpolated."""
+    frequency = np.asarray(frequency, float)
+    density = np.asarray(density, float)
+    if len(frequency) != len(density) or len(frequency) < 2:
+        raise MeasureError("spectrum too short")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency does not increase")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise MeasureError("density negative or not finite")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"spectrum {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover {low:.4g} to {high:.4g} Hz")
+    grid = np.geomspace(low, high, 4000)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300) ** 2)))
+    return float(math.sqrt(np.trapezoid(power, grid)))
+
+
+def phase_margin(frequency, loop):
+    """Phase margin in degrees of a negative-feedback loop gain T(f).
+
+    T is the return ratio: the loop is stable with margin when T at its
+    first unity crossing has a phase above -180 degrees.
+    """
+    frequency = np.asarray(frequency, float)
+    loop = np.asarray(loop, complex)
+    magnitude = np.abs(loop)
+    if len(frequency) < 3 or len(loop) != len(frequency):
+        raise MeasureError("loop gain too short")
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls to unity")
+    index = below[0]
+    phase = np.unwrap(np.angle(loop))
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    fraction = (0 - math.log(magnitude[index - 1])) / (math.log(magnitude[index]) - math.log(magnitude[index - 1]))
+    crossing = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return float(math.degrees(crossing) + 180.0)
+
+
+def unity_frequency(frequency, loop):
+    magnitude = np.abs(np.asarray(loop, complex))
+    below = np.nonzero(magnitude < 1)[0]
+    if magnitude[0] <= 1 or len(below) == 0:
+        raise MeasureError("no unity crossing")
+    index = below[0]
+    logf = np.log(frequency[index - 1:index + 1])
+    logm = np.log(magnitude[index - 1:index + 1])
+    return float(math.exp(logf[0] + (0 - logm[0]) * (logf[1] - logf[0]) / (logm[1] - logm[0])))
+
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's voltage and current injection ratios."""
+    tv = np.asarray(voltage_ratio, complex)
+    ti = np.asarray(current_ratio, complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def fit_sine(time, voltage, frequency, periods=2):
+    """Amplitude of a sine with offset and exponential decay over the last periods.
+
+    Returns (amplitude, offset, decay amplitude, time constant).
+    """
+    time = np.asarray(time, float)
+    voltage = np.asarray(voltage, float)
+    span = periods / frequency
+    if len(time) < 8 or time[-1] - time[0] < span * (1 - 1e-6):
+        raise MeasureError(f"waveform of {time[-1] - time[0]:.4g} s is shorter than {periods} periods")
+    keep = time >= time[-1] - span
+    t = time[keep] - time[keep][0]
+    v = voltage[keep]
+    if len(t) < 16 * periods:
+        raise MeasureError("too few points in the fit window")
+    omega = 2 * math.pi * frequency
+
+    def model(parameters):
+        a, b, offset, decay, rate = parameters
+        return a * np.sin(omega * t) + b * np.cos(omega * t) + offset + decay * np.exp(-rate * t)
+
+    basis = np.column_stack([np.sin(omega * t), np.cos(omega * t), np.ones_like(t), t])
+    linear, *_ = np.linalg.lstsq(basis, v, rcond=None)
+    start = [linear[0], linear[1], linear[2], 0.0, 1.0 / span]
+    result = optimize.least_squares(lambda p: model(p) - v, start,
+                                    bounds=([-np.inf, -np.inf, -np.inf, -np.inf, 0.0],
+                                            [np.inf, np.inf, np.inf, np.inf, 100.0 / span]))
+    a, b, offset, decay, rate = result.x
+    residual = np.sqrt(np.mean((model(result.x) - v) ** 2))
+    amplitude = math.hypot(a, b)
+    if amplitude <= 0 or residual > 0.2 * amplitude:
+        raise MeasureError(f"sine fit failed: residual {residual:.3g} against amplitude {amplitude:.3g}")
+    return amplitude, offset, decay, (1.0 / rate if rate > 0 else math.inf)
+
+
+def settling_time(time, voltage, target, tolerance):
+    """First time after which the waveform stays within tolerance of target."""
+    time = np.asarray(time, float)
+    voltage = np.asarray(voltage, float)
+    outside = np.nonzero(np.abs(voltage - target) > tolerance)[0]
+    if len(outside) == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError("the waveform ends outside the band")
+    if last + 1 >= len(time) - 2:
+        raise MeasureError("the waveform enters the band only at its last points")
+    return float(time[last + 1])
+
+
+def figure(name, value, unit_scale=1.0):
+    """Print a figure as the benches do: 'name = number'."""
+    value = float(value) * unit_scale
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def run(main):
+    """Run a post script's main, turning a measurement error into a clear failure."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        print(f"measure error: {error}")
+        sys.exit(1)

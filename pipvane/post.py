@@ -1,0 +1,150 @@
+"""Post scripts of the benches: read what a deck wrote in SIGNOFF_DIR and print figures."""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from pipvane import measure
+from pipvane.measure import MeasureError, figure
+
+
+def run_file(name):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return os.path.join(folder, name)
+
+
+def closed_loop(frequency, gain):
+    magnitude = np.abs(gain)
+    peak = int(np.argmax(magnitude))
+    middle = magnitude[peak] / math.sqrt(2)
+    below = np.nonzero(magnitude[:peak] < middle)[0]
+    above = np.nonzero(magnitude[peak:] < middle)[0]
+    if len(below) == 0 or len(above) == 0:
+        raise MeasureError("the response does not fall 3 dB on both sides of its peak")
+
+    def crossing(index_low, index_high):
+        logf = np.log(frequency[[index_low, index_high]])
+        logm = np.log(magnitude[[index_low, index_high]])
+        return math.exp(logf[0] + (math.log(middle) - logm[0]) * (logf[1] - logf[0]) / (logm[1] - logm[0]))
+
+    low = below[-1]
+    high = peak + above[0]
+    return crossing(low, low + 1), crossing(high - 1, high)
+
+
+def at_frequency(frequency, gain, target):
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"{target} Hz lies outside the sweep")
+    return float(np.interp(math.log(target), np.log(frequency), np.abs(gain)))
+
+
+def ac():
+    frequency, (outp, outn) = measure.read_complex(run_file("ac.txt"), 2)
+    gain = outp - outn
+    f_low, f_high = closed_loop(frequency, gain)
+    figure("gain_1k", at_frequency(frequency, gain, 1e3))
+    figure("f_low_hz", f_low)
+    figure("f_high_hz", f_high)
+
+
+def loop(prefix, name):
+    frequency, (forward, back) = measure.read_complex(run_file(prefix + "_v.txt"), 2)
+    check, (current,) = measure.read_complex(run_file(prefix + "_i.txt"), 1)
+    if len(check) != len(frequency) or not np.allclose(check, frequency):
+        raise MeasureError(f"{prefix}: the two injections were swept differently")
+    voltage_ratio = -back / forward
+    current_ratio = current / (1 - current)
+    gain = measure.middlebrook(voltage_ratio, current_ratio)
+    figure(name, measure.phase_margin(frequency, gain))
+    figure(name.replace("pm_", "fu_").replace("_deg", "_hz"), measure.unity_frequency(frequency, gain))
+
+
+def loop_dm():
+    loop("loop", "pm_deg")
+    loop("loop_settle", "pm_settle_deg")
+
+
+def loop_cm():
+    loop("loop", "pm_deg")
+
+
+def noise():
+    frequency, (gain,) = measure.read_complex(run_file("gain.txt"), 1)
+    gain_1k = at_frequency(frequency, gain, 1e3)
+    spectrum = measure.read_columns(run_file("onoise.txt"), 2)
+    total = measure.band_rms(spectrum[:, 0], spectrum[:, 1], 100, 20e3)
+    figure("vn_uvrms", total / gain_1k * 1e6)
+    density = float(np.interp(math.log(1e3), np.log(spectrum[:, 0]), spectrum[:, 1]))
+    figure("vn_1k_nv", density / gain_1k * 1e9)
+    contributors(gain_1k)
+
+
+def contributors(gain_1k):
+    path = run_file("contributors.txt")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    pattern = re.compile(r"^\s*onoise_total_(\S+)\s*=\s*(\S+)\s*$")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = pattern.match(line)
+            if match and not match.group(1).endswith(("_1overf", "_thermal", "_shot", "_flicker")):
+                found[match.group(1)] = float(match.group(2))
+    if not found:
+        raise MeasureError(f"{path}: no per-device noise totals")
+    poly = [name for name in found if "res_xhigh_po" in name or "rbody" in name]
+    print("largest contributors, input-referred uVrms from 100 Hz to 20 kHz:")
+    for name, value in sorted(found.items(), key=lambda item: -item[1])[:5]:
+        print(f"  {name}: {value / gain_1k * 1e6:.3f}")
+    if poly:
+        print(f"poly resistor noise: {len(poly)} generators, largest {max(found[name] for name in poly) / gain_1k * 1e6:.4g} uVrms")
+    else:
+        print("poly resistor noise: no res_xhigh_po generator found in the noise totals")
+
+
+def slew():
+    time, (outp, outn) = measure.read_wave(run_file("slew.txt"), 2, end=60e-6)
+    rates = [
+        measure.peak_slew(time, outp, 1, 4e-6, 30e-6),
+        measure.peak_slew(time, outn, -1, 4e-6, 30e-6),
+        measure.peak_slew(time, outp, -1, 30e-6, 60e-6),
+        measure.peak_slew(time, outn, 1, 30e-6, 60e-6),
+    ]
+    for label, rate in zip(["outp_rise", "outn_fall", "outp_fall", "outn_rise"], rates):
+        print(f"{label}: {rate / 1e6:.4g} V/us")
+    figure("sr_v_per_us", measure.worst(rates, "min") / 1e6)
+
+
+def sine_gain(filename, frequency, end):
+    time, (source, outp, outn) = measure.read_wave(run_file(filename), 3, end=end)
+    output, offset, decay, tau = measure.fit_sine(time, outp - outn, frequency)
+    drive, *_ = measure.fit_sine(time, source, frequency)
+    print(f"fit: output {output:.4g} V peak, offset {offset * 1e3:.3g} mV, decay {decay * 1e3:.3g} mV, tau {tau * 1e6:.4g} us")
+    return output / drive
+
+
+def func():
+    time, (outp, outn, vinp, vinn) = measure.read_wave(run_file("func.txt"), 4, end=2.1e-3)
+    figure("gain", sine_gain("func_sine.txt", 1e3, 2.1e-3))
+    output_cm = (outp + outn) / 2
+    figure("t_settle_us", measure.settling_time(time, output_cm, 0.9, 0.05) * 1e6)
+    release = 74e-6
+    input_cm = (vinp + vinn) / 2
+    figure("vin_cm_release_v", float(np.interp(release, time, input_cm)))
+
+
+def swing():
+    figure("gain_200", sine_gain("swing.txt", 200, 15e-3))
+
+
+BENCHES = {"ac": ac, "loop_dm": loop_dm, "loop_cm": loop_cm, "noise": noise,
+           "slew": slew, "func": func, "swing": swing}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        print(f"usage: python3 -m pipvane.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        sys.exit(2)
+    measure.run(BENCHES[sys.argv[1]])

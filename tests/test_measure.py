@@ -1,0 +1,168 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pipvane import measure
+from pipvane.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def ramp(slope, rising=True):
+    time = np.linspace(0, 10e-6, 2001)
+    edge = np.clip((time - 2e-6) * slope, 0, 1.2)
+    voltage = 0.3 + edge if rising else 1.5 - edge
+    return time, voltage
+
+
+def test_ramp_slope():
+    time, voltage = ramp(0.8e6)
+    assert measure.peak_slew(time, voltage, 1) == pytest.approx(0.8e6, rel=0.01)
+
+
+def test_falling_ramp_slope():
+    time, voltage = ramp(2.5e6, rising=False)
+    assert measure.peak_slew(time, voltage, -1) == pytest.approx(2.5e6, rel=0.01)
+
+
+def test_swapped_edge_fails():
+    time, voltage = ramp(0.8e6, rising=False)
+    with pytest.raises(MeasureError, match="swapped"):
+        measure.peak_slew(time, voltage, 1)
+
+
+def test_ringing_does_not_hide_direction():
+    time, voltage = ramp(1e6)
+    voltage = voltage + 0.05 * np.sin(2 * np.pi * 3e6 * time) * (time > 2e-6)
+    assert measure.peak_slew(time, voltage, 1) > 1e6
+    with pytest.raises(MeasureError):
+        measure.peak_slew(time, voltage, -1)
+
+
+def test_white_noise_density():
+    frequency = np.geomspace(10, 100e3, 200)
+    density = np.full_like(frequency, 10e-9)
+    expected = 10e-9 * math.sqrt(20e3 - 100)
+    assert measure.band_rms(frequency, density, 100, 20e3) == pytest.approx(expected, rel=0.005)
+
+
+def test_flicker_noise_density():
+    frequency = np.geomspace(10, 100e3, 200)
+    density = np.sqrt(1e-12 / frequency)
+    expected = math.sqrt(1e-12 * math.log(200))
+    assert measure.band_rms(frequency, density, 100, 20e3) == pytest.approx(expected, rel=0.005)
+
+
+def test_noise_band_not_covered_fails():
+    frequency = np.geomspace(200, 100e3, 50)
+    with pytest.raises(MeasureError, match="cover"):
+        measure.band_rms(frequency, np.ones_like(frequency), 100, 20e3)
+
+
+def two_pole_loop(gain, pole1, pole2, frequency):
+    s = 1j * frequency
+    return gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def test_known_phase_margin():
+    frequency = np.geomspace(1, 1e9, 3000)
+    loop = two_pole_loop(1000, 1e3, 1e6, frequency)
+    unity = optimize_unity(1000, 1e3, 1e6)
+    expected = 180 - math.degrees(math.atan(unity / 1e3) + math.atan(unity / 1e6))
+    assert measure.phase_margin(frequency, loop) == pytest.approx(expected, abs=0.3)
+    assert expected == pytest.approx(51.8, abs=0.5)
+
+
+def optimize_unity(gain, pole1, pole2):
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        value = gain / math.sqrt((1 + (middle / pole1) ** 2) * (1 + (middle / pole2) ** 2))
+        low, high = (middle, high) if value > 1 else (low, middle)
+    return low
+
+
+def test_unstable_loop_gives_negative_margin():
+    frequency = np.geomspace(1, 1e9, 3000)
+    s = 1j * frequency
+    loop = 1e4 / ((1 + s / 1e3) * (1 + s / 1e5) * (1 + s / 2e5))
+    assert measure.phase_margin(frequency, loop) < 0
+
+
+def test_loop_without_crossing_fails():
+    frequency = np.geomspace(1, 1e3, 50)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, np.full(50, 10.0 + 0j))
+
+
+def test_middlebrook_recovers_loop():
+    frequency = np.geomspace(1, 1e8, 400)
+    loop = two_pole_loop(500, 1e2, 2e6, frequency)
+    ratio = 0.3 + 0.1j
+    voltage = loop * (1 + ratio) + ratio
+    current = loop * (1 + 1 / ratio) + 1 / ratio
+    assert np.allclose(measure.middlebrook(voltage, current), loop)
+
+
+@pytest.mark.parametrize("kind, values, expected", [
+    ("min", [0.61, 0.52], 0.52),
+    ("min", [0.52, 0.61], 0.52),
+    ("max", [12.0, 19.5], 19.5),
+    ("max", [19.5, 12.0], 19.5),
+])
+def test_worst_in_either_order(kind, values, expected):
+    assert measure.worst(values, kind) == expected
+
+
+def test_worst_rejects_nan():
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, float("nan")], "min")
+
+
+def test_sine_fit_with_offset_and_decay():
+    time = np.linspace(0, 2e-3, 4001)
+    voltage = 0.6 * np.sin(2 * np.pi * 1e3 * time + 0.4) + 0.02 + 0.05 * np.exp(-time / 0.5e-3)
+    amplitude, offset, decay, tau = measure.fit_sine(time, voltage, 1e3)
+    assert amplitude == pytest.approx(0.6, rel=0.002)
+    assert offset == pytest.approx(0.02, abs=2e-3)
+
+
+def test_sine_fit_too_short_fails():
+    time = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(MeasureError, match="shorter"):
+        measure.fit_sine(time, np.sin(2 * np.pi * 1e3 * time), 1e3)
+
+
+def test_settling_time():
+    time = np.linspace(0, 200e-6, 2001)
+    voltage = 0.9 * (1 - np.exp(-time / 20e-6))
+    expected = -20e-6 * math.log(0.05 / 0.9)
+    assert measure.settling_time(time, voltage, 0.9, 0.05) == pytest.approx(expected, abs=0.2e-6)
+
+
+def test_never_settling_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, time * 0, 0.9, 0.05)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.read_wave(str(tmp_path / "absent.txt"), 1)
+
+
+def test_garbled_line_fails():
+    with pytest.raises(MeasureError, match=":3:"):
+        measure.read_wave(str(CASES / "garbled_line.txt"), 1)
+
+
+def test_truncated_waveform_fails():
+    with pytest.raises(MeasureError, match="truncated"):
+        measure.read_wave(str(CASES / "truncated_wave.txt"), 1, end=10e-6)
+
+
+def test_short_row_fails():
+    with pytest.raises(MeasureError, match="columns"):
+        measure.read_wave(str(CASES / "short_row.txt"), 2)
