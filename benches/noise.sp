@@ -23,7 +23,7 @@ op
 ac dec 20 100 20k
 let gain = v(outp) - v(outn)
 wrdata gain.txt gain
-noise v(outp,outn) vin dec 40 100 20k 1
+noise v(outp,outn) vin dec 40 100 25k 1
 setplot noise1
 wrdata onoise.txt onoise_spectrum
 setplot noise2

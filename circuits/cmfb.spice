@@ -1,7 +1,9 @@
+.include wta_tail_n.spice
+
 .subckt cmfb vdd vss outp outn sensep sensen vocm vbn vbp
 
-* vbp is not used. with its gates at 0.9 v a pmos error pair runs out of headroom at ss_cold,
-* so one nmos pair steers both halves and the sink half is folded.
+* one nmos pair steers both halves and the sink half is folded, because a pmos error pair
+* with its gates at 0.9 v runs out of headroom at ss_cold. vbn is not used here.
 
 * common-mode sense, from kelvin taps that the top level joins to the outputs
 xrp1 sensep rp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=678  $ 5 mohm piece, six in series make 30 mohm
@@ -20,38 +22,31 @@ xcp sense sensep sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pf, cm loop zero, b
 xcn sense sensen sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pf, cm loop zero, bottom plate on the low-impedance output
 
 * error pair
-xm1 dsense sense tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt for tail headroom, long for a slow cm loop
-xm2 dref vocm tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt for tail headroom, long for a slow cm loop
-xmt1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 0.5 ua
-xmt2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit, 0.5 ua
+* the pair takes the input stage's own wta tail, so its current grows with the cm error.
+* a fixed tail runs out of sink authority when the outputs start near vdd: with fast_settle
+* high the ota inputs follow them above the nmos pair's range and the pair pours current
+* into the source mirrors.
+xm1a dsense sense tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same unit as the tail followers, so each side idles at 0.5 ua
+xm1b dsense sense tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same unit as the tail followers, so each side idles at 0.5 ua
+xm2a dref vocm tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same unit as the tail followers, so each side idles at 0.5 ua
+xm2b dref vocm tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same unit as the tail followers, so each side idles at 0.5 ua
+xtail vdd vss sense vocm tail vbp wta_tail_n
 
 * source half
-xmpr dref dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt diode leaves the pair drain room at ss_cold
-xmpsp1 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, five give 5 ua of start-up source
-xmpsp2 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, five give 5 ua of start-up source
-xmpsp3 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, five give 5 ua of start-up source
-xmpsp4 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, five give 5 ua of start-up source
-xmpsp5 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, five give 5 ua of start-up source
-xmpsn1 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, five give 5 ua of start-up source
-xmpsn2 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, five give 5 ua of start-up source
-xmpsn3 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, five give 5 ua of start-up source
-xmpsn4 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, five give 5 ua of start-up source
-xmpsn5 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, five give 5 ua of start-up source
+xmpr dref dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt diode leaves the pair drain room at ss_cold, long for output resistance and flicker
+xmpsp1 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
+xmpsp2 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
+xmpsn1 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
+xmpsn2 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
 
 * sink half
-xmpf dsense dsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same unit as the source diode
-xmpm fold dsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one to one into the sink diode
-xmnf fold fold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 16 um long for low flicker at the outputs
-xmnsp1 outp fold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode unit repeated, five give 5 ua of start-up sink
-xmnsp2 outp fold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode unit repeated, five give 5 ua of start-up sink
-xmnsp3 outp fold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode unit repeated, five give 5 ua of start-up sink
-xmnsp4 outp fold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode unit repeated, five give 5 ua of start-up sink
-xmnsp5 outp fold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode unit repeated, five give 5 ua of start-up sink
-xmnsn1 outn fold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode unit repeated, five give 5 ua of start-up sink
-xmnsn2 outn fold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode unit repeated, five give 5 ua of start-up sink
-xmnsn3 outn fold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode unit repeated, five give 5 ua of start-up sink
-xmnsn4 outn fold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode unit repeated, five give 5 ua of start-up sink
-xmnsn5 outn fold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ diode unit repeated, five give 5 ua of start-up sink
+xmpf dsense dsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ short and wide, so the sink half can carry tens of ua when the outputs start near vdd
+xmpm fold dsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one to one into the sink diode
+xmnf fold fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ w/l of 1/8 still sinks about 20 ua at full gate drive, 8 um long for output resistance
+xmnsp1 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
+xmnsp2 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
+xmnsn1 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
+xmnsn2 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
 
 * wire load
 cw_sense sense vss 5f

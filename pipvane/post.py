@@ -83,26 +83,28 @@ def noise():
 
 
 def contributors(gain_1k):
+    """Log the five largest noise generators from ngspice's integrated totals."""
     path = run_file("contributors.txt")
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
-    pattern = re.compile(r"^\s*onoise_total_(\S+)\s*=\s*(\S+)\s*$")
-    found = {}
+    pattern = re.compile(r"^\s*onoise_total[._](\S+)\s*=\s*(\S+)\s*$")
+    totals = {}
     with open(path) as handle:
         for line in handle:
             match = pattern.match(line)
-            if match and not match.group(1).endswith(("_1overf", "_thermal", "_shot", "_flicker")):
-                found[match.group(1)] = float(match.group(2))
-    if not found:
+            if match:
+                totals[match.group(1)] = float(match.group(2))
+    names = sorted(totals)
+    devices = {name: totals[name] for index, name in enumerate(names)
+               if index + 1 < len(names) and names[index + 1].startswith((name + ".", name + "_"))}
+    if not devices:
         raise MeasureError(f"{path}: no per-device noise totals")
-    poly = [name for name in found if "res_xhigh_po" in name or "rbody" in name]
-    print("largest contributors, input-referred uVrms from 100 Hz to 20 kHz:")
-    for name, value in sorted(found.items(), key=lambda item: -item[1])[:5]:
+    print("largest contributors, input-referred uVrms, 100 Hz to 25 kHz:")
+    for name, value in sorted(devices.items(), key=lambda item: -item[1])[:5]:
         print(f"  {name}: {value / gain_1k * 1e6:.3f}")
-    if poly:
-        print(f"poly resistor noise: {len(poly)} generators, largest {max(found[name] for name in poly) / gain_1k * 1e6:.4g} uVrms")
-    else:
-        print("poly resistor noise: no res_xhigh_po generator found in the noise totals")
+    heads = [name for name in devices if name.endswith(("rend1", "rend2"))]
+    bodies = [name for name in devices if name.endswith("rbody")]
+    print(f"poly resistors: {len(heads)} head and {len(bodies)} body generators make noise")
 
 
 def slew():
