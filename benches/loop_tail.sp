@@ -2,16 +2,16 @@ wta tail local loop gain and phase margin
 .include ../circuits/ota_input.spice
 .include ../circuits/wta_tail_n.spice
 .include ../circuits/wta_tail_p.spice
+.include ../circuits/class_ab_out.spice
 
 .subckt stage vdd vss vinp vinn sn sp vbn vbp
-* diode loads stand in for the class-ab mirrors on the pair drains
+* the class-ab mirrors load the pair drains, with the outputs held at mid-supply
 xin vdd vss vinp vinn sn sp dna dnb dpa dpb ota_input
 xtn vdd vss vinp vinn sn vbp wta_tail_n
 xtp vdd vss vinp vinn sp vbn wta_tail_p
-xla dna dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlb dnb dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlc dpa dpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xld dpb dpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout vdd vss dna dnb dpa dpb outp outn class_ab_out
+voutp outp vss 0.9
+voutn outn vss 0.9
 .ends
 
 vdd vdd 0 {vdd}
