@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test check pending clean
+.PHONY: all sim test check pending crossings clean
 
 all: check
 
@@ -28,6 +28,13 @@ check: test
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# crossing runs outside CI; their results are recorded in doc/crossings.rst
+CROSSING_CORNERS := tt ss_cold ff_hot ss_hot ff_hot_low ss_cold_lowpass ff_hot_highpass
+crossings: $(VENV)/.stamp
+	@for bench in rail_high func; do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim crossings/pipvane_crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner | head -n 1; \
+	done; done
 
 clean:
 	rm -rf build

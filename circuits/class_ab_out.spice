@@ -8,11 +8,11 @@ xmpoa2 outp dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4
 xmpoa3 outp dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, three of them set the 1.5 ratio
 
 * outp sink
-xmnda1 dpa dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit, lvt keeps dpa 0.2 v under the pmos pair source at ff_hot, long for low flicker
-xmnda2 dpa dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit, lvt keeps dpa 0.2 v under the pmos pair source at ff_hot, long for low flicker
-xmnoa1 outp dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, 12 um long for output resistance
-xmnoa2 outp dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, 12 um long for output resistance
-xmnoa3 outp dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, 12 um long for output resistance
+xmnda1 dpa dpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit, wide enough to hold dpa 0.3 v under the pmos pair source at ff_hot
+xmnda2 dpa dpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit, wide enough to hold dpa 0.3 v under the pmos pair source at ff_hot
+xmnoa1 outp dpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, 8 um long for output resistance, half the gds of an lvt unit
+xmnoa2 outp dpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, 8 um long for output resistance, half the gds of an lvt unit
+xmnoa3 outp dpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, 8 um long for output resistance, half the gds of an lvt unit
 
 * outn source
 xmpdb1 dnb dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit, lvt keeps dnb above 0.65 v at ss_cold
@@ -22,11 +22,11 @@ xmpob2 outn dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4
 xmpob3 outn dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, three of them set the 1.5 ratio
 
 * outn sink
-xmndb1 dpb dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit, lvt keeps dpa 0.2 v under the pmos pair source at ff_hot, long for low flicker
-xmndb2 dpb dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit, lvt keeps dpa 0.2 v under the pmos pair source at ff_hot, long for low flicker
-xmnob1 outn dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, 12 um long for output resistance
-xmnob2 outn dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, 12 um long for output resistance
-xmnob3 outn dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, 12 um long for output resistance
+xmndb1 dpb dpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit, wide enough to hold dpa 0.3 v under the pmos pair source at ff_hot
+xmndb2 dpb dpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit, wide enough to hold dpa 0.3 v under the pmos pair source at ff_hot
+xmnob1 outn dpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, 8 um long for output resistance, half the gds of an lvt unit
+xmnob2 outn dpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, 8 um long for output resistance, half the gds of an lvt unit
+xmnob3 outn dpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, 8 um long for output resistance, half the gds of an lvt unit
 
 * wire load
 cw_dna dna vss 5f

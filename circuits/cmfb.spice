@@ -34,19 +34,27 @@ xtail vdd vss sense vocm tail vbp wta_tail_n
 
 * source half
 xmpr dref dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt diode leaves the pair drain room at ss_cold, long for output resistance and flicker
-xmpsp1 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
-xmpsp2 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
-xmpsn1 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
-xmpsn2 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
+xmpsp1 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmpsp2 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmpsp3 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmpsp4 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmpsn1 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmpsn2 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmpsn3 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmpsn4 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
 
 * sink half
 xmpf dsense dsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ short and wide, so the sink half can carry tens of ua when the outputs start near vdd
 xmpm fold dsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one to one into the sink diode
 xmnf fold fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ w/l of 1/8 still sinks about 20 ua at full gate drive, 8 um long for output resistance
-xmnsp1 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
-xmnsp2 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
-xmnsn1 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
-xmnsn2 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, two idle at 1 ua, the wta tail gives the authority
+xmnsp1 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmnsp2 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmnsp3 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmnsp4 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmnsn1 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmnsn2 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmnsn3 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmnsn4 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
 
 * wire load
 cw_sense sense vss 5f
