@@ -15,8 +15,8 @@ clp outp 0 10p
 cln outn 0 10p
 
 * a bench current pushes both outputs past vdd for 20 us, then lets go
-ipushp 0 outp pwl(0 0 1u 30u 20u 30u 21u 0)
-ipushn 0 outn pwl(0 0 1u 30u 20u 30u 21u 0)
+ipushp 0 outp pwl(0 0 1u 300u 20u 300u 21u 0)
+ipushn 0 outn pwl(0 0 1u 300u 20u 300u 21u 0)
 
 xdut vdd 0 inp inn outp outn vocm ibias fast_settle pipvane_afe
 

@@ -15,8 +15,8 @@ The plan of the front end was reviewed before design work by reviewers who had o
    * - DR1
      - Power-up from every node at 0 V with fast_settle high. The NMOS pair is off, so a CMFB acting on the sink side alone cannot lift the outputs from 0 V. The mirror-image state sticks high above 0.96 V at ss_cold.
      - serious
-     - The CMFB steers both output halves through its own source and sink devices, with more authority than the 3 uA quiescent output current in each direction.
-     - func from every node at 0 V (rows function_tt, function, startup); ac and cm print the operating point's common modes
+     - The CMFB steers both output halves through its own source and sink devices. Its error pair has a WTA tail, so its authority grows with the common-mode error and exceeds what the NMOS pair delivers when its inputs are driven above their range.
+     - func from every node at 0 V (rows function_tt, function, startup); rail_high, a release from above vdd, as a crossing run; ac and cm print the operating point's common modes
    * - DR2
      - Noise at ff_hot with f_low = 100 Hz. The pseudo-resistors' thermal current gives 11 to 12 uVrms against the 2 uVrms allowed.
      - serious
@@ -57,3 +57,36 @@ The plan of the front end was reviewed before design work by reviewers who had o
      - serious
      - A gate-biased pseudo-resistor whose bias tracks a replica in bias_dist, kept between 6.4 and 100 Gohm.
      - cm prints vin_cm_v and ac prints f_low_hz at every corner
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - A single gate-biased PMOS pseudo-resistor at full swing. The end that rises becomes the source, so the current grows by orders of magnitude in one direction only, which rectifies the signal and lifts the OTA inputs. A DC sweep of a pfet_01v8 (w=0.42, l=10) biased to 22 Gohm at tt gave 3.0 nA at +0.3 V and 1.3 pA at -0.3 V, against the 0.94 nA that Cf carries at 200 Hz.
+     - serious
+     - A gate-biased PMOS stack in series with a gate-biased NMOS stack, each biased from its own replica. Whichever stack has the fixed end as its source saturates, so the current stays at a few pA in both directions.
+     - swing, 1.2 Vpp differential at 200 Hz at every corner (row gain_swing_200, and vin_cm_shift_mv in its log)
+   * - SR2
+     - The fast-settle budget R_TG·Cf of 13 us ignores Cin. For common mode each OTA input charges Cin + Cf + Cp = 14.5 pF through the gate, so a 5.2 Mohm gate gives 75 us, and at ss_cold the inputs are released far below their common mode. Worked by hand for the plan's budget.
+     - serious
+     - R_TG·(Cin + Cf + Cp) of at most 13 us, so R_TG of at most 0.9 Mohm at ss_cold and 1.62 V. The lvt gates as built measure at most 82 kohm from 0 to 1.0 V at ss_cold and 1.62 V, which gives 1.2 us.
+     - func at every corner (row vin_cm_release, the OTA input common mode when fast_settle falls)
+   * - SR3
+     - A resettle with a 1 kHz, 0.3 Vpp signal present. Cin samples the input peak when the gates open, so the outputs start 0.15 V x 4 off their common mode and decay with the pseudo-resistor's time constant of tens to hundreds of ms, while ready rises after 64 us to 4.1 ms.
+     - serious
+     - The settle logic must hold ready low until such an offset has decayed at the slowest corner, and its bench must open the gates at a full-scale input peak. The settle logic is not built yet, so the case stands in the pending list.
+     - not built yet
+   * - SR4
+     - The local loops of the WTA tails had no stability bench, and the differential bench does not excite them at balance.
+     - serious
+     - A loop-gain bench for each tail at quiescent and at peak current, with the loop opened at the active driver gate.
+     - loop_tail at every corner (rows pm_tail_n and pm_tail_p, at least 45 degrees)

@@ -53,24 +53,24 @@ The table gives the figures of `signoff run signoff/pipvane.toml` on 2026-12-25,
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain_1k (V/V) | 3.92 to 4.08 | 3.961 | 3.954 | 3.956 |
-| f_high (kHz) | at least 40 | 310 | 318 | 310 |
-| f_low (Hz) | at most 200 | 3.93 | 3.02 | 3.86 |
-| pm_dm (deg) | at least 60 | 89.5 | 89.6 | 89.9 |
-| pm_cm (deg) | at least 50 | 87.8 | 86.2 | 79.1 |
-| noise, 100 Hz to 20 kHz (uVrms) | at most 25 | 11.19 | 10.51 | 11.75 |
-| slew (V/us) | at least 0.5 | 1.41 | 1.55 | 0.84 |
-| vocm, mean -3 sigma to mean +3 sigma of 16 samples (V) | 0.85 to 0.95 | 0.896 to 0.925 | 0.902 to 0.929 | 0.865 to 0.895 |
-| iq (uA) | at most 40 | 22.85 | | |
-| function_tt, function (V/V) | 3.92 to 4.08 | 3.950 | 3.945 | 3.949 |
-| startup (us) | at most 200 | 37.3 | 50.6 | 23.3 |
-| pm_settle, fast_settle high (deg) | at least 45 | 60.7 | 57.0 | 66.4 |
+| gain_1k (V/V) | 3.92 to 4.08 | 3.965 | 3.958 | 3.962 |
+| f_high (kHz) | at least 40 | 326 | 324 | 351 |
+| f_low (Hz) | at most 200 | 3.71 | 3.15 | 3.80 |
+| pm_dm (deg) | at least 60 | 89.7 | 89.8 | 89.7 |
+| pm_cm (deg) | at least 50 | 75.4 | 79.3 | 58.6 |
+| noise, 100 Hz to 20 kHz (uVrms) | at most 25 | 13.08 | 12.54 | 13.54 |
+| slew (V/us) | at least 0.5 | 2.08 | 1.89 | 1.58 |
+| vocm, mean -3 sigma to mean +3 sigma of 16 samples (V) | 0.85 to 0.95 | 0.885 to 0.913 | 0.894 to 0.918 | 0.866 to 0.888 |
+| iq (uA) | at most 40 | 24.86 | | |
+| function_tt, function (V/V) | 3.92 to 4.08 | 3.954 | 3.947 | 3.955 |
+| startup (us) | at most 200 | 32.9 | 45.4 | 22.0 |
+| pm_settle, fast_settle high (deg) | at least 45 | 61.0 | 57.4 | 65.3 |
 | pm_tail_n (deg) | at least 45 | 81.1 | 80.8 | 81.5 |
-| pm_tail_p (deg) | at least 45 | 56.4 | 84.9 | 60.8 |
-| gain_swing_200, 1.2 Vpp at 200 Hz (V/V) | 3.92 to 4.08 | 3.954 | 3.949 | 3.952 |
-| vin_cm_release (V) | 0.85 to 0.95 | 0.914 | 0.926 | 0.880 |
+| pm_tail_p (deg) | at least 45 | 88.8 | 86.1 | 81.7 |
+| gain_swing_200, 1.2 Vpp at 200 Hz (V/V) | 3.92 to 4.08 | 3.957 | 3.950 | 3.959 |
+| vin_cm_release (V) | 0.85 to 0.95 | 0.903 | 0.917 | 0.878 |
 
-The last five rows are the project's own. The model, the settle logic and its flow are not built yet, so their rows (model_noise, thd_model, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no figure and stand in signoff/pending. The gain at 1 kHz is about 1% below 4 because the open-loop gain at 1 kHz is near 460, under the 580 that a 1% error allows.
+The last five rows are the project's own. The model, the settle logic and its flow are not built yet, so their rows (model_noise, thd_model, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no figure and stand in signoff/pending. The gain at 1 kHz is about 1% below 4. Read as a loop-gain error, this puts A times beta near 110 at 1 kHz, so the margin to the 3.92 limit is also about 1%. The crossing runs outside CI are recorded in doc/crossings.rst, where the whole-circuit gain at ff, 85 C and 1.62 V falls just below the limit.
 
 In ngspice the body of res_xhigh_po is a voltage-dependent resistor that makes no noise, so the noise figure holds only the resistors' heads. The noise bench logs this line for every run. The sense resistors' body noise, worked by hand as 4kT/R into each output and referred through 1.5 x (gm_n + gm_p), adds well under 0.1 uVrms.
 
@@ -94,4 +94,5 @@ It installs numpy, scipy and pytest from PyPI into build/venv, runs the tests of
 | pipvane/post.py | the post scripts of the benches |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the design review table and the design failures |
+| crossings/ | the configuration of the crossing runs, `make crossings` |
+| doc/ | the design review table, the design failures and the crossing runs |
