@@ -12,11 +12,4 @@ xtailp vdd vss vinp vinn sp vbn wta_tail_p
 xout vdd vss dna dnb dpa dpb outp outn class_ab_out
 xcmfb vdd vss outp outn sensep sensen vocm vbn vbp cmfb
 
-* wire estimates between the blocks
-cw_sn sn vss 8f
-cw_sp sp vss 8f
-cw_dna dna vss 10f
-cw_dnb dnb vss 10f
-cw_dpa dpa vss 10f
-cw_dpb dpb vss 10f
 .ends ota_core

@@ -15,40 +15,40 @@ rail_high releases both outputs from above vdd with fast_settle high, after a 30
      - func startup (us)
    * - tt
      - tt, 1.8 V, 27 C, nominal
-     - 0.900
+     - 0.901
      - 3.954
-     - 32.9
+     - 33.6
    * - ss_cold
      - ss, 1.62 V, -40 C, high
-     - 0.907
-     - 3.947
-     - 45.4
+     - 0.908
+     - 3.948
+     - 45.3
    * - ff_hot
      - ff, 1.98 V, 85 C, low
-     - 0.877
+     - 0.878
      - 3.955
-     - 22.0
+     - 22.3
    * - ss_hot
      - ss, 1.62 V, 85 C, high
-     - 0.904
-     - 3.933
-     - 42.1
+     - 0.905
+     - 3.939
+     - 42.6
    * - ff_hot_low
      - ff, 1.62 V, 85 C, low
-     - 0.903
-     - 3.919
-     - 28.0
+     - 0.904
+     - 3.929
+     - 27.7
    * - ss_cold_lowpass
      - ss, 1.62 V, -40 C, low
-     - 0.907
-     - 3.943
-     - 30.7
+     - 0.908
+     - 3.944
+     - 31.3
    * - ff_hot_highpass
      - ff, 1.98 V, 85 C, high
-     - 0.877
+     - 0.878
      - 3.959
-     - 31.0
+     - 31.8
 
-The whole-circuit gain at ff_hot_low is 3.919 V/V, below the specification's 3.92. At 1.62 V the PMOS output devices keep only about 0.4 V of V_SD at the 1.2 V peak, so the output resistance falls over the top of the swing. This miss stands in signoff/pending.
+The first run of these crossings gave a whole-circuit gain of 3.919 V/V at ff_hot_low, below the specification's 3.92, because the PMOS output devices ran out of V_SD at the 1.2 V peak from 1.62 V. The PMOS mirror units were widened from w=2 to w=4, and the table is from the run after that change.
 
 Not run yet: the resettle after an overload at ss_cold, which needs the settle logic, and the shortest bench of each block at these corners.

@@ -8,12 +8,12 @@ Output common mode stuck near vdd
 
 With fast_settle high and the outputs released from the upper rail, the outputs stayed at 1.55 V (tt) and 1.81 V (ff_hot) instead of returning to 0.9 V. The operating point of the differential loop bench with fast_settle high found the same state. The transmission gates tie the OTA inputs to the outputs, so the inputs rise above the NMOS pair's range. The pair then runs in triode with its source at its drain, the NMOS tail driver conducts like a diode, and the pair delivers about 7 uA a side into the source mirrors. The first CMFB had a fixed 1 uA tail and a 1:5 mirror, so its sink authority of 5 uA an output could not win. A second attempt with a 1:2 mirror and a wide fold mirror was limited by the long fold diode (w=0.42, l=16) at 4.2 uA and latched at ff_hot.
 
-Fix: the CMFB error pair takes a copy of the NMOS WTA tail, so its current grows exponentially with the common-mode error. The fold mirror is short and wide (w=4, l=1), and the fold diode and sink units are w=1, l=8, so the sink half can carry about 20 uA a unit. The bench rail_high of the crossing runs pushes both outputs to 2.4 to 2.8 V with 300 uA and lets go, and they return to 0.877 to 0.907 V at all seven crossing corners.
+Fix: the CMFB error pair takes a copy of the NMOS WTA tail, so its current grows exponentially with the common-mode error. The fold mirror is short and wide (w=4, l=1), and the fold diode and sink units are w=1, l=8, so the sink half can carry about 20 uA a unit. The bench rail_high of the crossing runs pushes both outputs to 2.4 to 2.8 V with 300 uA and lets go, and they return to 0.878 to 0.908 V at all seven crossing corners.
 
 PMOS pair starved by the sink mirrors
 -------------------------------------
 
-The first sink mirrors (nfet_01v8, w=0.5, l=12) held dpa near 1.0 V. The lvt PMOS pair's source sits only 0.13 V above its gate at ff_hot (1.03 V), so the pair had no V_SD left and its current fell to 1.0 to 1.7 uA. nfet_01v8_lvt units (w=1, l=12) lowered dpa to 0.73 to 0.77 V but had twice the output conductance of a regular device, and the closed-loop gain at 1 kHz was 3.954 at ss_cold. The sink mirrors are now nfet_01v8, w=2, l=8, which in a bench of one unit at 1 uA hold the diode at 0.68 to 0.76 V with half the conductance, and the gain at 1 kHz is 3.958 to 3.965.
+The first sink mirrors (nfet_01v8, w=0.5, l=12) held dpa near 1.0 V. The lvt PMOS pair's source sits only 0.13 V above its gate at ff_hot (1.03 V), so the pair had no V_SD left and its current fell to 1.0 to 1.7 uA. nfet_01v8_lvt units (w=1, l=12) lowered dpa to 0.73 to 0.77 V but had twice the output conductance of a regular device, and the closed-loop gain at 1 kHz was 3.954 at ss_cold. The sink mirrors are now nfet_01v8, w=2, l=8, which in a bench of one unit at 1 uA hold the diode at 0.68 to 0.76 V with half the conductance, and the gain at 1 kHz is 3.957 to 3.964 after the later widening of the PMOS mirrors.
 
 Input common mode pulled by gmin
 --------------------------------
@@ -28,7 +28,7 @@ One of 16 mismatch samples of the common-mode bench stopped with an overflow (1.
 Common-mode loop margin
 -----------------------
 
-Widening the CMFB error pair into weak inversion doubled the common-mode crossover to 520 kHz and the phase margin fell to 48 to 51 degrees, because the CMFB mirror diodes (w=2, l=8, ten output units each) put poles near 2 MHz. With the WTA tail in place the mirrors were rebuilt from w=1, l=8 units with four output units an output, and the margin is 58.6 to 79.3 degrees (lowest at ff_hot).
+Widening the CMFB error pair into weak inversion doubled the common-mode crossover to 520 kHz and the phase margin fell to 48 to 51 degrees, because the CMFB mirror diodes (w=2, l=8, ten output units each) put poles near 2 MHz. With the WTA tail in place the mirrors were rebuilt from w=1, l=8 units with four output units an output, and the margin is 58.9 to 79.5 degrees (lowest at ff_hot).
 
 Rectifying pseudo-resistor
 --------------------------
@@ -43,4 +43,4 @@ Regular nfet_01v8 devices of 8 to 20 um length in the bias replica and the pseud
 Gain at ff, 85 C and 1.62 V
 ---------------------------
 
-The whole-circuit bench gives 3.919 V/V at ff, 85 C and 1.62 V, a crossing outside CI, against the specification's 3.92. At 1.62 V the PMOS output devices (pfet_01v8_lvt, w=2, l=4) keep only about 0.4 V of V_SD at the 1.2 V peak, so the output resistance falls over the top of the swing. It is not fixed yet. Wider PMOS output devices or cascodes are the candidates, and both move the mirror pole at dna.
+The whole-circuit bench gave 3.919 V/V at ff, 85 C and 1.62 V, a crossing outside CI, against the specification's 3.92. At 1.62 V the PMOS output devices (pfet_01v8_lvt, w=2, l=4) kept only about 0.4 V of V_SD at the 1.2 V peak, so the output resistance fell over the top of the swing. The PMOS mirror units are now w=4, l=4, which lowers their saturation voltage, and the gain there is 3.929 V/V. The phase margin with fast_settle high, which the wider diode's pole could have moved, stays at 57.6 degrees or more.

@@ -40,11 +40,11 @@ The feedback of outp returns to vinn and that of outn to vinp. One of each pair 
 |---|---|---|
 | Input stage | circuits/ota_input.spice | NMOS pair (8 x 40/0.5 a side) and pfet_01v8_lvt pair (4 x 50/0.4 a side) |
 | WTA tails | circuits/wta_tail_n.spice, circuits/wta_tail_p.spice | minimum selector on the NMOS pair's source, maximum selector on the PMOS pair's |
-| Class-AB output | circuits/class_ab_out.spice | 2:3 mirrors from the pair drains to the outputs, NMOS devices 12 um long |
+| Class-AB output | circuits/class_ab_out.spice | 2:3 mirrors from the pair drains to the outputs, NMOS devices 8 um long |
 | CMFB | circuits/cmfb.spice | 2 x 30 Mohm res_xhigh_po sense, 0.5 pF sense capacitors, NMOS error pair with a WTA tail, source and sink halves |
 | OTA core | circuits/ota_core.spice | the four blocks above |
 | Bias distribution | circuits/bias_dist.spice | NMOS diode on ibias, vbn and vbp lines for 0.5 uA units, replicas for the pseudo-resistor gates |
-| Feedback network | circuits/feedback_net.spice | 20 identical 1.25 pF cap_mim_m3_1 units, PMOS and NMOS pseudo-resistor stacks, lvt transmission gates and their inverter |
+| Feedback network | circuits/feedback_net.spice | 20 identical 1.25 pF cap_mim_m3_1 units, PMOS and NMOS pseudo-resistor stacks, lvt transmission gates and their inverter. The PMOS stacks sit in wells of their own on the OTA inputs. The NMOS stacks share the substrate, and their replica carries the same body bias |
 | Front end | circuits/pipvane_afe.spice | ota_core, feedback_net and bias_dist |
 
 ## Results
@@ -53,24 +53,24 @@ The table gives the figures of `signoff run signoff/pipvane.toml` on 2026-12-25,
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain_1k (V/V) | 3.92 to 4.08 | 3.965 | 3.958 | 3.962 |
-| f_high (kHz) | at least 40 | 326 | 324 | 351 |
-| f_low (Hz) | at most 200 | 3.71 | 3.15 | 3.80 |
-| pm_dm (deg) | at least 60 | 89.7 | 89.8 | 89.7 |
-| pm_cm (deg) | at least 50 | 75.4 | 79.3 | 58.6 |
-| noise, 100 Hz to 20 kHz (uVrms) | at most 25 | 13.08 | 12.54 | 13.54 |
-| slew (V/us) | at least 0.5 | 2.08 | 1.89 | 1.58 |
-| vocm, mean -3 sigma to mean +3 sigma of 16 samples (V) | 0.85 to 0.95 | 0.885 to 0.913 | 0.894 to 0.918 | 0.866 to 0.888 |
-| iq (uA) | at most 40 | 24.86 | | |
-| function_tt, function (V/V) | 3.92 to 4.08 | 3.954 | 3.947 | 3.955 |
-| startup (us) | at most 200 | 32.9 | 45.4 | 22.0 |
-| pm_settle, fast_settle high (deg) | at least 45 | 61.0 | 57.4 | 65.3 |
-| pm_tail_n (deg) | at least 45 | 81.1 | 80.8 | 81.5 |
+| gain_1k (V/V) | 3.92 to 4.08 | 3.964 | 3.957 | 3.962 |
+| f_high (kHz) | at least 40 | 335 | 332 | 360 |
+| f_low (Hz) | at most 200 | 3.75 | 3.15 | 3.83 |
+| pm_dm (deg) | at least 60 | 89.5 | 89.8 | 89.5 |
+| pm_cm (deg) | at least 50 | 79.5 | 78.1 | 58.9 |
+| noise, 100 Hz to 20 kHz (uVrms) | at most 25 | 12.98 | 12.44 | 13.43 |
+| slew (V/us) | at least 0.5 | 2.20 | 1.79 | 1.59 |
+| vocm, mean -3 sigma to mean +3 sigma of 16 samples (V) | 0.85 to 0.95 | 0.887 to 0.914 | 0.895 to 0.919 | 0.867 to 0.889 |
+| iq (uA) | at most 40 | 25.06 | | |
+| function_tt, function (V/V) | 3.92 to 4.08 | 3.954 | 3.948 | 3.955 |
+| startup (us) | at most 200 | 33.6 | 45.3 | 22.3 |
+| pm_settle, fast_settle high (deg) | at least 45 | 60.6 | 57.6 | 64.6 |
+| pm_tail_n (deg) | at least 45 | 81.5 | 81.3 | 81.9 |
 | pm_tail_p (deg) | at least 45 | 88.8 | 86.1 | 81.7 |
-| gain_swing_200, 1.2 Vpp at 200 Hz (V/V) | 3.92 to 4.08 | 3.957 | 3.950 | 3.959 |
-| vin_cm_release (V) | 0.85 to 0.95 | 0.903 | 0.917 | 0.878 |
+| gain_swing_200, 1.2 Vpp at 200 Hz (V/V) | 3.92 to 4.08 | 3.958 | 3.951 | 3.959 |
+| vin_cm_release (V) | 0.85 to 0.95 | 0.904 | 0.918 | 0.879 |
 
-The last five rows are the project's own. The model, the settle logic and its flow are not built yet, so their rows (model_noise, thd_model, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no figure and stand in signoff/pending. The gain at 1 kHz is about 1% below 4. Read as a loop-gain error, this puts A times beta near 110 at 1 kHz, so the margin to the 3.92 limit is also about 1%. The crossing runs outside CI are recorded in doc/crossings.rst, where the whole-circuit gain at ff, 85 C and 1.62 V falls just below the limit.
+The last five rows are the project's own. The model, the settle logic and its flow are not built yet, so their rows (model_noise, thd_model, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no figure and stand in signoff/pending. The gain at 1 kHz is about 1% below 4. Read as a loop-gain error, this puts A times beta near 110 at 1 kHz, so the margin to the 3.92 limit is also about 1%. The crossing runs outside CI are recorded in doc/crossings.rst. The lowest whole-circuit gain there is 3.929 V/V, at ff, 85 C and 1.62 V.
 
 In ngspice the body of res_xhigh_po is a voltage-dependent resistor that makes no noise, so the noise figure holds only the resistors' heads. The noise bench logs this line for every run. The sense resistors' body noise, worked by hand as 4kT/R into each output and referred through 1.5 x (gm_n + gm_p), adds well under 0.1 uVrms.
 
