@@ -71,14 +71,14 @@ Second reading of the plan
      - Fix
      - Covered by
    * - SR1
-     - A single gate-biased PMOS pseudo-resistor at full swing. The end that rises becomes the source, so the current grows by orders of magnitude in one direction only, which rectifies the signal and lifts the OTA inputs. A DC sweep of a pfet_01v8 (w=0.42, l=10) biased to 22 Gohm at tt gave 3.0 nA at +0.3 V and 1.3 pA at -0.3 V, against the 0.94 nA that Cf carries at 200 Hz.
+     - A single gate-biased PMOS pseudo-resistor at full swing. The end that rises becomes the source, so the current grows by orders of magnitude in one direction only, which rectifies the signal and lifts the OTA inputs. A DC sweep of a lone pfet_01v8 (w=0.42, l=10) biased to 22 Gohm, in a scratch bench at tt that is not kept, gave 3.0 nA at +0.3 V and 1.3 pA at -0.3 V, against the 0.94 nA that Cf carries at 200 Hz.
      - serious
-     - A gate-biased PMOS stack in series with a gate-biased NMOS stack, each biased from its own replica. Whichever stack has the fixed end as its source saturates, so the current stays at a few pA in both directions.
+     - A gate-biased PMOS stack in series with a gate-biased NMOS stack, each biased from its own replica. Whichever stack has the fixed end as its source saturates, so the current stays at a few pA in both directions (the crossing bench pseudo_r gives 1.8 to 3.5 pA at +-0.3 V).
      - swing, 1.2 Vpp differential at 200 Hz at every corner (row gain_swing_200, and vin_cm_shift_mv in its log)
    * - SR2
      - The fast-settle budget R_TG·Cf of 13 us ignores Cin. For common mode each OTA input charges Cin + Cf + Cp = 14.5 pF through the gate, so a 5.2 Mohm gate gives 75 us, and at ss_cold the inputs are released far below their common mode. Worked by hand for the plan's budget.
      - serious
-     - R_TG·(Cin + Cf + Cp) of at most 13 us, so R_TG of at most 0.9 Mohm at ss_cold and 1.62 V. The lvt gates as built measure at most 82 kohm from 0 to 1.0 V at ss_cold and 1.62 V, which gives 1.2 us.
+     - R_TG·(Cin + Cf + Cp) of at most 13 us, so R_TG of at most 0.9 Mohm at ss_cold and 1.62 V. The crossing bench gate gives at most 82 kohm from 0 to 1.0 V at ss_cold and 1.62 V, which gives 1.2 us.
      - func at every corner (row vin_cm_release, the OTA input common mode when fast_settle falls)
    * - SR3
      - A resettle with a 1 kHz, 0.3 Vpp signal present. Cin samples the input peak when the gates open, so the outputs start 0.15 V x 4 off their common mode and decay with the pseudo-resistor's time constant of tens to hundreds of ms, while ready rises after 64 us to 4.1 ms.

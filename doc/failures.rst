@@ -33,7 +33,7 @@ Widening the CMFB error pair into weak inversion doubled the common-mode crossov
 Rectifying pseudo-resistor
 --------------------------
 
-A single gate-biased pfet_01v8 (w=0.42, l=10) biased to 22 Gohm carries 3.0 nA with +0.3 V across it and 1.3 pA with -0.3 V at tt, more than the 0.94 nA that Cf carries at 200 Hz and full swing. The pseudo-resistor is a stack of four pfet_01v8 in series with four nfet_01v8_lvt, each gate-biased from its replica. Whichever device has the fixed end as its source saturates, and the current at +-0.3 V is 1.8 to 3.5 pA at every corner.
+In a scratch bench at tt that is not kept, a single gate-biased pfet_01v8 (w=0.42, l=10) biased to 22 Gohm carries 3.0 nA with +0.3 V across it and 1.3 pA with -0.3 V at tt, more than the 0.94 nA that Cf carries at 200 Hz and full swing. The pseudo-resistor is a stack of four pfet_01v8 in series with four nfet_01v8_lvt, each gate-biased from its replica. Whichever device has the fixed end as its source saturates, and the current at +-0.3 V is 1.8 to 3.5 pA at every corner of the crossing bench pseudo_r.
 
 NaN in long regular NMOS stacks at ss_cold
 ------------------------------------------
