@@ -32,8 +32,12 @@ pending:
 # crossing runs outside CI; their results are recorded in doc/crossings.rst
 CROSSING_CORNERS := tt ss_cold ff_hot ss_hot ff_hot_low ss_cold_lowpass ff_hot_highpass
 crossings: $(VENV)/.stamp
-	@for bench in pseudo_r gate rail_high func; do for corner in $(CROSSING_CORNERS); do \
-	  signoff sim crossings/pipvane_crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner | head -n 1; \
+	@mkdir -p build/crossings
+	@set -e; for bench in pseudo_r gate rail_high func; do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim crossings/pipvane_crossings.toml $$bench --corner $$corner \
+	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	    || { cat build/crossings/$$bench.$$corner.log; exit 1; }; \
+	  head -n 1 build/crossings/$$bench.$$corner.log; \
 	done; done
 
 clean:
