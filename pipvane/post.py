@@ -12,7 +12,9 @@ from pipvane.measure import MeasureError, figure
 
 
 def run_file(name):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
     return os.path.join(folder, name)
 
 
