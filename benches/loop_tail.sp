@@ -163,29 +163,24 @@ else
   echo "wta_tail_p peak: no unity-gain crossing"
 end
 
-if found[0] = 1 or found[1] = 1
-  let pm_tail_n_deg = 1000
-  if found[0] = 1
-    let pm_tail_n_deg = pm[0]
-  end
-  if found[1] = 1 and pm[1] lt pm_tail_n_deg
+* a case without a crossing leaves the figure unprinted, so the row cannot pass on the other case alone
+if found[0] = 1 and found[1] = 1
+  let pm_tail_n_deg = pm[0]
+  if pm[1] lt pm_tail_n_deg
     let pm_tail_n_deg = pm[1]
   end
   echo "pm_tail_n_deg = $&pm_tail_n_deg"
 else
-  echo "wta_tail_n: no unity-gain crossing in either case"
+  echo "wta_tail_n: a case has no unity-gain crossing"
 end
-if found[2] = 1 or found[3] = 1
-  let pm_tail_p_deg = 1000
-  if found[2] = 1
-    let pm_tail_p_deg = pm[2]
-  end
-  if found[3] = 1 and pm[3] lt pm_tail_p_deg
+if found[2] = 1 and found[3] = 1
+  let pm_tail_p_deg = pm[2]
+  if pm[3] lt pm_tail_p_deg
     let pm_tail_p_deg = pm[3]
   end
   echo "pm_tail_p_deg = $&pm_tail_p_deg"
 else
-  echo "wta_tail_p: no unity-gain crossing in either case"
+  echo "wta_tail_p: a case has no unity-gain crossing"
 end
 .endc
 .end
