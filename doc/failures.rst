@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was brought up at schematic level, with its cause and the fix that went into the design.
+Each entry is a failure met while the first cut was brought up at schematic level, with its cause and the fix that went into the design. Every figure below is from the schematic netlists, in the bench named beside it or in a scratch bench that is not kept.
 
 Output common mode stuck near vdd
 ---------------------------------
