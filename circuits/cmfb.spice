@@ -1,5 +1,3 @@
-.include wta_tail_n.spice
-
 .subckt cmfb vdd vss outp outn sensep sensen vocm vbn vbp
 
 * one nmos pair steers both halves and the sink half is folded, because a pmos error pair
@@ -30,31 +28,32 @@ xm1a dsense sense tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd
 xm1b dsense sense tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same unit as the tail followers, so each side idles at 0.5 ua
 xm2a dref vocm tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same unit as the tail followers, so each side idles at 0.5 ua
 xm2b dref vocm tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same unit as the tail followers, so each side idles at 0.5 ua
+* wta_tail_n is read once, by ota_core, which holds this block
 xtail vdd vss sense vocm tail vbp wta_tail_n
 
 * source half
 xmpr dref dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt diode leaves the pair drain room at ss_cold, long for output resistance and flicker
-xmpsp1 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmpsp2 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmpsp3 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmpsp4 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmpsn1 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmpsn2 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmpsn3 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmpsn4 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmpsp1 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmpsp2 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmpsp3 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmpsp4 outp dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmpsn1 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmpsn2 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmpsn3 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmpsn4 outn dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
 
 * sink half
 xmpf dsense dsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ short and wide, so the sink half can carry tens of ua when the outputs start near vdd
 xmpm fold dsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one to one into the sink diode
 xmnf fold fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ w/l of 1/8 still sinks about 20 ua at full gate drive, 8 um long for output resistance
-xmnsp1 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmnsp2 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmnsp3 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmnsp4 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmnsn1 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmnsn2 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmnsn3 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
-xmnsn4 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four idle at 2 ua for cm loop gain, the wta tail gives the authority
+xmnsp1 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmnsp2 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmnsp3 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmnsp4 outp fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmnsn1 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmnsn2 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmnsn3 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
+xmnsn4 outn fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode unit repeated, four give 2 ua at idle for cm loop gain, the wta tail gives the authority
 
 * wire load
 cw_sense sense vss 5f
