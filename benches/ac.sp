@@ -21,7 +21,18 @@ set num_threads=1
 save v(outp) v(outn) v(xdut.vinp) v(xdut.vinn)
 op
 let out_cm = (v(outp) + v(outn)) / 2
+let out_dm = v(outp) - v(outn)
 let in_cm = (v(xdut.vinp) + v(xdut.vinn)) / 2
+* gmin stepping can land on a false solution of the sense resistors' body model,
+* so an operating point off balance is solved once more by source stepping
+if abs(out_cm - 0.9) > 0.1 | abs(out_dm) > 0.1 | abs(in_cm - out_cm) > 0.1
+  optran 1 0 1 0 10u 0
+  op
+  let out_cm = (v(outp) + v(outn)) / 2
+  let out_dm = v(outp) - v(outn)
+  let in_cm = (v(xdut.vinp) + v(xdut.vinn)) / 2
+end
+print out_cm out_dm in_cm > op.txt
 echo "out_cm_v = $&out_cm"
 echo "vin_cm_v = $&in_cm"
 ac dec 20 0.01 100meg

@@ -35,8 +35,21 @@ izn 0 sensen dc 0 ac 0
 
 .control
 set num_threads=1
-save v(sensep) v(outp) i(vzp)
+save v(sensep) v(outp) v(outn) v(vinp) v(vinn) i(vzp)
 op
+let out_cm = (v(outp) + v(outn)) / 2
+let out_dm = v(outp) - v(outn)
+let in_cm = (v(vinp) + v(vinn)) / 2
+* gmin stepping can land on a false solution of the sense resistors' body model,
+* so an operating point off balance is solved once more by source stepping
+if abs(out_cm - 0.9) > 0.1 | abs(out_dm) > 0.1 | abs(in_cm - out_cm) > 0.1
+  optran 1 0 1 0 10u 0
+  op
+  let out_cm = (v(outp) + v(outn)) / 2
+  let out_dm = v(outp) - v(outn)
+  let in_cm = (v(vinp) + v(vinn)) / 2
+end
+print out_cm out_dm in_cm > op.txt
 ac dec 20 10 1g
 wrdata loop_v.txt v(sensep) v(outp)
 alter vzp acmag=0

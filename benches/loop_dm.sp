@@ -35,8 +35,21 @@ izn 0 gaten dc 0 ac 0
 
 .control
 set num_threads=1
-save v(gatep) v(vinp) i(vzp) v(vdd)
+save v(gatep) v(vinp) i(vzp) v(vdd) v(outp) v(outn) v(vinn)
 op
+let out_cm = (v(outp) + v(outn)) / 2
+let out_dm = v(outp) - v(outn)
+let in_cm = (v(vinp) + v(vinn)) / 2
+* gmin stepping can land on a false solution of the sense resistors' body model,
+* so an operating point off balance is solved once more by source stepping
+if abs(out_cm - 0.9) > 0.1 | abs(out_dm) > 0.1 | abs(in_cm - out_cm) > 0.1
+  optran 1 0 1 0 10u 0
+  op
+  let out_cm = (v(outp) + v(outn)) / 2
+  let out_dm = v(outp) - v(outn)
+  let in_cm = (v(vinp) + v(vinn)) / 2
+end
+print out_cm out_dm in_cm > op.txt
 let high = v(vdd)
 set high = "$&high"
 ac dec 20 10 1g
@@ -48,8 +61,22 @@ alter izn acmag=-1
 ac dec 20 10 1g
 wrdata loop_i.txt i(vzp)
 
+* with the gates closed the operating point is taken from a power-up transient with a
+* 20 us supply ramp, which gmin stepping cannot always find at ss_cold
+optran 0 0 0 0.1u 300u 20u
 alter vfs dc=$high
 op
+let out_cm = (v(outp) + v(outn)) / 2
+let out_dm = v(outp) - v(outn)
+let in_cm = (v(vinp) + v(vinn)) / 2
+if abs(out_cm - 0.9) > 0.1 | abs(out_dm) > 0.1 | abs(in_cm - out_cm) > 0.1
+  optran 1 0 1 0 10u 0
+  op
+  let out_cm = (v(outp) + v(outn)) / 2
+  let out_dm = v(outp) - v(outn)
+  let in_cm = (v(vinp) + v(vinn)) / 2
+end
+print out_cm out_dm in_cm > op_settle.txt
 ac dec 20 10 1g
 wrdata loop_settle_i.txt i(vzp)
 alter vzp acmag=1

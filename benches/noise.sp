@@ -20,6 +20,19 @@ xdut vdd 0 inp inn outp outn vocm ibias fast_settle pipvane_afe
 .control
 set num_threads=1
 op
+let out_cm = (v(outp) + v(outn)) / 2
+let out_dm = v(outp) - v(outn)
+let in_cm = (v(xdut.vinp) + v(xdut.vinn)) / 2
+* gmin stepping can land on a false solution of the sense resistors' body model,
+* so an operating point off balance is solved once more by source stepping
+if abs(out_cm - 0.9) > 0.1 | abs(out_dm) > 0.1 | abs(in_cm - out_cm) > 0.1
+  optran 1 0 1 0 10u 0
+  op
+  let out_cm = (v(outp) + v(outn)) / 2
+  let out_dm = v(outp) - v(outn)
+  let in_cm = (v(xdut.vinp) + v(xdut.vinn)) / 2
+end
+print out_cm out_dm in_cm > op.txt
 ac dec 20 100 20k
 let gain = v(outp) - v(outn)
 wrdata gain.txt gain

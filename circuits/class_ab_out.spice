@@ -1,38 +1,54 @@
-.subckt class_ab_out vdd vss dna dnb dpa dpb outp outn
+.subckt class_ab_out vdd vss dna dnb dpa dpb outp outn casp casn vbp
 
-* outp source
-xmpda1 dna dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit, lvt keeps dna above 0.65 v at ss_cold, w=4 keeps the output v_sd,sat small at the 1.2 v peak from 1.62 v
-xmpda2 dna dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit, lvt keeps dna above 0.65 v at ss_cold, w=4 keeps the output v_sd,sat small at the 1.2 v peak from 1.62 v
-xmpoa1 outp dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit repeated, three of them set the 1.5 ratio
-xmpoa2 outp dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit repeated, three of them set the 1.5 ratio
-xmpoa3 outp dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit repeated, three of them set the 1.5 ratio
+* source mirrors
+* 2 diode and 3 output units a side for the 1.5 ratio. 12/8 lvt keeps the output
+* units saturated with 0.42 v of v_sd at the 1.2 v peak from 1.62 v and 85 c, where
+* shorter or narrower units lose their output resistance and raise the third harmonic
+xmpda1 dna dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpda2 dna dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpoa1 outp dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpoa2 outp dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpoa3 outp dna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpdb1 dnb dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpdb2 dnb dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpob1 outn dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpob2 outn dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpob3 outn dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* outp sink
-xmnda1 dpa dpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit, wide enough to hold dpa 0.3 v under the pmos pair source at ff_hot
-xmnda2 dpa dpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit, wide enough to hold dpa 0.3 v under the pmos pair source at ff_hot
-xmnoa1 outp dpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, 8 um long for output resistance, half the gds of an lvt unit
-xmnoa2 outp dpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, 8 um long for output resistance, half the gds of an lvt unit
-xmnoa3 outp dpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, 8 um long for output resistance, half the gds of an lvt unit
+* sink mirrors
+* lvt 2/16 in strong inversion: the long channel quarters their flicker noise against
+* 2/8, and the low threshold holds dpa 0.3 v under the pmos pair source at ff_hot.
+* the output units drain into the cascodes below
+xmnda1 dpa dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnda2 dpa dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnoa1 casp dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnoa2 casp dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnoa3 casp dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmndb1 dpb dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmndb2 dpb dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnob1 casn dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnob2 casn dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnob3 casn dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* outn source
-xmpdb1 dnb dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit, lvt keeps dnb above 0.65 v at ss_cold, w=4 keeps the output v_sd,sat small at the 1.2 v peak from 1.62 v
-xmpdb2 dnb dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit, lvt keeps dnb above 0.65 v at ss_cold, w=4 keeps the output v_sd,sat small at the 1.2 v peak from 1.62 v
-xmpob1 outn dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit repeated, three of them set the 1.5 ratio
-xmpob2 outn dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit repeated, three of them set the 1.5 ratio
-xmpob3 outn dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit repeated, three of them set the 1.5 ratio
+* sink cascodes
+* the nmos side has 0.6 v down to vss at the low peak, enough for a cascode, which
+* takes the sink mirrors' conductance out of the dc gain. the cmfb sink units share
+* them through casp and casn, and the width carries their 30 ua when the outputs start
+* near vdd
+xcasp outp vcn casp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcasn outn vcn casn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* outn sink
-xmndb1 dpb dpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit, wide enough to hold dpa 0.3 v under the pmos pair source at ff_hot
-xmndb2 dpb dpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit, wide enough to hold dpa 0.3 v under the pmos pair source at ff_hot
-xmnob1 outn dpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, 8 um long for output resistance, half the gds of an lvt unit
-xmnob2 outn dpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, 8 um long for output resistance, half the gds of an lvt unit
-xmnob3 outn dpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode unit repeated, 8 um long for output resistance, half the gds of an lvt unit
+* cascode bias
+xcasbias_p vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.5 ua bias unit
+xcasbias_n vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ narrow diode, about 0.85 v, which tracks the sink units' threshold
 
 * wire load
 cw_dna dna vss 5f
 cw_dnb dnb vss 5f
 cw_dpa dpa vss 5f
 cw_dpb dpb vss 5f
+cw_casp casp vss 3f
+cw_casn casn vss 3f
 cw_outp outp vss 10f
 cw_outn outn vss 10f
 .ends class_ab_out

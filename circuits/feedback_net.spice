@@ -47,10 +47,18 @@ xpr_n_n3 pr_n_n3 vgn pr_n_n2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12
 xpr_n_n4 outp vgn pr_n_n3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
 
 * fast settle switches
-xsettle_pn outn fast_settle vinp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt to conduct near 0.9 v at ss, l=0.5 for low leakage
-xsettle_pp outn settle_b vinp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ conducts where the nmos drops out, near 1 v
-xsettle_nn outp fast_settle vinn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt to conduct near 0.9 v at ss, l=0.5 for low leakage
-xsettle_np outp settle_b vinn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ conducts where the nmos drops out, near 1 v
+xsettle_pn settle_p fast_settle vinp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt to conduct near 0.9 v at ss, l=0.5 for low leakage
+xsettle_pp settle_p settle_b vinp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ conducts where the nmos drops out, near 1 v
+xsettle_nn settle_n fast_settle vinn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt to conduct near 0.9 v at ss, l=0.5 for low leakage
+xsettle_np settle_n settle_b vinn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ conducts where the nmos drops out, near 1 v
+
+* settle resistors
+* 300 kohm in series with each gate keeps the feedback factor near cf/(cin + cf) above
+* 50 khz with fast_settle high, so that loop crosses over where the normal one does.
+* a bare gate raised it towards 1, and the margin fell to 46 degrees at ff, 85 c and 1.62 v.
+* the charging time of cin + cf + cp stays near 5 us
+xsettle_rp outn settle_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
+xsettle_rn outp settle_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
 
 * switch drive
 xinvert_n settle_b fast_settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two gates
@@ -68,6 +76,8 @@ cw_pr_p_mid pr_p_mid vss 2f
 cw_pr_n_mid pr_n_mid vss 2f
 cw_fast_settle fast_settle vss 10f
 cw_settle_b settle_b vss 5f
+cw_settle_p settle_p vss 2f
+cw_settle_n settle_n vss 2f
 cw_vgp vgp vss 20f
 cw_vgn vgn vss 20f
 

@@ -9,7 +9,7 @@
 xinput vdd vss vinp vinn sn sp dna dnb dpa dpb ota_input
 xtailn vdd vss vinp vinn sn vbp wta_tail_n
 xtailp vdd vss vinp vinn sp vbn wta_tail_p
-xout vdd vss dna dnb dpa dpb outp outn class_ab_out
-xcmfb vdd vss outp outn sensep sensen vocm vbn vbp cmfb
+xout vdd vss dna dnb dpa dpb outp outn casp casn vbp class_ab_out
+xcmfb vdd vss outp outn casp casn sensep sensen vocm vbn vbp cmfb
 
 .ends ota_core

@@ -21,16 +21,17 @@ xnb7 dnb vinn sn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58
 xnb8 dnb vinn sn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * lvt pmos pair
-* 4 units of 50/0.4 a side. the short length holds v_sg under 0.5 v at ss_cold
-* for driver headroom
-xpa1 dpa vinp sp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpa2 dpa vinp sp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpa3 dpa vinp sp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpa4 dpa vinp sp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpb1 dpb vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpb2 dpb vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpb3 dpb vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpb4 dpb vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* 4 units of 25/1 a side. at l=1 the pair and its tail followers keep the 4:1 current
+* ratio against their different drain voltages, so the pmos pair carries what the
+* nmos pair does at every corner and the cmfb has little to absorb
+xpa1 dpa vinp sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpa2 dpa vinp sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpa3 dpa vinp sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpa4 dpa vinp sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpb1 dpb vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpb2 dpb vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpb3 dpb vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpb4 dpb vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * wire load
 cw_sn sn vss 15f

@@ -1,9 +1,9 @@
 .subckt wta_tail_p vdd vss vinp vinn sp vbn
 
 * followers
-* one 50/0.4 unit each, a quarter of one pair side, so a pair device carries 4x
-xfa y1 vinp sp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xfb y2 vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* one 25/1 unit each, a quarter of one pair side, so a pair device carries 4x
+xfa y1 vinp sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xfb y2 vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * follower loads
 * one nmos bias unit each, 0.5 ua

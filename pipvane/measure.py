@@ -68,6 +68,44 @@ def read_complex(path, signals):
     return frequency, [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(signals)]
 
 
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(path, names):
+    """Named values from lines 'name = number', as ngspice's print writes them."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            match = _FIGURE.match(line)
+            if not match or not _NUMBER.match(match.group(2)):
+                raise MeasureError(f"{path}:{number}: not a line 'name = number': {line.strip()[:60]}")
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    if not all(math.isfinite(values[name]) for name in names):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: values[name] for name in names}
+
+
+def check_operating_point(out_cm, out_dm, in_cm, vocm=0.9, window=0.1):
+    """Refuse an operating point that is not the amplifier's balanced one.
+
+    A balanced input must give both outputs near vocm and the OTA inputs
+    near the outputs; anything else is a latch or a false solution.
+    """
+    if abs(out_cm - vocm) > window:
+        raise MeasureError(f"false operating point: output common mode {out_cm:.4g} V")
+    if abs(out_dm) > window:
+        raise MeasureError(f"false operating point: outputs {out_dm:.4g} V apart")
+    if abs(in_cm - out_cm) > window:
+        raise MeasureError(f"false operating point: inputs at {in_cm:.4g} V, outputs at {out_cm:.4g} V")
+
+
 def worst(values, kind):
     """The worst of several figures: the lowest for kind 'min', the highest for 'max'."""
     values = [float(value) for value in values]
@@ -218,6 +256,49 @@ def settling_time(time, voltage, target, tolerance):
     if last + 1 >= len(time) - 2:
         raise MeasureError("the waveform enters the band only at its last points")
     return float(time[last + 1])
+
+
+def harmonics(time, voltage, frequency, start, periods=4, orders=range(2, 8)):
+    """Fundamental amplitude and the level of each harmonic in dB below it.
+
+    The window holds exactly `periods` periods from `start`, is resampled
+    evenly and taken through a periodic Hann window, so the fundamental
+    falls on bin `periods` and each harmonic on a multiple of it.
+    """
+    time = np.asarray(time, float)
+    voltage = np.asarray(voltage, float)
+    span = periods / frequency
+    if len(time) != len(voltage) or len(time) < 16:
+        raise MeasureError("waveform too short")
+    if start < time[0] or start + span > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:.4g} to {start + span:.4g} s lies outside the waveform")
+    inside = np.count_nonzero((time >= start) & (time <= start + span))
+    points = 64 * periods * (max(orders) + 1)
+    if inside < 8 * periods * (max(orders) + 1):
+        raise MeasureError(f"{inside} points in the window, too few for harmonic {max(orders)}")
+    grid = start + np.arange(points) * span / points
+    samples = np.interp(grid, time, voltage)
+    samples = samples - np.mean(samples)
+    window = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(points) / points)
+    power = np.abs(np.fft.rfft(samples * window)) ** 2
+
+    def tone(order):
+        centre = order * periods
+        return float(np.sum(power[centre - 1:centre + 2]))
+
+    fundamental = tone(1)
+    if fundamental <= 0 or fundamental < 0.5 * float(np.sum(power)):
+        raise MeasureError("the fundamental does not dominate the window")
+    amplitude = 4 * math.sqrt(fundamental / 1.5) / points
+    levels = {order: 10 * math.log10(max(tone(order), 1e-300) / fundamental) for order in orders}
+    return amplitude, levels
+
+
+def thd_db(levels):
+    """Total harmonic distortion in dB from harmonic levels in dB."""
+    if not levels:
+        raise MeasureError("no harmonics")
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels.values()))
 
 
 def figure(name, value, unit_scale=1.0):

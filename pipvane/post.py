@@ -18,6 +18,13 @@ def run_file(name):
     return os.path.join(folder, name)
 
 
+def operating_point(name="op.txt"):
+    """Check the operating point that a small-signal deck printed, and return it."""
+    values = measure.read_figures(run_file(name), ["out_cm", "out_dm", "in_cm"])
+    measure.check_operating_point(values["out_cm"], values["out_dm"], values["in_cm"])
+    return values
+
+
 def closed_loop(frequency, gain):
     magnitude = np.abs(gain)
     peak = int(np.argmax(magnitude))
@@ -44,6 +51,7 @@ def at_frequency(frequency, gain, target):
 
 
 def ac():
+    operating_point()
     frequency, (outp, outn) = measure.read_complex(run_file("ac.txt"), 2)
     gain = outp - outn
     f_low, f_high = closed_loop(frequency, gain)
@@ -65,15 +73,19 @@ def loop(prefix, name):
 
 
 def loop_dm():
+    operating_point()
+    operating_point("op_settle.txt")
     loop("loop", "pm_deg")
     loop("loop_settle", "pm_settle_deg")
 
 
 def loop_cm():
+    operating_point()
     loop("loop", "pm_deg")
 
 
 def noise():
+    operating_point()
     frequency, (gain,) = measure.read_complex(run_file("gain.txt"), 1)
     gain_1k = at_frequency(frequency, gain, 1e3)
     spectrum = measure.read_columns(run_file("onoise.txt"), 2)
@@ -140,12 +152,21 @@ def func():
     figure("vin_cm_release_v", float(np.interp(release, time, input_cm)))
 
 
+def thd():
+    time, (outp, outn) = measure.read_wave(run_file("thd.txt"), 2, end=5.1e-3)
+    amplitude, levels = measure.harmonics(time, outp - outn, 1e3, 1.074e-3)
+    print("harmonics, dB below the fundamental: "
+          + ", ".join(f"h{order} {level:.1f}" for order, level in levels.items()))
+    figure("out_vpp", 2 * amplitude)
+    figure("thd_db", measure.thd_db(levels))
+
+
 def swing():
     figure("gain_200", sine_gain("swing.txt", 200, 15e-3))
 
 
 BENCHES = {"ac": ac, "loop_dm": loop_dm, "loop_cm": loop_cm, "noise": noise,
-           "slew": slew, "func": func, "swing": swing}
+           "slew": slew, "func": func, "swing": swing, "thd": thd}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

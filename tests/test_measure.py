@@ -166,3 +166,67 @@ def test_truncated_waveform_fails():
 def test_short_row_fails():
     with pytest.raises(MeasureError, match="columns"):
         measure.read_wave(str(CASES / "short_row.txt"), 2)
+
+
+def distorted_sine(levels_db, phase=0.3):
+    time = np.sort(np.concatenate([np.linspace(0, 5.1e-3, 10201),
+                                   np.random.default_rng(7).uniform(0, 5.1e-3, 2000)]))
+    omega = 2 * np.pi * 1e3
+    voltage = 0.6 * np.sin(omega * time) + 0.01
+    for order, level in levels_db.items():
+        voltage = voltage + 0.6 * 10 ** (level / 20) * np.sin(order * omega * time + phase)
+    return time, voltage
+
+
+def test_known_harmonics():
+    time, voltage = distorted_sine({2: -70.0, 3: -60.0})
+    amplitude, levels = measure.harmonics(time, voltage, 1e3, 1.074e-3)
+    assert amplitude == pytest.approx(0.6, rel=1e-3)
+    assert levels[2] == pytest.approx(-70.0, abs=0.1)
+    assert levels[3] == pytest.approx(-60.0, abs=0.1)
+    assert levels[5] < -120
+    assert measure.thd_db(levels) == pytest.approx(10 * math.log10(1e-6 + 1e-7), abs=0.05)
+
+
+def test_doubled_harmonic_reads_six_db_higher():
+    time, voltage = distorted_sine({3: -60.0 + 20 * math.log10(2)})
+    _, levels = measure.harmonics(time, voltage, 1e3, 1.074e-3)
+    assert levels[3] == pytest.approx(-53.98, abs=0.1)
+
+
+def test_harmonic_window_past_the_end_fails():
+    time, voltage = distorted_sine({3: -60.0})
+    with pytest.raises(MeasureError, match="outside"):
+        measure.harmonics(time, voltage, 1e3, 2e-3)
+
+
+def test_sparse_waveform_fails():
+    time = np.linspace(0, 5.1e-3, 200)
+    with pytest.raises(MeasureError, match="too few"):
+        measure.harmonics(time, np.sin(2 * np.pi * 1e3 * time), 1e3, 1.074e-3)
+
+
+def test_operating_point_figures():
+    values = measure.read_figures(str(CASES / "balanced_op.txt"), ["out_cm", "out_dm", "in_cm"])
+    assert values["out_cm"] == pytest.approx(0.907462, rel=1e-6)
+    measure.check_operating_point(values["out_cm"], values["out_dm"], values["in_cm"])
+
+
+def test_garbled_operating_point_fails():
+    with pytest.raises(MeasureError, match=":2:"):
+        measure.read_figures(str(CASES / "garbled_op.txt"), ["out_cm", "out_dm", "in_cm"])
+
+
+def test_missing_operating_point_value_fails():
+    with pytest.raises(MeasureError, match="in_cm"):
+        measure.read_figures(str(CASES / "short_op.txt"), ["out_cm", "out_dm", "in_cm"])
+
+
+@pytest.mark.parametrize("out_cm, out_dm, in_cm, words", [
+    (1.70, 0.0, 1.70, "common mode"),
+    (0.90, 3.56, 0.90, "apart"),
+    (0.90, 0.0, 0.62, "inputs"),
+])
+def test_false_operating_point_refused(out_cm, out_dm, in_cm, words):
+    with pytest.raises(MeasureError, match=words):
+        measure.check_operating_point(out_cm, out_dm, in_cm)
