@@ -18,15 +18,22 @@ xdut vdd 0 inp inn outp outn vocm ibias fast_settle pipvane_afe
 
 .control
 set num_threads=1
+
+* the sense resistors' body model has false solutions at kilovolts, where gmin stepping can
+* land or overflow, so every node gets 1e16 ohm to ground, which steers the iteration and
+* moves the OTA inputs by under 0.1 mV
+option rshunt=1e16
 save v(outp) v(outn) v(xdut.vinp) v(xdut.vinn)
 op
 let out_cm = (v(outp) + v(outn)) / 2
 let out_dm = v(outp) - v(outn)
 let in_cm = (v(xdut.vinp) + v(xdut.vinn)) / 2
-* gmin stepping can land on a false solution of the sense resistors' body model,
-* so an operating point off balance is solved once more by source stepping
+* a balanced input must leave the outputs and inputs balanced. the shunt steers a few
+* mismatch samples to a false solution that plain gmin stepping avoids, so such an
+* operating point is solved once more with the shunt at 1e25 ohm, since ngspice
+* keeps the old value for rshunt=0
 if abs(out_cm - 0.9) > 0.1 | abs(out_dm) > 0.1 | abs(in_cm - out_cm) > 0.1
-  optran 1 0 1 0 10u 0
+  option rshunt=1e25
   op
   let out_cm = (v(outp) + v(outn)) / 2
   let out_dm = v(outp) - v(outn)

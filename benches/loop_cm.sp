@@ -14,8 +14,9 @@ rsn sn inn 1k
 clp outp 0 10p
 cln outn 0 10p
 
-* the top level of pipvane_afe, opened between the outputs and the cmfb's sense taps
-xcore vdd 0 vinp vinn outp outn sensep sensen vocm vbn vbp ota_core
+* the top level of pipvane_afe, opened at the ota outputs, through which every
+* common-mode loop passes: the cmfb and the input pairs' own path through the feedback network
+xcore vdd 0 vinp vinn corep coren outp outn vocm vbn vbp ota_core
 xfeedback vdd 0 inp inn vinp vinn outp outn fast_settle vgp vgn feedback_net
 xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
 cw_vinp vinp 0 15f
@@ -28,22 +29,29 @@ cw_vgp vgp 0 15f
 cw_vgn vgn 0 15f
 
 * middlebrook injection, common mode
-vzp sensep outp dc 0 ac 1
-vzn sensen outn dc 0 ac 1
-izp 0 sensep dc 0 ac 0
-izn 0 sensen dc 0 ac 0
+vzp outp corep dc 0 ac 1
+vzn outn coren dc 0 ac 1
+izp 0 outp dc 0 ac 0
+izn 0 outn dc 0 ac 0
 
 .control
 set num_threads=1
-save v(sensep) v(outp) v(outn) v(vinp) v(vinn) i(vzp)
+
+* the sense resistors' body model has false solutions at kilovolts, where gmin stepping can
+* land or overflow, so every node gets 1e16 ohm to ground, which steers the iteration and
+* moves the OTA inputs by under 0.1 mV
+option rshunt=1e16
+save v(outp) v(outn) v(corep) v(coren) v(vinp) v(vinn) i(vzp) i(vzn)
 op
 let out_cm = (v(outp) + v(outn)) / 2
 let out_dm = v(outp) - v(outn)
 let in_cm = (v(vinp) + v(vinn)) / 2
-* gmin stepping can land on a false solution of the sense resistors' body model,
-* so an operating point off balance is solved once more by source stepping
+* a balanced input must leave the outputs and inputs balanced. the shunt steers a few
+* mismatch samples to a false solution that plain gmin stepping avoids, so such an
+* operating point is solved once more with the shunt at 1e25 ohm, since ngspice
+* keeps the old value for rshunt=0
 if abs(out_cm - 0.9) > 0.1 | abs(out_dm) > 0.1 | abs(in_cm - out_cm) > 0.1
-  optran 1 0 1 0 10u 0
+  option rshunt=1e25
   op
   let out_cm = (v(outp) + v(outn)) / 2
   let out_dm = v(outp) - v(outn)
@@ -51,12 +59,12 @@ if abs(out_cm - 0.9) > 0.1 | abs(out_dm) > 0.1 | abs(in_cm - out_cm) > 0.1
 end
 print out_cm out_dm in_cm > op.txt
 ac dec 20 10 1g
-wrdata loop_v.txt v(sensep) v(outp)
+wrdata loop_v.txt v(outp) v(outn) v(corep) v(coren)
 alter vzp acmag=0
 alter vzn acmag=0
 alter izp acmag=1
 alter izn acmag=1
 ac dec 20 10 1g
-wrdata loop_i.txt i(vzp)
+wrdata loop_i.txt i(vzp) i(vzn)
 .endc
 .end

@@ -35,15 +35,22 @@ izn 0 gaten dc 0 ac 0
 
 .control
 set num_threads=1
-save v(gatep) v(vinp) i(vzp) v(vdd) v(outp) v(outn) v(vinn)
+
+* the sense resistors' body model has false solutions at kilovolts, where gmin stepping can
+* land or overflow, so every node gets 1e16 ohm to ground, which steers the iteration and
+* moves the OTA inputs by under 0.1 mV
+option rshunt=1e16
+save v(gatep) v(gaten) v(vinp) v(vinn) i(vzp) i(vzn) v(vdd) v(outp) v(outn)
 op
 let out_cm = (v(outp) + v(outn)) / 2
 let out_dm = v(outp) - v(outn)
 let in_cm = (v(vinp) + v(vinn)) / 2
-* gmin stepping can land on a false solution of the sense resistors' body model,
-* so an operating point off balance is solved once more by source stepping
+* a balanced input must leave the outputs and inputs balanced. the shunt steers a few
+* mismatch samples to a false solution that plain gmin stepping avoids, so such an
+* operating point is solved once more with the shunt at 1e25 ohm, since ngspice
+* keeps the old value for rshunt=0
 if abs(out_cm - 0.9) > 0.1 | abs(out_dm) > 0.1 | abs(in_cm - out_cm) > 0.1
-  optran 1 0 1 0 10u 0
+  option rshunt=1e25
   op
   let out_cm = (v(outp) + v(outn)) / 2
   let out_dm = v(outp) - v(outn)
@@ -53,37 +60,31 @@ print out_cm out_dm in_cm > op.txt
 let high = v(vdd)
 set high = "$&high"
 ac dec 20 10 1g
-wrdata loop_v.txt v(gatep) v(vinp)
+wrdata loop_v.txt v(gatep) v(gaten) v(vinp) v(vinn)
 alter vzp acmag=0
 alter vzn acmag=0
 alter izp acmag=1
 alter izn acmag=-1
 ac dec 20 10 1g
-wrdata loop_i.txt i(vzp)
+wrdata loop_i.txt i(vzp) i(vzn)
 
-* with the gates closed the operating point is taken from a power-up transient with a
-* 20 us supply ramp, which gmin stepping cannot always find at ss_cold
-optran 0 0 0 0.1u 300u 20u
+* with the gates closed the operating point is taken from a 300 us transient after the
+* supplies step on, which gmin stepping cannot always find at ss_cold. a ramped start
+* failed on the extracted core with too small a time step
+optran 0 0 0 0.1u 300u 0
 alter vfs dc=$high
 op
 let out_cm = (v(outp) + v(outn)) / 2
 let out_dm = v(outp) - v(outn)
 let in_cm = (v(vinp) + v(vinn)) / 2
-if abs(out_cm - 0.9) > 0.1 | abs(out_dm) > 0.1 | abs(in_cm - out_cm) > 0.1
-  optran 1 0 1 0 10u 0
-  op
-  let out_cm = (v(outp) + v(outn)) / 2
-  let out_dm = v(outp) - v(outn)
-  let in_cm = (v(vinp) + v(vinn)) / 2
-end
 print out_cm out_dm in_cm > op_settle.txt
 ac dec 20 10 1g
-wrdata loop_settle_i.txt i(vzp)
+wrdata loop_settle_i.txt i(vzp) i(vzn)
 alter vzp acmag=1
 alter vzn acmag=-1
 alter izp acmag=0
 alter izn acmag=0
 ac dec 20 10 1g
-wrdata loop_settle_v.txt v(gatep) v(vinp)
+wrdata loop_settle_v.txt v(gatep) v(gaten) v(vinp) v(vinn)
 .endc
 .end

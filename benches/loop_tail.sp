@@ -12,6 +12,7 @@ xtp vdd vss vinp vinn sp vbn wta_tail_p
 xout vdd vss dna dnb dpa dpb outp outn casp casn vbp class_ab_out
 voutp outp vss 0.9
 voutn outn vss 0.9
+.include loop_tail_loads.spice
 .ends
 
 vdd vdd 0 {vdd}

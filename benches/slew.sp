@@ -19,8 +19,8 @@ xdut vdd 0 inp inn outp outn vocm ibias fast_settle pipvane_afe
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(xdut.xcore.sn) v(xdut.xcore.sp)
 tran 5n 60u 0 10n
-wrdata slew.txt v(outp) v(outn)
+wrdata slew.txt v(outp) v(outn) v(xdut.xcore.sn) v(xdut.xcore.sp)
 .endc
 .end

@@ -41,14 +41,4 @@ xcasn outn vcn casn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=
 * cascode bias
 xcasbias_p vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.5 ua bias unit
 xcasbias_n vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ narrow diode, about 0.85 v, which tracks the sink units' threshold
-
-* wire load
-cw_dna dna vss 5f
-cw_dnb dnb vss 5f
-cw_dpa dpa vss 5f
-cw_dpb dpb vss 5f
-cw_casp casp vss 3f
-cw_casn casn vss 3f
-cw_outp outp vss 10f
-cw_outn outn vss 10f
 .ends class_ab_out

@@ -4,20 +4,21 @@
 * with its gates at 0.9 v runs out of headroom at ss_cold. vbn is not used here.
 
 * common-mode sense, from kelvin taps that the top level joins to the outputs
-* six 5 mohm pieces a side make 30 mohm. the caps put the cm loop zero near the crossover,
+* six 5 mohm pieces a side make 30 mohm, each at the length that the
+* kit's serpentine generator draws. the caps put the cm loop zero near the crossover,
 * with the bottom plate on the low-impedance output
-xrp1 sensep rp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=678
-xrp2 rp1 rp2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=678
-xrp3 rp2 rp3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=678
-xrp4 rp3 rp4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=678
-xrp5 rp4 rp5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=678
-xrp6 rp5 sense vss sky130_fd_pr__res_xhigh_po w=0.35 l=678
-xrn1 sensen rn1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=678
-xrn2 rn1 rn2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=678
-xrn3 rn2 rn3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=678
-xrn4 rn3 rn4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=678
-xrn5 rn4 rn5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=678
-xrn6 rn5 sense vss sky130_fd_pr__res_xhigh_po w=0.35 l=678
+xrp1 sensep rp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=677.99
+xrp2 rp1 rp2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=677.99
+xrp3 rp2 rp3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=677.99
+xrp4 rp3 rp4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=677.99
+xrp5 rp4 rp5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=677.99
+xrp6 rp5 sense vss sky130_fd_pr__res_xhigh_po w=0.35 l=677.99
+xrn1 sensen rn1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=677.99
+xrn2 rn1 rn2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=677.99
+xrn3 rn2 rn3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=677.99
+xrn4 rn3 rn4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=677.99
+xrn5 rn4 rn5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=677.99
+xrn6 rn5 sense vss sky130_fd_pr__res_xhigh_po w=0.35 l=677.99
 xcp sense sensep sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcn sense sensen sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
@@ -56,21 +57,4 @@ xmnsp1 sinkp fold vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 p
 xmnsp2 sinkp fold vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnsn1 sinkn fold vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnsn2 sinkn fold vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire load
-cw_sense sense vss 5f
-cw_rp1 rp1 vss 2f
-cw_rp2 rp2 vss 2f
-cw_rp3 rp3 vss 2f
-cw_rp4 rp4 vss 2f
-cw_rp5 rp5 vss 2f
-cw_rn1 rn1 vss 2f
-cw_rn2 rn2 vss 2f
-cw_rn3 rn3 vss 2f
-cw_rn4 rn4 vss 2f
-cw_rn5 rn5 vss 2f
-cw_tail tail vss 3f
-cw_dref dref vss 5f
-cw_dsense dsense vss 3f
-cw_fold fold vss 5f
 .ends cmfb

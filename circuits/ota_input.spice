@@ -32,13 +32,4 @@ xpb1 dpb vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.
 xpb2 dpb vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xpb3 dpb vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xpb4 dpb vinn sp vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-
-* wire load
-cw_sn sn vss 15f
-cw_sp sp vss 15f
-cw_dna dna vss 10f
-cw_dnb dnb vss 10f
-cw_dpa dpa vss 10f
-cw_dpb dpb vss 10f
-
 .ends

@@ -23,10 +23,4 @@ xdb sn y2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * the winning pair device nears triode and adds phase at sn
 xca y1 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcb y2 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-
-* wire load
-cw_sn sn vss 10f
-cw_y1 y1 vss 3f
-cw_y2 y2 vss 3f
-
 .ends

@@ -20,10 +20,4 @@ xdb sp y2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12
 * returned to vdd like the driver sources. bottom plate on vdd
 xca y1 vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcb y2 vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
-* wire load
-cw_sp sp vss 10f
-cw_y1 y1 vss 3f
-cw_y2 y2 vss 3f
-
 .ends

@@ -1,102 +1,343 @@
-Crossing runs
-=============
+Crossing and mismatch runs
+==========================
 
-The crossings of the specification's ranges are run outside CI by ``make crossings``, which runs the benches of crossings/pipvane_crossings.toml on the schematic netlists. The passives corners ss_cold_lowpass and ff_hot_highpass set each process against the opposite passives. The figures below are from that command on 2026-12-25, on the schematic.
-
-rail_high releases both outputs from above vdd with fast_settle high, after a 300 uA bench current has held them there for 20 us, and reads the output common mode 230 to 280 us later. func is the whole-circuit bench of the main configuration, from every node at 0 V.
+The crossings of the specification's ranges are run outside CI by ``make crossings``, which runs every block's shortest bench from crossings/pipvane_crossings.toml at seven corners. The corners ss_cold_lowpass and ff_hot_highpass set each process against the opposite passives. The OTA core is simulated as its extracted layout, and feedback_net and bias_dist as schematics with estimated wire loads. The figures below are from that command on 2026-12-25, after the last change to the circuits, the layout and the benches, and every row of the crossing configuration was met at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Process, supply, temperature, passives
-     - rail_high common mode (V)
-     - func gain (V/V)
-     - func startup (us)
    * - tt
      - tt, 1.8 V, 27 C, nominal
-     - 0.901
-     - 3.954
-     - 33.6
    * - ss_cold
      - ss, 1.62 V, -40 C, high
-     - 0.908
-     - 3.948
-     - 45.3
    * - ff_hot
      - ff, 1.98 V, 85 C, low
-     - 0.878
-     - 3.955
-     - 22.3
    * - ss_hot
      - ss, 1.62 V, 85 C, high
-     - 0.905
-     - 3.939
-     - 42.6
    * - ff_hot_low
      - ff, 1.62 V, 85 C, low
-     - 0.904
-     - 3.929
-     - 27.7
    * - ss_cold_lowpass
      - ss, 1.62 V, -40 C, low
-     - 0.908
-     - 3.944
-     - 31.3
    * - ff_hot_highpass
      - ff, 1.98 V, 85 C, high
-     - 0.878
-     - 3.959
-     - 31.8
 
-The block benches pseudo_r and gate run at the same corners. pseudo_r sweeps the far end of one pseudo-resistor with its OTA end held at 0.9 V and its gates biased by bias_dist. gate measures one fast-settle gate with 1 mV across it, from 0 to 1.0 V.
+Whole circuit
+-------------
+
+ac and thd start from an operating point and from a power-up respectively, and func is the whole-circuit bench of the main configuration, from every node at 0 V. The crossing configuration holds the gain at 1 kHz within 1% of 4 (3.96 to 4.04 V/V), tighter than the specification's 2%.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - R_pr (Gohm)
-     - current at +0.3 V (pA)
-     - current at -0.3 V (pA)
-     - R_TG, worst from 0 to 1.0 V (kohm)
+     - gain at 1 kHz, ac (V/V)
+     - gain from power-up, func (V/V)
+     - upper corner (kHz)
+     - lower corner (Hz)
+     - THD, thd (dB)
+     - noise (uVrms)
    * - tt
+     - 3.9897
+     - 3.9795
+     - 357
+     - 3.92
+     - -84.7
+     - 10.30
+   * - ss_cold
+     - 3.9853
+     - 3.9782
+     - 355
+     - 3.15
+     - -82.6
+     - 9.49
+   * - ff_hot
+     - 3.9900
+     - 3.9798
+     - 359
+     - 4.31
+     - -82.6
+     - 10.80
+   * - ss_hot
+     - 3.9843
+     - 3.9770
+     - 296
+     - 2.35
+     - -76.5
+     - 10.72
+   * - ff_hot_low
+     - 3.9872
+     - 3.9751
+     - 317
+     - 4.23
+     - -73.4
+     - 11.13
+   * - ss_cold_lowpass
+     - 3.9840
+     - 3.9751
+     - 360
+     - 4.01
+     - -81.6
+     - 10.23
+   * - ff_hot_highpass
+     - 3.9904
+     - 3.9824
+     - 352
+     - 3.39
+     - -85.1
+     - 10.22
+
+The lowest THD margin is at ff, 1.62 V, 85 C, where the PMOS devices on each output keep 0.42 V at the 1.2 V peak.
+
+Stability and large signals
+---------------------------
+
+loop_dm opens the differential loop at the OTA inputs, with fast_settle low (pm_dm) and high (pm_settle). loop_cm opens the common-mode loop at the OTA outputs. slew steps the output by 1.2 V differential through a 100 ns input edge, and the tail settling time is how long the WTA tail nodes take to return within 2 mV of their final level after each edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_dm (deg)
+     - pm_settle (deg)
+     - pm_cm (deg)
+     - slew (V/us)
+     - tail settling (us)
+     - startup (us)
+   * - tt
+     - 82.5
+     - 60.6
+     - 74.4
+     - 1.16
+     - 1.31
+     - 38.6
+   * - ss_cold
+     - 84.0
+     - 68.6
+     - 71.9
+     - 0.88
+     - 1.68
+     - 48.3
+   * - ff_hot
+     - 81.6
+     - 54.3
+     - 78.5
+     - 1.07
+     - 1.41
+     - 29.6
+   * - ss_hot
+     - 83.0
+     - 63.6
+     - 73.3
+     - 0.94
+     - 2.12
+     - 48.4
+   * - ff_hot_low
+     - 82.3
+     - 54.0
+     - 71.4
+     - 0.93
+     - 1.83
+     - 32.6
+   * - ss_cold_lowpass
+     - 84.1
+     - 61.6
+     - 72.1
+     - 0.90
+     - 1.53
+     - 32.6
+   * - ff_hot_highpass
+     - 81.6
+     - 62.8
+     - 77.3
+     - 1.03
+     - 1.45
+     - 43.5
+
+Blocks
+------
+
+bias loads the vbn and vbp lines of bias_dist with the core's unit devices after a power-up. pseudo_r sweeps the far end of one pseudo-resistor with its OTA end held at 0.9 V and its gates biased by bias_dist. gate measures one fast-settle path, its transmission gate and 300 kohm in series, with 1 mV across it, from 0 to 1.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vbn unit (uA)
+     - vbp unit (uA)
+     - R_pr (Gohm)
+     - at +0.3 V (pA)
+     - at -0.3 V (pA)
+     - R_TG (kohm)
+   * - tt
+     - 0.508
+     - 0.501
      - 17.4
      - 2.85
      - 2.30
-     - 19.9
+     - 315
    * - ss_cold
+     - 0.508
+     - 0.487
      - 19.0
      - 2.01
      - 1.92
-     - 81.9
+     - 421
    * - ff_hot
+     - 0.509
+     - 0.510
      - 16.7
      - 2.88
      - 3.46
-     - 10.5
+     - 261
    * - ss_hot
+     - 0.508
+     - 0.498
      - 23.5
      - 1.84
      - 2.57
-     - 49.0
+     - 388
    * - ff_hot_low
+     - 0.509
+     - 0.499
      - 16.9
      - 2.90
      - 3.42
-     - 24.7
+     - 275
    * - ss_cold_lowpass
+     - 0.508
+     - 0.487
      - 19.0
      - 2.01
      - 1.92
-     - 81.9
+     - 332
    * - ff_hot_highpass
+     - 0.509
+     - 0.510
      - 16.7
      - 2.88
      - 3.46
-     - 10.5
+     - 349
 
-R_pr stays inside its 6.4 to 100 Gohm window, and the current at full swing stays more than 270 times under the 0.94 nA that Cf carries at 200 Hz. R_TG at its worst, 82 kohm at ss_cold, gives R_TG (Cin + Cf + Cp) of about 1.2 us with Cp = 2 pF.
+R_pr stays inside its 6.4 to 100 Gohm window. R_TG at its worst, 421 kohm at ss_cold, gives R_TG (Cin + Cf + Cp) of about 6 us with Cp = 2 pF, against 13 us.
 
-The first run of these crossings gave a whole-circuit gain of 3.919 V/V at ff_hot_low, below the specification's 3.92, because the PMOS output devices ran out of V_SD at the 1.2 V peak from 1.62 V. The PMOS mirror units were widened from w=2 to w=4, and the table is from the run after that change.
+Rails, release and resettle
+---------------------------
 
-Not run yet: the resettle after an overload at ss_cold, which needs the settle logic, and the shortest benches of the OTA core's own blocks at these corners.
+rail_high pushes both outputs above vdd with 300 uA for 20 us, with fast_settle high, and reads the output common mode 230 to 280 us after release. resettle powers up, releases, drives a 1.2 V differential overload (four times full scale) from 120 to 280 us, and asserts fast_settle again from 300 to 364 us from a bench source with 10 ns edges. It reads the OTA inputs' common mode when the gates open, and the outputs' common mode and differential offset 86 to 136 us later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - release from vdd, rail_high (V)
+     - OTA inputs at release, func (V)
+     - overload output (V)
+     - OTA inputs at resettle (V)
+     - outputs after resettle (V)
+     - offset after resettle (mV)
+   * - tt
+     - 0.908
+     - 0.913
+     - 1.78
+     - 0.908
+     - 0.908
+     - 0.002
+   * - ss_cold
+     - 0.910
+     - 0.924
+     - 1.56
+     - 0.911
+     - 0.910
+     - 0.000
+   * - ff_hot
+     - 0.903
+     - 0.904
+     - 1.93
+     - 0.903
+     - 0.903
+     - 0.016
+   * - ss_hot
+     - 0.910
+     - 0.924
+     - 1.56
+     - 0.910
+     - 0.910
+     - 0.013
+   * - ff_hot_low
+     - 0.910
+     - 0.911
+     - 1.54
+     - 0.910
+     - 0.910
+     - 0.018
+   * - ss_cold_lowpass
+     - 0.910
+     - 0.911
+     - 1.56
+     - 0.910
+     - 0.910
+     - 0.000
+   * - ff_hot_highpass
+     - 0.903
+     - 0.915
+     - 1.94
+     - 0.902
+     - 0.903
+     - 0.016
+
+Mismatch
+--------
+
+``make mismatch`` runs ac, loop_dm, loop_cm, noise and rejection at tt over 16 fixed mismatch seeds, with the extracted core. rejection drives the inputs differentially, then in common mode, then the supply, and prints CMRR and PSRR at 1 kHz. The ranges below are the lowest and highest of the 16 samples, from that command on 2026-12-25. Every sample found a balanced operating point and printed its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+     - Sigma
+   * - gain at 1 kHz (V/V)
+     - 3.9866
+     - 3.9915
+     - 0.0011
+   * - upper corner (kHz)
+     - 350
+     - 383
+     - 10
+   * - lower corner (Hz)
+     - 3.20
+     - 4.20
+     - 0.29
+   * - output common mode at the operating point (V)
+     - 0.894
+     - 0.919
+     - 0.0072
+   * - pm_dm (deg)
+     - 82.2
+     - 82.6
+     - 0.13
+   * - pm_settle (deg)
+     - 60.3
+     - 61.3
+     - 0.30
+   * - pm_cm (deg)
+     - 68.9
+     - 81.4
+     - 4.2
+   * - noise (uVrms)
+     - 9.62
+     - 10.33
+     - 0.20
+   * - CMRR at 1 kHz (dB)
+     - 69.9
+     - 97.6
+     - 8.8
+   * - PSRR at 1 kHz (dB)
+     - 75.6
+     - 113.9
+     - 10.2
+
+The common-mode margin spreads more than the differential one, because the CMFB error pair's offset moves its WTA tail's current, and with it the CM loop's crossover from 266 to 345 kHz.

@@ -90,3 +90,73 @@ Second reading of the plan
      - serious
      - A loop-gain bench for each tail at quiescent and at peak current, with the loop opened at the active driver gate.
      - loop_tail at every corner (rows pm_tail_n and pm_tail_p, at least 45 degrees)
+
+Review of the first cut
+-----------------------
+
+The first cut was measured again at schematic level before the core was drawn. The first two cases are defects, and the last three buy margin. Figures are from the benches named, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC1
+     - A 1 kHz sine at 1.2 Vpp differential output after a power-up gave THD of -55.8 dB at ff, 1.62 V, 85 C and -59.5 dB at ss, 1.62 V, 85 C. The CMFB source units left saturation at the 1.2 V peak, where the PMOS devices on each output keep 0.42 V.
+     - serious
+     - Class-AB source units of 12/8 and CMFB source units of 6/8, both lvt.
+     - thd at every corner (row thd_transistor, -70 dB), and at every crossing in make crossings
+   * - RC2
+     - An AC run with 16 mismatch samples at tt stopped on an overflow in a res_xhigh_po body expression in one sample, and converged to a dead amplifier in another. A false operating point printed figures.
+     - serious
+     - The small-signal benches put 1e16 ohm from every node to ground before the operating point, which steers gmin stepping clear of the false solutions, and their post scripts refuse an operating point that is off balance. The settle-mode operating point comes from a transient after the supplies step on.
+     - ac, loop_dm, loop_cm, noise and rejection at every corner; make mismatch over 16 seeds at tt
+   * - RC3
+     - The output common mode at ff_hot had a mean of 0.878 V, so the 3-sigma edge of 16 seeds was 16.5 mV from the limit. The CMFB absorbed the difference between the two pairs' mirrored currents, which spread by 36% over the corners.
+     - moderate
+     - A PMOS pair and tail followers of 25/1 hold their current ratio, so the two pairs' currents track, and the cascoded sinks raise the CM loop gain. The target is mean and 3 sigma within 30 mV of 0.9 V.
+     - cm with 16 seeds at every corner (row vocm, 50 mV). With the core extracted, mean and 3 sigma lie between 0.879 and 0.930 V in CI, so the aim of 30 mV is missed by 0.3 mV at ss_cold, where the mean is 10 mV high. The NMOS pair still carries about 10% more than the PMOS pair, and the CMFB absorbs the difference
+   * - RC4
+     - The noise was 13.0 uVrms at tt, mostly flicker noise of NMOS devices in the class-AB mirrors, the input stage and the CMFB sink units, against an aim of 10 uVrms.
+     - moderate
+     - Class-AB sink mirrors of lvt 2/16 and CMFB sink units of lvt 4/16, both in strong inversion, which quarters their flicker noise against 8 um devices.
+     - noise at every corner and crossing. The aim of 10 uVrms is not reached at every corner: with the core extracted the noise is 10.30 uVrms at tt, 9.49 at ss_cold and 10.80 at ff_hot, and up to 11.13 at ff, 1.62 V, 85 C (make crossings). The largest remaining share is the flicker noise of the NMOS input pair, whose area is held by the noise gain that a larger input capacitance brings
+   * - RC5
+     - The worst 1 kHz gain was 3.957 V/V at the corners and 3.929 V/V at ff, 85 C, 1.62 V, about 1% from the limit, and the drawn core's input capacitance lowers the feedback factor further.
+     - moderate
+     - NMOS cascodes on both outputs, shared by the class-AB and CMFB sink units, and longer PMOS output units, so that the gain stays within 1% of 4 at every corner and crossing.
+     - gain_1k and function at every corner; ac and func at every crossing, held at 3.96 to 4.04 V/V in the crossing configuration. With the core extracted, the gain at 1 kHz is 3.984 to 3.990 V/V and the gain from power-up 3.975 to 3.982 V/V over the seven crossings
+
+Plan for layout, logic, model and datasheet
+-------------------------------------------
+
+A second review of the plan found these cases for the drawn core. Its cases on the settle logic (the wait before ready and its single definition) belong to the logic, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - loop_tail builds its own stage from the core's sub-blocks, so the drawn core's layout replaces nothing there, and once the drawn blocks lose their wire loads its rows run on a bare schematic.
+     - serious
+     - loop_tail keeps its wire loads in a file of its own, and its rows are labelled schematic. Tail stability on the extracted core is shown by the tail nodes' settling in the slew step at peak tail current.
+     - loop_tail (rows pm_tail_n and pm_tail_p, schematic); slew (row tail_settle, 5 us) on the extracted core
+   * - DR13
+     - The fast-settle budget is R_TG (Cin + Cf + Cp) of at most 13 us, so R_TG of at most 0.9 Mohm from 0 to 1.0 V at ss_cold and 1.62 V, and the gate bench ran only outside CI.
+     - moderate
+     - The gate bench and its row are in the main configuration.
+     - gate at every corner (row gate_on, 900 kohm)
+   * - DR14
+     - No bench printed CMRR or PSRR, so the mismatch figures had no run behind them.
+     - moderate
+     - A bench that injects differential, common-mode and supply signals and prints CMRR and PSRR at 1 kHz.
+     - rejection in make mismatch, 16 seeds at tt

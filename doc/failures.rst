@@ -44,3 +44,50 @@ Gain at ff, 85 C and 1.62 V
 ---------------------------
 
 The whole-circuit bench gave 3.919 V/V at ff, 85 C and 1.62 V, a crossing outside CI, against the specification's 3.92. At 1.62 V the PMOS output devices (pfet_01v8_lvt, w=2, l=4) kept only about 0.4 V of V_SD at the 1.2 V peak, so the output resistance fell over the top of the swing. The PMOS mirror units are now w=4, l=4, which lowers their saturation voltage, and the gain there is 3.929 V/V. The phase margin with fast_settle high, which the wider diode's pole could have moved, stays at 57.6 degrees or more.
+
+Distortion at low supply and 85 C
+---------------------------------
+
+A 1 kHz sine at 1.2 Vpp differential output gave THD of -55.8 dB at ff, 1.62 V, 85 C and -59.5 dB at ss, 1.62 V, 85 C, with the third harmonic dominant, against -78 dB at tt (bench thd, schematic). At the 1.2 V peak the PMOS devices on each output keep 0.42 V of V_SD. A transient probe of the operating point at ff, 1.62 V, 85 C showed the CMFB source units (pfet_01v8_lvt, w=1, l=8, 0.5 uA each) with a saturation voltage of 0.43 V, so they entered triode and their conductance rose from 8.8 nS to 207 nS a unit. The class-AB source units (w=4, l=4) rose from 31 nS to 121 nS for three units. A DC survey of single lvt PMOS units at 1 uA found that 12/8 rises only from 16.8 nS to 40.2 nS between 0.9 V and 1.2 V at that crossing.
+
+Fix: the class-AB source units are 12/8 and the CMFB source units 6/8, two an output. The thd bench gives -73.4 dB at ff, 1.62 V, 85 C and -76.5 dB at ss, 1.62 V, 85 C on the schematic, and a row of the project's own holds -70 dB at every corner.
+
+Upper-rail latch through the sink cascodes
+------------------------------------------
+
+The first cascoded version ran the CMFB sink units through the class-AB sink cascodes, which were nfet_01v8_lvt w=10, l=0.5 under a 0.78 V gate at ff_hot. With fast_settle high and the outputs near vdd, the NMOS pair delivered 15.6 uA into each output, and the cascode held casp at 0.25 V, so the two CMFB sink units (w=1, l=8) ran in triode at 6.4 uA each and the outputs stayed at 1.80 V. A later attempt with lvt w=1, l=16 sink units and the sinks straight on the outputs latched at 1.70 V at ff_hot in the bench rail_high for the same reason. These runs were on scratch copies of the schematic.
+
+Fix: the cascodes are w=20, l=0.5, and the CMFB fold diode and sink units are nfet_01v8_lvt w=4, l=16, which still pull each output down from vdd through the cascode. rail_high returns to 0.903 to 0.910 V at tt, ss_cold and ff_hot.
+
+False operating points of the sense resistors
+---------------------------------------------
+
+With lvt sink mirrors, the noise bench at tt converged by gmin stepping to a solution with the CMFB sense node at -15.8 kV and printed 1.5e6 uVrms. The body expression of res_xhigh_po multiplies its resistance by 1.12 - 0.12 sqrt(1 + (1.3 V Efac)^2), which goes negative for several kilovolts across a 678 um piece, so such solutions exist. In the loop bench at ss_cold, gmin stepping in the settle-mode operating point overflowed the same expression (1.2e187) and ngspice reported an error.
+
+Fix: every small-signal bench sets 1e16 ohm from every node to ground (ngspice's rshunt) before its operating point, which steers gmin stepping clear of those solutions and moves the OTA inputs by under 0.1 mV. The shunt in turn steers a few mismatch samples to a false solution that plain gmin stepping avoids (2 of 16 at tt in ac, loop_dm, noise and rejection), so an operating point that is off balance is solved once more with the shunt at 1e25 ohm, because ngspice keeps the old value when rshunt is set to 0. Source stepping, tried first as the second attempt, failed outright at ss_cold on the extracted core, and gmin stepping without the shunt overflowed the body expression in one of 16 mismatch samples of loop_cm. In both cases ngspice reports an error, which voids the run. The benches print their operating point's common modes, and their post scripts refuse one whose outputs are more than 0.1 V from 0.9 V or from each other, or whose OTA inputs are more than 0.1 V from the outputs, so that a false operating point never prints a figure. With fast_settle high, loop_dm takes its operating point from a 300 us transient after the supplies step on (ngspice's optran), which reaches the state that a power-up does. Gmin stepping with the shunt gave a false settle-mode operating point in 3 of 16 mismatch samples, and a ramped start of the transient failed on the extracted core with too small a time step.
+
+Longer input pairs raised the noise
+-----------------------------------
+
+NMOS input units of 40/1 and 20/1 were tried to reduce flicker noise and the pair's drain-voltage sensitivity. 40/1 raised the input capacitance, and with it the noise gain, so the integrated noise rose from 13.0 to 13.6 uVrms at tt. 20/1 has the area of 40/0.5 but the flicker parameters of the longer bin gave 5.2 uVrms for the pair against 4.6 uVrms. Both were scratch runs of the noise bench on the schematic. The NMOS pair stays at 40/0.5. The PMOS pair is 25/1, where the longer channel holds its 4:1 ratio to the tail followers against their different drain voltages, so the PMOS pair's quiescent current spreads by about 15% over the corners instead of 36%.
+
+Settle-mode margin with the larger mirrors
+------------------------------------------
+
+The larger class-AB units lowered the phase margin with fast_settle high to 46 degrees at ff, 1.62 V, 85 C, against a row of 45 degrees (loop_dm, scratch schematic). With the gates closed the feedback factor rose towards 1 above 0.5 MHz, and the loop crossed over near 0.8 MHz, where the mirror poles take phase.
+
+Fix: 300 kohm of res_xhigh_po in series with each gate keeps the feedback factor at its normal value above about 50 kHz, so that loop crosses over near 0.35 MHz like the normal one. pm_settle is 55 to 69 degrees at the seven crossings, and the gate's resistance stays between 261 and 421 kohm, well under the 900 kohm that the settling budget allows.
+
+Common-mode loop opened at the sense taps
+-----------------------------------------
+
+loop_cm opened the common-mode loop between the outputs and the CMFB's sense taps. At ff_hot the return ratio read there had a phase of -150 degrees at 10 Hz and -172 degrees at 100 Hz, both on the first cut and on the revised schematic, although a scratch AC run of the closed loop at ff_hot gave a positive common-mode output impedance of 29 kohm at low frequency, and the outputs return from above vdd in rail_high. The input pairs have a common-mode path of their own through the feedback network, which an injection at the sense taps leaves closed, so the reading at the taps was not the loop's whole return ratio. The first cut's 58.9 degrees at ff_hot was computed from that reading, because the phase margin was taken without checking the phase at low frequency.
+
+Fix: loop_cm opens the loop at the OTA outputs, through which every common-mode loop passes, and its return ratio is 460 to 500 at 10 Hz with a phase of -1 degree at tt, ss_cold and ff_hot. The phase-margin measurement now refuses a return ratio whose phase at the lowest frequency is beyond 90 degrees.
+
+Differential loop read from one half
+------------------------------------
+
+loop_dm took its return ratio from the injection into the p half alone. Over 16 mismatch samples at tt with the extracted core, its crossover spread from 167 to 425 kHz while the closed-loop bandwidth of the ac bench spread only from 350 to 383 kHz, and three samples gave 414 degrees with fast_settle high, a low-frequency phase of 180 degrees offset by a turn. With the halves unequal, each half's reading mixes the differential and common-mode loops.
+
+Fix: loop_dm and loop_cm read both halves' injections and take their difference or their sum. Over the same 16 samples the differential margin is 82.2 to 82.6 degrees and the crossover 293 to 320 kHz.

@@ -185,6 +185,9 @@ def phase_margin(frequency, loop):
     index = below[0]
     phase = np.unwrap(np.angle(loop))
     phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasureError(f"loop gain has a phase of {math.degrees(phase[0]):.0f} degrees at the lowest frequency, "
+                           "so it is not the return ratio of a negative-feedback loop")
     fraction = (0 - math.log(magnitude[index - 1])) / (math.log(magnitude[index]) - math.log(magnitude[index - 1]))
     crossing = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
     return float(math.degrees(crossing) + 180.0)

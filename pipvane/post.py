@@ -60,11 +60,18 @@ def ac():
     figure("f_high_hz", f_high)
 
 
-def loop(prefix, name):
-    frequency, (forward, back) = measure.read_complex(run_file(prefix + "_v.txt"), 2)
-    check, (current,) = measure.read_complex(run_file(prefix + "_i.txt"), 1)
+def loop(prefix, name, sign):
+    """Loop gain from both halves' injections: sign -1 reads the differential loop, +1 the common-mode one.
+
+    Reading both halves keeps the two loops apart when mismatch makes the halves differ.
+    """
+    frequency, (forward_p, forward_n, back_p, back_n) = measure.read_complex(run_file(prefix + "_v.txt"), 4)
+    check, (current_p, current_n) = measure.read_complex(run_file(prefix + "_i.txt"), 2)
     if len(check) != len(frequency) or not np.allclose(check, frequency):
         raise MeasureError(f"{prefix}: the two injections were swept differently")
+    forward = (forward_p + sign * forward_n) / 2
+    back = (back_p + sign * back_n) / 2
+    current = (current_p + sign * current_n) / 2
     voltage_ratio = -back / forward
     current_ratio = current / (1 - current)
     gain = measure.middlebrook(voltage_ratio, current_ratio)
@@ -75,13 +82,13 @@ def loop(prefix, name):
 def loop_dm():
     operating_point()
     operating_point("op_settle.txt")
-    loop("loop", "pm_deg")
-    loop("loop_settle", "pm_settle_deg")
+    loop("loop", "pm_deg", -1)
+    loop("loop_settle", "pm_settle_deg", -1)
 
 
 def loop_cm():
     operating_point()
-    loop("loop", "pm_deg")
+    loop("loop", "pm_deg", 1)
 
 
 def noise():
@@ -122,7 +129,7 @@ def contributors(gain_1k):
 
 
 def slew():
-    time, (outp, outn) = measure.read_wave(run_file("slew.txt"), 2, end=60e-6)
+    time, (outp, outn, tail_n, tail_p) = measure.read_wave(run_file("slew.txt"), 4, end=60e-6)
     rates = [
         measure.peak_slew(time, outp, 1, 4e-6, 30e-6),
         measure.peak_slew(time, outn, -1, 4e-6, 30e-6),
@@ -132,6 +139,16 @@ def slew():
     for label, rate in zip(["outp_rise", "outn_fall", "outp_fall", "outn_rise"], rates):
         print(f"{label}: {rate / 1e6:.4g} V/us")
     figure("sr_v_per_us", measure.worst(rates, "min") / 1e6)
+    settling = [tail_settling(time, node, edge, stop) for edge, stop in ((5e-6, 30e-6), (30e-6, 60e-6))
+                for node in (tail_n, tail_p)]
+    figure("tail_settle_us", measure.worst(settling, "max") * 1e6)
+
+
+def tail_settling(time, voltage, edge, stop, tolerance=2e-3):
+    """Time from an input edge until a tail node stays within 2 mV of its final level."""
+    keep = (time >= edge) & (time <= stop)
+    final = float(np.mean(voltage[keep & (time >= stop - 0.2 * (stop - edge))]))
+    return measure.settling_time(time[keep], voltage[keep], final, tolerance) - edge
 
 
 def sine_gain(filename, frequency, end):
@@ -152,6 +169,20 @@ def func():
     figure("vin_cm_release_v", float(np.interp(release, time, input_cm)))
 
 
+def rejection():
+    operating_point()
+    responses = {}
+    for drive in ("dm", "cm", "supply"):
+        frequency, (outp, outn) = measure.read_complex(run_file(f"rejection_{drive}.txt"), 2)
+        responses[drive] = at_frequency(frequency, outp - outn, 1e3)
+    for drive in ("cm", "supply"):
+        if responses[drive] <= 0:
+            raise MeasureError(f"no differential output from the {drive} drive")
+    figure("adm", responses["dm"])
+    figure("cmrr_db", 20 * math.log10(responses["dm"] / responses["cm"]))
+    figure("psrr_db", 20 * math.log10(responses["dm"] / responses["supply"]))
+
+
 def thd():
     time, (outp, outn) = measure.read_wave(run_file("thd.txt"), 2, end=5.1e-3)
     amplitude, levels = measure.harmonics(time, outp - outn, 1e3, 1.074e-3)
@@ -166,7 +197,7 @@ def swing():
 
 
 BENCHES = {"ac": ac, "loop_dm": loop_dm, "loop_cm": loop_cm, "noise": noise,
-           "slew": slew, "func": func, "swing": swing, "thd": thd}
+           "slew": slew, "func": func, "swing": swing, "thd": thd, "rejection": rejection}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

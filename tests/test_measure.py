@@ -230,3 +230,10 @@ def test_missing_operating_point_value_fails():
 def test_false_operating_point_refused(out_cm, out_dm, in_cm, words):
     with pytest.raises(MeasureError, match=words):
         measure.check_operating_point(out_cm, out_dm, in_cm)
+
+
+def test_positive_feedback_at_low_frequency_fails():
+    frequency = np.geomspace(1, 1e9, 3000)
+    loop = -two_pole_loop(1000, 1e3, 1e6, frequency)
+    with pytest.raises(MeasureError, match="not the return ratio"):
+        measure.phase_margin(frequency, loop)

@@ -1,0 +1,3 @@
+load ota_core
+gds write ota_core
+quit -noprompt
