@@ -70,6 +70,8 @@ def loop(prefix, name, sign):
     if len(check) != len(frequency) or not np.allclose(check, frequency):
         raise MeasureError(f"{prefix}: the two injections were swept differently")
     forward = (forward_p + sign * forward_n) / 2
+    if np.any(np.abs(forward) < 1e-6 * np.abs(forward_p)):
+        raise MeasureError(f"{prefix}: the two halves' injections cancel, so they were read with the wrong sign")
     back = (back_p + sign * back_n) / 2
     current = (current_p + sign * current_n) / 2
     voltage_ratio = -back / forward

@@ -61,3 +61,48 @@ def test_rejection_refuses_a_latched_operating_point(tmp_path, monkeypatch):
     (tmp_path / "op.txt").write_text("out_cm = 1.811\nout_dm = 0.0\nin_cm = 1.81\n")
     with pytest.raises(MeasureError, match="false operating point"):
         post.rejection()
+
+
+def test_tail_settling_of_a_known_decay():
+    time = np.linspace(0, 60e-6, 60001)
+    step = np.where(time >= 5e-6, 0.04 * np.exp(-(time - 5e-6) / 0.5e-6), 0.0)
+    voltage = 0.39 - step
+    expected = 0.5e-6 * math.log(0.04 / 2e-3)
+    assert post.tail_settling(time, voltage, 5e-6, 30e-6) == pytest.approx(expected, abs=2e-8)
+
+
+def write_loop(folder, prefix, frequency, loop_p, loop_n, sign):
+    # a voltage-driven injection point: the current injection all goes one way
+    forward = [1 / (1 + t) for t in (loop_p, loop_n)]
+    back = [f - 1 for f in forward]
+    current = [np.full_like(t, 1 - 1e-9) for t in (loop_p, loop_n)]
+    drive = [1, sign]
+    columns = [forward[0] * drive[0], forward[1] * drive[1], back[0] * drive[0], back[1] * drive[1]]
+    rows = []
+    for k, f in enumerate(frequency):
+        rows.append(" ".join(f"{f:.9e} {c[k].real:.12e} {c[k].imag:.12e}" for c in columns))
+    (folder / f"{prefix}_v.txt").write_text("\n".join(rows) + "\n")
+    currents = [current[0] * drive[0], current[1] * drive[1]]
+    rows = [" ".join(f"{f:.9e} {c[k].real:.12e} {c[k].imag:.12e}" for c in currents) for k, f in enumerate(frequency)]
+    (folder / f"{prefix}_i.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_differential_loop_from_both_halves(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = np.geomspace(10, 1e9, 600)
+    s = 1j * frequency
+    loop_gain = 1000 / ((1 + s / 1e3) * (1 + s / 1e6))
+    write_loop(tmp_path, "loop", frequency, loop_gain, loop_gain, -1)
+    post.loop("loop", "pm_deg", -1)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_deg"]) == pytest.approx(51.8, abs=0.5)
+
+
+def test_halves_read_with_the_wrong_sign_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = np.geomspace(10, 1e9, 600)
+    s = 1j * frequency
+    loop_gain = 1000 / ((1 + s / 1e3) * (1 + s / 1e6))
+    write_loop(tmp_path, "loop", frequency, loop_gain, loop_gain, -1)
+    with pytest.raises(MeasureError, match="wrong sign"):
+        post.loop("loop", "pm_deg", 1)
