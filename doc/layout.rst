@@ -64,7 +64,7 @@ Matching
      - twelve res_xhigh_po 0.35 um serpentines of six fingers, each extracting at 677.99 um
      - p and n pieces interleaved (p1 n6 p2 n5 ... p6 n1), a dummy strip at each end, one p-tap ring
 
-The outp and outn halves of every piece in the column are mirror images about one vertical line, and each pair of nets (vinp and vinn, outp and outn, dna and dnb, dpa and dpb, the tail nodes) is wired to its pins with equal lengths. The CMFB source and sink units alternate but are not exactly common-centroid, because one diode unit sits among four output units. The p3 to p4 and n3 to n4 links cross at the resistor array's centre, where their metal1 drops differ by 2 um.
+In each piece of the column the outp and outn halves are mirror images about the piece's vertical centre line, which mirror_p and mirror_n share, and in sense_caps the p and n resistors mirror each other about the array's centre line and each capacitor pair about the capacitor block's. Each pair of nets (vinp and vinn, outp and outn, dna and dnb, dpa and dpb, the tail nodes) is wired to its pins with equal lengths. The CMFB source and sink units alternate but are not exactly common-centroid, because one diode unit sits among four output units. The p3 to p4 and n3 to n4 links cross at the resistor array's centre, where their metal1 drops differ by 2 um.
 
 Parasitic capacitance
 ---------------------
