@@ -12,18 +12,20 @@ $(VENV)/.stamp: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	touch $@
 
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout: build/layout/ota_core.mag
 
 build/layout/ota_core.mag: $(wildcard layout/*.tcl)
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/build.tcl > magic.log 2>&1 \
+	cd build/layout && $(MAGIC) ../../layout/build.tcl > magic.log 2>&1 \
 	  || { cat magic.log; exit 1; }
 	test -s $@
 
 # the layout picture of the datasheet, from the GDS that Magic writes; klayout's module comes from $(PYTHON_EXE)
 layout-png: build/layout/ota_core.mag
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/gds.tcl > gds.log 2>&1 \
+	cd build/layout && $(MAGIC) ../../layout/gds.tcl > gds.log 2>&1 \
 	  || { cat gds.log; exit 1; }
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/ota_core.gds doc/ota_core_layout.png
 

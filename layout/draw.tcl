@@ -1,6 +1,6 @@
 namespace eval draw {
     variable cells [dict create]
-    namespace export snap rect square via1 via2 tap ring unit turn_columns
+    namespace export snap rect square via1 via2 tap ring unit turn_columns bus_rows pins_out supply_exit
 }
 
 proc draw::snap {value} {
@@ -65,6 +65,38 @@ proc draw::unit {model w l {nf 1}} {
     dict get $cells $key
 }
 
+# one metal2 bus for each net and row, from the vias that connect to it. supply buses
+# join the ring's two sides, and a bus whose net turns in a column stops at that column.
+# returns the buses' heights for each net
+proc draw::bus_rows {supply vias pins columns pairs left right edge} {
+    set buses [dict create]
+    dict for {key xs} $vias {
+        lassign $key net y
+        if {$net eq $supply} {
+            via1 $left $y
+            via1 $right $y
+            rect metal2 $left [expr {$y - 0.16}] $right [expr {$y + 0.16}]
+            continue
+        }
+        dict lappend buses $net $y
+        set start [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+        set end [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+        if {$net in $pairs} {
+            set start [expr {$left + 0.5}]
+        }
+        if {[dict exists $pins $net]} {
+            set index [lsearch $columns $net]
+            if {$index >= 0 && $y != [dict get $pins $net]} {
+                set end [expr {$right + 0.8 + 0.6 * $index}]
+            } else {
+                set end [expr {$edge - 0.3}]
+            }
+        }
+        rect metal2 $start [expr {$y - 0.16}] $end [expr {$y + 0.16}]
+    }
+    return $buses
+}
+
 # each net turns in its own metal1 column right of the ring and leaves on metal2 to the
 # pin edge. the column order keeps each pin stub clear of the buses that turn further right
 proc draw::turn_columns {columns pins buses right edge} {
@@ -91,4 +123,31 @@ proc draw::turn_columns {columns pins buses right edge} {
         }
         rect metal2 $x [expr {$pin - 0.16}] [expr {$edge - 0.3}] [expr {$pin + 0.16}]
     }
+}
+
+# one metal3 pin a port on the piece's channel edge, numbered in the piece's port order
+proc draw::pin {piece order edge net y0 y1} {
+    rect metal3 [expr {$edge - 1.0}] $y0 $edge $y1
+    label $net c metal3
+    port make [expr {[lsearch $order $net] + 1}]
+    dict set ::pins($piece) $net [list [snap [expr {$edge - 0.5}]] [snap [expr {($y0 + $y1) / 2}]]]
+}
+
+proc draw::pins_out {piece pins order edge} {
+    dict for {net y} $pins {
+        via2 [expr {$edge - 0.5}] $y
+        pin $piece $order $edge $net [expr {$y - 0.4}] [expr {$y + 0.4}]
+    }
+}
+
+# the supply leaves the ring's right side on a 2 um strap from low
+proc draw::supply_exit {piece order net right low edge rungs} {
+    foreach y $rungs {
+        via1 $right [expr {$low + $y}]
+    }
+    rect metal2 [expr {$right - 0.16}] $low [expr {$edge - 0.3}] [expr {$low + 2.0}]
+    foreach y {0.3 0.7 1.1 1.5} {
+        square via2 [expr {$edge - 0.5}] [expr {$low + $y}] 0.14
+    }
+    pin $piece $order $edge $net $low [expr {$low + 2.0}]
 }

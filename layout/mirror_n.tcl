@@ -141,64 +141,19 @@ proc mirror_n::wire {} {
     variable edge
     variable pins
     variable columns
+    variable order
     variable pairs
     variable shields
     lassign $ring left bottom right top
     foreach y $shields {
         dict set vias "vss $y" {}
     }
-    set buses [dict create]
-    dict for {key xs} $vias {
-        lassign $key net y
-        if {$net eq "vss"} {
-            via1 $left $y
-            via1 $right $y
-            rect metal2 $left [expr {$y - 0.16}] $right [expr {$y + 0.16}]
-            continue
-        }
-        dict lappend buses $net $y
-        set start [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
-        set end [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
-        if {$net in $pairs} {
-            set start [expr {$left + 0.5}]
-        }
-        if {[dict exists $pins $net]} {
-            set index [lsearch $columns $net]
-            if {$index >= 0 && $y != [dict get $pins $net]} {
-                set end [expr {$right + 0.8 + 0.6 * $index}]
-            } else {
-                set end [expr {$edge - 0.3}]
-            }
-        }
-        rect metal2 $start [expr {$y - 0.16}] $end [expr {$y + 0.16}]
-    }
+    set buses [bus_rows vss $vias $pins $columns $pairs $left $right $edge]
 
     turn_columns $columns $pins $buses $right $edge
 
-    dict for {net y} $pins {
-        via2 [expr {$edge - 0.5}] $y
-        pin $net [expr {$y - 0.4}] [expr {$y + 0.4}]
-    }
-
-    # vss leaves the ring's right side
-    set low [expr {$top - 2.3}]
-    foreach y {0.2 0.7 1.2 1.7} {
-        via1 $right [expr {$low + $y}]
-    }
-    rect metal2 [expr {$right - 0.16}] $low [expr {$edge - 0.3}] [expr {$low + 2.0}]
-    foreach y {0.3 0.7 1.1 1.5} {
-        square via2 [expr {$edge - 0.5}] [expr {$low + $y}] 0.14
-    }
-    pin vss $low [expr {$low + 2.0}]
-}
-
-proc mirror_n::pin {net y0 y1} {
-    variable edge
-    variable order
-    rect metal3 [expr {$edge - 1.0}] $y0 $edge $y1
-    label $net c metal3
-    port make [expr {[lsearch $order $net] + 1}]
-    dict set ::pins(mirror_n) $net [list [snap [expr {$edge - 0.5}]] [snap [expr {($y0 + $y1) / 2}]]]
+    pins_out mirror_n $pins $order $edge
+    supply_exit mirror_n $order vss $right [expr {$top - 2.3}] $edge {0.2 0.7 1.2 1.7}
 }
 
 proc mirror_n::bands {} {

@@ -84,61 +84,19 @@ proc mirror_p::wire {} {
     variable edge
     variable pins
     variable columns
+    variable order
     variable pairs
     variable shields
     lassign $ring left bottom right top
-    set buses [dict create]
     foreach y $shields {
         dict set vias "vdd $y" {}
     }
-    dict for {key xs} $vias {
-        lassign $key net y
-        dict lappend buses $net $y
-        if {$net eq "vdd"} {
-            via1 $left $y
-            via1 $right $y
-            rect metal2 $left [expr {$y - 0.16}] $right [expr {$y + 0.16}]
-            continue
-        }
-        set start [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
-        if {$net in $pairs} {
-            set start [expr {$left + 0.5}]
-        }
-        set index [lsearch $columns $net]
-        if {$index >= 0 && $y != [dict get $pins $net]} {
-            set end [expr {$right + 0.8 + 0.6 * $index}]
-        } else {
-            set end [expr {$edge - 0.3}]
-        }
-        rect metal2 $start [expr {$y - 0.16}] $end [expr {$y + 0.16}]
-    }
+    set buses [bus_rows vdd $vias $pins $columns $pairs $left $right $edge]
 
     turn_columns $columns $pins $buses $right $edge
 
-    dict for {net y} $pins {
-        via2 [expr {$edge - 0.5}] $y
-        pin $net [expr {$y - 0.4}] [expr {$y + 0.4}]
-    }
-
-    # vdd leaves the ring's right side
-    set low [expr {$top - 1.8}]
-    foreach y {0.2 0.7 1.2} {
-        via1 $right [expr {$low + $y}]
-    }
-    rect metal2 [expr {$right - 0.16}] $low [expr {$edge - 0.3}] [expr {$low + 2.0}]
-    foreach y {0.3 0.7 1.1 1.5} {
-        square via2 [expr {$edge - 0.5}] [expr {$low + $y}] 0.14
-    }
-    pin vdd $low [expr {$low + 2.0}]
-}
-
-proc mirror_p::pin {net y0 y1} {
-    variable edge
-    variable order
-    rect metal3 [expr {$edge - 1.0}] $y0 $edge $y1
-    label $net c metal3
-    port make [expr {[lsearch $order $net] + 1}]
-    dict set ::pins(mirror_p) $net [list [snap [expr {$edge - 0.5}]] [snap [expr {($y0 + $y1) / 2}]]]
+    pins_out mirror_p $pins $order $edge
+    supply_exit mirror_p $order vdd $right [expr {$top - 1.8}] $edge {0.2 0.7 1.2}
 }
 
 # piece

@@ -100,7 +100,7 @@ Two longer runs stay outside CI and their results are recorded in doc/crossings.
 |---|---|
 | circuits/ | one subcircuit a block |
 | layout/ | Magic Tcl scripts of the drawn core: one a piece, draw.tcl for the shared drawing steps, and ota_core.tcl, which places the pieces and wires them on fixed tracks |
-| benches/ | ngspice decks, one a bench, and common.toml with the benches and settings that the main and the crossing configurations share |
+| benches/ | ngspice decks, one a bench, and common.toml with the benches and settings that the configurations share |
 | pipvane/measure.py | slew, noise integration, phase margin, sine fit, harmonics, settling time and the operating-point check |
 | pipvane/post.py | the post scripts of the benches |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
