@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test layout layout-png check pending crossings mismatch clean
+.PHONY: all sim test layout layout-png cosim check pending crossings mismatch datasheet clean
 
 all: check
 
@@ -29,13 +29,30 @@ layout-png: build/layout/ota_core.mag
 	  || { cat gds.log; exit 1; }
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/ota_core.gds doc/ota_core_layout.png
 
-sim: $(VENV)/.stamp
+# the Icarus image that benches/func.sp runs through d_cosim; the wrapper comes first,
+# because settle_ctrl takes its timescale
+COSIM_IMAGE := build/cosim/settle_ctrl_cosim.vvp
+cosim: $(COSIM_IMAGE)
+
+$(COSIM_IMAGE): benches/settle_ctrl_cosim.sv rtl/settle_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+# the datasheet's plots and table of rows, from the runs that make check leaves in build/signoff;
+# matplotlib is installed only here, because CI draws nothing
+datasheet: $(VENV)/.stamp
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r doc/requirements.txt
+	$(VENV)/bin/python doc/plot_datasheet.py build/signoff/pipvane doc
+	$(VENV)/bin/python doc/datasheet_table.py signoff/pipvane.toml build/signoff/pipvane \
+	  signoff/ota_core.toml build/signoff/ota_core doc/datasheet_rows.rst
+
+sim: $(VENV)/.stamp cosim
 	signoff sim signoff/pipvane.toml func --corner tt
 
 test: $(VENV)/.stamp
 	$(VENV)/bin/python -m pytest -q tests
 
-check: test layout
+check: test layout cosim
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
@@ -48,9 +65,9 @@ pending:
 
 # crossing runs outside CI; their results are recorded in doc/crossings.rst
 CROSSING_CORNERS := tt ss_cold ff_hot ss_hot ff_hot_low ss_cold_lowpass ff_hot_highpass
-CROSSING_BENCHES := bias pseudo_r gate ac loop_dm loop_cm slew noise thd rail_high func resettle
+CROSSING_BENCHES := bias pseudo_r gate ac loop_dm loop_cm slew noise thd rail_high func resettle model
 JOBS ?= $(shell nproc)
-crossings: $(VENV)/.stamp layout
+crossings: $(VENV)/.stamp layout cosim
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done \
 	  | xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/pipvane_crossings.toml $$0 --corner $$1 \

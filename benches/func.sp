@@ -1,5 +1,6 @@
-pipvane whole circuit from power-up
+pipvane whole circuit from power-up, fast_settle from settle_ctrl
 .include ../circuits/pipvane_afe.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply ramp from 0 V over 10 us, every node starting at 0 V
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -7,12 +8,26 @@ vref ref 0 pwl(0 0 10u {vdd})
 iref ref ibias 1u
 vcm vocm 0 pwl(0 0 10u 0.9)
 
-* fast_settle follows the supply and falls 64 us after the ramp, with a 10 ns edge
-vfs fast_settle 0 pwl(0 0 10u {vdd} 74u {vdd} 74.01u 0)
+* settle_ctrl in Icarus, settle_sel = 0, reset released at the end of the ramp
+* the wrapper's clock rises at n + 0.5 us, so the start edge is at 12.5 us and fast_settle falls 64 cycles later
+* make builds the image from benches/settle_ctrl_cosim.sv
+.param release = 76.5u
+vrstn reset_level 0 pwl(0 0 10u 0 10.01u 1)
+areset [reset_level 0 0 0] [rst_n resettle settle_sel1 settle_sel0] logic_in
+.model logic_in adc_bridge(in_low=0.4 in_high=0.6)
+actrl [rst_n resettle settle_sel1 settle_sel0] [settle_logic ready] settle_ctrl
+.model settle_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/settle_ctrl_cosim.vvp"] delay=0.35n
+
+* clock-to-output and edge of the kit's dfstp_1 at tt, into a kit buffer on the supply
+* fast_settle's reset value leaves d_cosim only at the first time step (about 2 ns), later than its 0.35 ns
+* delay allows, so d_cosim can warn once of an impossible delay there
+asettle [settle_logic] [settle_drive] settle_bridge
+.model settle_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+xsettle settle_drive 0 0 vdd vdd fast_settle sky130_fd_sc_hd__buf_2
 
 * 1 kHz, 0.3 Vpp differential, starting at release
-vsp sp base sin(0 0.075 1k 74u)
-vsn sn base sin(0 -0.075 1k 74u)
+vsp sp base sin(0 0.075 1k {release})
+vsn sn base sin(0 -0.075 1k {release})
 vbase base 0 pwl(0 0 10u 0.9)
 rsp sp inp 1k
 rsn sn inn 1k
@@ -23,10 +38,10 @@ xdut vdd 0 inp inn outp outn vocm ibias fast_settle pipvane_afe
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.vinp) v(xdut.vinn) v(sp) v(sn)
+save v(outp) v(outn) v(xdut.vinp) v(xdut.vinn) v(fast_settle) v(sp) v(sn)
 tran 0.2u 2.1m 0 1u uic
 let source = v(sp) - v(sn)
-wrdata func.txt v(outp) v(outn) v(xdut.vinp) v(xdut.vinn)
+wrdata func.txt v(outp) v(outn) v(xdut.vinp) v(xdut.vinn) v(fast_settle)
 wrdata func_sine.txt source v(outp) v(outn)
 .endc
 .end

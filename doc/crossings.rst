@@ -287,6 +287,105 @@ rail_high pushes both outputs above vdd with 300 uA for 20 us, with fast_settle 
      - 0.903
      - 0.016
 
+Model and settle logic
+----------------------
+
+The model and func, now with settle_ctrl in Icarus through d_cosim, were run after the rest, with ``signoff sim crossings/pipvane_crossings.toml BENCH --corner CORNER`` (model at the four crossings outside CI, func at all seven) and ``signoff sim signoff/pipvane.toml model`` at tt, ss_cold and ff_hot, on 2026-12-25. ``make crossings`` now includes both. The table above of the OTA inputs at release is from func with fast_settle from a bench source at 74 us; settle_ctrl opens the gates at 76.5 us. The THD columns compare the model's record of 64 periods with the transistor bench thd of the crossing run above, and the decay is the model's time for a full-scale offset to fall to 2% of the 0.6 V full scale with the 1 kHz, 0.3 Vpp input present.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - noise, model (uVrms)
+     - model against transistors (dB)
+     - THD, model (dB)
+     - THD, thd (dB)
+     - offset at release, model against transistors (%)
+     - decay to 2% (s)
+     - offset at ready (%)
+     - func gain (V/V)
+     - func startup (us)
+     - func inputs at release (V)
+   * - tt
+     - 10.16
+     - 0.12
+     - -82.0
+     - -84.7
+     - 0.05
+     - 1.65
+     - 0.006
+     - 3.9795
+     - 39.2
+     - 0.912
+   * - ss_cold
+     - 9.27
+     - 0.21
+     - -81.9
+     - -82.6
+     - 0.01
+     - 2.40
+     - 0.118
+     - 3.9782
+     - 48.9
+     - 0.923
+   * - ff_hot
+     - 10.85
+     - 0.04
+     - -80.1
+     - -82.6
+     - 0.10
+     - 1.22
+     - 0.000
+     - 3.9798
+     - 29.9
+     - 0.904
+   * - ss_hot
+     - 10.69
+     - 0.03
+     - -76.7
+     - -76.5
+     - 0.04
+     - 2.22
+     - 0.069
+     - 3.9770
+     - 48.1
+     - 0.922
+   * - ff_hot_low
+     - 11.21
+     - 0.06
+     - -73.7
+     - -73.4
+     - 0.11
+     - 1.04
+     - 0.000
+     - 3.9751
+     - 32.8
+     - 0.911
+   * - ss_cold_lowpass
+     - 9.85
+     - 0.33
+     - -80.7
+     - -81.6
+     - 0.00
+     - 1.89
+     - 0.020
+     - 3.9751
+     - 32.8
+     - 0.911
+   * - ff_hot_highpass
+     - 10.29
+     - 0.06
+     - -82.1
+     - -85.1
+     - 0.07
+     - 1.56
+     - 0.003
+     - 3.9824
+     - 43.4
+     - 0.914
+
+The model's THD lies within 3.0 dB of the transistors' at every crossing. It is the higher of the two except at ss_hot and ff_hot_low, the two worst crossings, where the two agree within 0.3 dB. The slowest decay, 2.40 s at ss_cold, sets the wait of 2^22 cycles (4.19 s).
+
 Mismatch
 --------
 

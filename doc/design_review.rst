@@ -83,8 +83,8 @@ Second reading of the plan
    * - SR3
      - A resettle with a 1 kHz, 0.3 Vpp signal present. Cin samples the input peak when the gates open, so the outputs start 0.15 V x 4 off their common mode and decay with the pseudo-resistor's time constant of tens to hundreds of ms, while ready rises after 64 us to 4.1 ms.
      - serious
-     - The settle logic must hold ready low until such an offset has decayed at the slowest corner, and its bench must open the gates at a full-scale input peak. The settle logic is not built yet, so the case stands in the pending list.
-     - not built yet
+     - settle_ctrl holds ready low for a fixed wait after the gates open, derived on the model (DR10).
+     - the model at every corner (rows offset_start and offset_ready); logic, whose reference model checks the wait
    * - SR4
      - The local loops of the WTA tails had no stability bench, and the differential bench does not excite them at balance.
      - serious
@@ -134,7 +134,7 @@ The first cut was measured again at schematic level before the core was drawn. T
 Plan for layout, logic, model and datasheet
 -------------------------------------------
 
-A second review of the plan found these cases for the drawn core. Its cases on the settle logic (the wait before ready and its single definition) belong to the logic, which is not built yet.
+A second review of the plan found these cases for the drawn core, the settle logic, the model and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +155,18 @@ A second review of the plan found these cases for the drawn core. Its cases on t
      - moderate
      - The gate bench and its row are in the main configuration.
      - gate at every corner (row gate_on, 900 kohm)
-   * - DR14
-     - No bench printed CMRR or PSRR, so the mismatch figures had no run behind them.
+   * - DR10
+     - A resettle releases at a full-scale input peak, which leaves 0.3 V across each pseudo-resistor. There the element is saturated at 1.8 to 3.5 pA (pseudo_r at the crossings), so the 0.6 V differential offset first falls at about 1.6 V/s at ss_cold, and a wait of four small-signal time constants (235 ms) leaves at least 38% of it.
+     - serious
+     - The wait comes from the pseudo-resistor's measured I-V curve through the model, with the 1 kHz, 0.3 Vpp input still present, which keeps the elements in saturation for much of each period. The decay to 2% of full scale takes 1.65 s at tt and 2.40 s at ss_cold, the slowest of the seven crossings, so settle_ctrl waits 2^22 cycles (4.19 s at 1 MHz).
+     - model at every corner (row offset_ready, 2%; offset_start checks the starting offset against the transistor bench model/release.sp); the model at the crossings in make crossings
+   * - DR11
+     - The Ports paragraph raised ready 64·4^settle_sel cycles after release and the Logic section after a fixed wait, so a reference model written from one text fails an RTL written from the other.
      - moderate
-     - A bench that injects differential, common-mode and supply signals and prints CMRR and PSRR at 1 kHz.
-     - rejection in make mismatch, 16 seeds at tt
+     - One definition: ready rises a fixed wait W after fast_settle falls, and a start edge (reset release or a sampled resettle) restarts both phases.
+     - logic (row logic_bench), whose reference model follows that definition
+   * - DR14
+     - No bench printed CMRR or PSRR, so the mismatch figures had no run behind them. The only area any run gave was the drawn core's, while feedback_net's twenty MIM units alone take about 12,500 um², so the front end's area would be understated by about half.
+     - moderate
+     - A bench that injects differential, common-mode and supply signals and prints CMRR and PSRR at 1 kHz. The datasheet gives the drawn core's area with a labelled estimate for the blocks not drawn.
+     - rejection in make mismatch, 16 seeds at tt; the datasheet's area table

@@ -246,6 +246,30 @@ def fit_sine(time, voltage, frequency, periods=2):
     return amplitude, offset, decay, (1.0 / rate if rate > 0 else math.inf)
 
 
+def offset_at(time, voltage, frequency, start, stop, at):
+    """Offset of a sine riding on a slow drift, fitted from start to stop and taken at `at`."""
+    time = np.asarray(time, float)
+    voltage = np.asarray(voltage, float)
+    if len(time) != len(voltage):
+        raise MeasureError("time and voltage differ in length")
+    if stop - start < 1 / frequency * (1 - 1e-6):
+        raise MeasureError("the fit window is shorter than one period")
+    if len(time) < 16 or start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 32:
+        raise MeasureError("too few points in the fit window")
+    t = time[keep]
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack([np.sin(omega * t), np.cos(omega * t), np.ones_like(t), t - at])
+    linear, *_ = np.linalg.lstsq(basis, voltage[keep], rcond=None)
+    residual = np.sqrt(np.mean((basis @ linear - voltage[keep]) ** 2))
+    amplitude = math.hypot(linear[0], linear[1])
+    if residual > 0.2 * max(amplitude, abs(linear[2])):
+        raise MeasureError(f"offset fit failed: residual {residual:.3g} V")
+    return float(linear[2])
+
+
 def settling_time(time, voltage, target, tolerance):
     """First time after which the waveform stays within tolerance of target."""
     time = np.asarray(time, float)
@@ -259,6 +283,16 @@ def settling_time(time, voltage, target, tolerance):
     if last + 1 >= len(time) - 2:
         raise MeasureError("the waveform enters the band only at its last points")
     return float(time[last + 1])
+
+
+def falling_edges(time, voltage, level):
+    """Times at which the waveform falls through level, interpolated between samples."""
+    time = np.asarray(time, float)
+    voltage = np.asarray(voltage, float)
+    above = voltage > level
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    return [float(time[i] + (voltage[i] - level) * (time[i + 1] - time[i]) / (voltage[i] - voltage[i + 1]))
+            for i in falls]
 
 
 def harmonics(time, voltage, frequency, start, periods=4, orders=range(2, 8)):

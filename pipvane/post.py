@@ -162,13 +162,18 @@ def sine_gain(filename, frequency, end):
 
 
 def func():
-    time, (outp, outn, vinp, vinn) = measure.read_wave(run_file("func.txt"), 4, end=2.1e-3)
+    time, (outp, outn, vinp, vinn, fast_settle) = measure.read_wave(run_file("func.txt"), 5, end=2.1e-3)
     figure("gain", sine_gain("func_sine.txt", 1e3, 2.1e-3))
     output_cm = (outp + outn) / 2
     figure("t_settle_us", measure.settling_time(time, output_cm, 0.9, 0.05) * 1e6)
-    release = 74e-6
+
+    # settle_ctrl opens the gates once, at the end of its window
+    releases = measure.falling_edges(time, fast_settle, 0.5 * float(np.max(fast_settle)))
+    if len(releases) != 1:
+        raise MeasureError(f"fast_settle falls {len(releases)} times, expected once")
+    figure("t_release_us", releases[0] * 1e6)
     input_cm = (vinp + vinn) / 2
-    figure("vin_cm_release_v", float(np.interp(release, time, input_cm)))
+    figure("vin_cm_release_v", float(np.interp(releases[0], time, input_cm)))
 
 
 def rejection():

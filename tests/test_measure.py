@@ -148,6 +148,13 @@ def test_never_settling_fails():
         measure.settling_time(time, time * 0, 0.9, 0.05)
 
 
+def test_falling_edge_between_samples():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6])
+    voltage = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+    assert measure.falling_edges(time, voltage, 0.9) == [pytest.approx(2.5e-6)]
+    assert measure.falling_edges(time, voltage, 2.0) == []
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         measure.read_wave(str(tmp_path / "absent.txt"), 1)

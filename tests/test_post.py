@@ -106,3 +106,33 @@ def test_halves_read_with_the_wrong_sign_fail(tmp_path, monkeypatch):
     write_loop(tmp_path, "loop", frequency, loop_gain, loop_gain, -1)
     with pytest.raises(MeasureError, match="wrong sign"):
         post.loop("loop", "pm_deg", 1)
+
+
+def write_func(folder, release):
+    time = np.linspace(0, 2.1e-3, 8401)
+    sine = np.sin(2 * np.pi * 1e3 * time)
+    fast_settle = np.where(time < release, 1.8, 0.0)
+    input_cm = 0.92 - 0.02 * time / 2.1e-3
+    columns = [0.9 + 0.3 * sine, 0.9 - 0.3 * sine, input_cm, input_cm, fast_settle]
+    rows = [" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)]
+    (folder / "func.txt").write_text("\n".join(rows) + "\n")
+    columns = [0.15 * sine, 0.9 + 0.3 * sine, 0.9 - 0.3 * sine]
+    rows = [" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)]
+    (folder / "func_sine.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_input_common_mode_read_at_the_release(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_func(tmp_path, 76.6e-6)
+    post.func()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["gain"]) == pytest.approx(4.0, rel=1e-3)
+    assert float(printed["t_release_us"]) == pytest.approx(76.6, abs=0.25)
+    assert float(printed["vin_cm_release_v"]) == pytest.approx(0.92 - 0.02 * 76.6e-6 / 2.1e-3, abs=1e-4)
+
+
+def test_gates_that_never_open_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_func(tmp_path, 1.0)
+    with pytest.raises(MeasureError, match="falls 0 times"):
+        post.func()

@@ -1,0 +1,21 @@
+SETTLE_CTRL_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+SETTLE_CTRL_ROOT := $(abspath $(SETTLE_CTRL_DIR)/../..)
+SKY130_HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = settle_ctrl
+export DESIGN_NICKNAME = settle_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(SETTLE_CTRL_ROOT)/rtl/settle_ctrl.sv
+export SDC_FILE = $(SETTLE_CTRL_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# repair at both corners, not only at the platform's typical one
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan
+export DIE_AREA = 0 0 70 70
+export CORE_AREA = 5 5 65 65

@@ -1,0 +1,25 @@
+current_design settle_ctrl
+
+set period 20.0
+set input_max 4.0
+set input_min 1.0
+set output_max 4.0
+set output_min 0.0
+
+create_clock -name clk -period $period [get_ports clk]
+
+# chip-level launch and capture around the block
+# rst_n is timed like the other inputs, because it is driven from clk at the
+# chip level and its release is synchronised inside
+set inputs [get_ports {rst_n resettle settle_sel[*]}]
+set outputs [get_ports {fast_settle ready}]
+set_input_delay -clock clk -max $input_max $inputs
+set_input_delay -clock clk -min $input_min $inputs
+set_output_delay -clock clk -max $output_max $outputs
+set_output_delay -clock clk -min $output_min $outputs
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_load 0.01 $outputs
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

@@ -1,0 +1,218 @@
+"""The model's command bench: block simulations at the run's corner, the fitted model and its figures."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from pipvane import measure, post
+from pipvane.measure import MeasureError, figure
+from pipvane.model import Admittances, Curve, FrontEnd, SHEET, fit_noise, read_sweep, sense_scale
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = os.path.join(ROOT, "circuits", "pipvane_afe.spice")
+RTL = os.path.join(ROOT, "rtl", "settle_ctrl.sv")
+CLOCK_HZ = 1e6
+FULL_SCALE = 0.6            # differential output at a full-scale input peak, V
+INPUT_PEAK = 0.15           # full-scale differential input peak, V
+RELEASE = 250e-6            # the release bench opens the gates at the sine's peak
+RUN_SECONDS = 600
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; the model runs as a signoff command bench")
+    return value
+
+
+def top_subcircuit():
+    """pipvane_afe without its includes, because the cells come from the run's netlist."""
+    with open(TOP) as handle:
+        lines = [line for line in handle if not line.lower().startswith(".include")]
+    if not any(line.lower().startswith(".subckt pipvane_afe") for line in lines):
+        raise MeasureError(f"{TOP}: no pipvane_afe subcircuit")
+    return "".join(lines)
+
+
+def simulate(deck, folder, cells, levels=None):
+    """Run one deck of benches/ in a folder of its own, with the run's cells in place of its includes."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write(cells)
+    if levels is not None:
+        with open(os.path.join(folder, "levels.spice"), "w") as handle:
+            handle.write("".join(f".param {name}={value:.6g}\n" for name, value in levels.items()))
+    with open(os.path.join(ROOT, "benches", deck)) as handle:
+        text = handle.read()
+    text = re.sub(r"(?im)^\.include\s+\S*circuits/pipvane_afe\.spice\s*$", ".include cells.spice", text)
+    run = os.path.join(folder, "run.sp")
+    with open(run, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, "run.log")
+    try:
+        with open(log, "w") as handle:
+            process = subprocess.run(["ngspice", "-b", run], cwd=folder, stdout=handle,
+                                     stderr=subprocess.STDOUT, timeout=RUN_SECONDS)
+    except FileNotFoundError:
+        raise MeasureError("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{deck}: ngspice ran past {RUN_SECONDS} s")
+    with open(log) as handle:
+        errors = [line.strip() for line in handle
+                  if re.match(r"^\s*(error|fatal)", line, re.I) or "aborted" in line.lower()
+                  or "timestep too small" in line.lower()]
+    if process.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {process.returncode}"
+        raise MeasureError(f"{deck}: ngspice failed ({detail}); see {log}")
+    return folder
+
+
+# transistor references
+
+def transistor_noise(folder):
+    """Integrated noise, 1 kHz gain and operating point of the noise bench, run here."""
+    values = measure.read_figures(os.path.join(folder, "op.txt"), ["out_cm", "out_dm", "in_cm"])
+    measure.check_operating_point(values["out_cm"], values["out_dm"], values["in_cm"])
+    frequency, (gain,) = measure.read_complex(os.path.join(folder, "gain.txt"), 1)
+    gain_1k = post.at_frequency(frequency, gain, 1e3)
+    spectrum = measure.read_columns(os.path.join(folder, "onoise.txt"), 2)
+    total = measure.band_rms(spectrum[:, 0], spectrum[:, 1], 100, 20e3) / gain_1k
+    return total, spectrum[:, 0], spectrum[:, 1] / gain_1k, values
+
+
+def transistor_release(folder):
+    time, (source, outp, outn) = measure.read_wave(os.path.join(folder, "release.txt"), 3, end=2.25e-3)
+    return measure.offset_at(time, outp - outn, 1e3, RELEASE + 50e-6, time[-1], RELEASE)
+
+
+# the fit
+
+def admittances(ota, feedback, scale):
+    """Half-circuit admittances, with the sense taps' conductance at the body's real value."""
+    frequency, (mp, mn, sp, sn, mi) = measure.read_complex(os.path.join(ota, "ota_ac_input.txt"), 5)
+    check, (op_, on_, sop, son) = measure.read_complex(os.path.join(ota, "ota_ac_output.txt"), 4)
+    rows = [check]
+    self_f, (self_input,) = measure.read_complex(os.path.join(feedback, "feedback_ac_self.txt"), 1)
+    input_f, (cin,) = measure.read_complex(os.path.join(feedback, "feedback_ac_input.txt"), 1)
+    output_f, (transfer, out_self) = measure.read_complex(os.path.join(feedback, "feedback_ac_output.txt"), 2)
+    rows += [self_f, input_f, output_f]
+    if any(len(row) != len(frequency) or not np.allclose(row, frequency) for row in rows):
+        raise MeasureError("the model's ac runs were swept differently")
+
+    # the ammeters' currents flow from the bench into the pins; vid = 1 puts x = 1/2 on the
+    # half circuit and vod = 1 puts vo = 1/2
+    gm = -(mp + sp) + (mn + sn)
+    taps = sop - son
+    taps = taps.real / scale + 1j * taps.imag
+    output = (op_ - on_) + taps
+    return Admittances(frequency=frequency, gm=gm, output=output, ota_input=2 * mi,
+                       self_input=-self_input, cin=cin, feedback=transfer, self_output=-out_self)
+
+
+def curves(ota, feedback, scale):
+    """The OTA's current against x and against vo, and the element's against its voltage.
+
+    The sense taps' current is divided by the body's temperature factor, which ngspice drops.
+    """
+    sweep, (mp, mn, sp, sn) = read_sweep(os.path.join(ota, "ota_input_sweep.txt"), 4)
+    gm_curve = Curve(sweep / 2, (-(mp + sp) + (mn + sn)) / 2, "ota input sweep")
+    pins = (Curve(sweep / 2, -(mp + sp), "outp against x"), Curve(sweep / 2, -(mn + sn), "outn against x"))
+    sweep, (mp, mn, sp, sn) = read_sweep(os.path.join(ota, "ota_output_sweep.txt"), 4)
+    out = ((mp + sp / scale) - (mn + sn / scale)) / 2
+    output_curve = Curve(sweep / 2, out, "ota output sweep")
+    _, (across, current) = read_sweep(os.path.join(feedback, "pseudo_r_sweep.txt"), 2)
+    pseudo_r = Curve(across, current, "pseudo-resistor sweep")
+    return gm_curve, pins, output_curve, pseudo_r
+
+
+def wait_cycles():
+    """W of the RTL, read from its parameter."""
+    if not os.path.isfile(RTL):
+        raise MeasureError(f"{RTL}: no such file")
+    with open(RTL) as handle:
+        match = re.search(r"parameter\s+int\s+unsigned\s+WAIT_CYCLES\s*=\s*1\s*<<\s*(\d+)", handle.read())
+    if not match:
+        raise MeasureError(f"{RTL}: no WAIT_CYCLES = 1 << N parameter")
+    return 1 << int(match.group(1))
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    temperature = float(environment("SIGNOFF_TEMP"))
+    res = os.environ.get("SIGNOFF_RES", "typ")
+    if res not in SHEET:
+        raise MeasureError(f"SIGNOFF_RES is {res!r}, not one of {', '.join(SHEET)}")
+    cells = f".include {header}\n.include {netlist}\n" + top_subcircuit()
+
+    # transistors: the noise bench, which also gives the closed loop's common modes
+    noise_folder = simulate("noise.sp", os.path.join(folder, "noise"), cells)
+    noise_total, noise_frequency, noise_density, op = transistor_noise(noise_folder)
+    levels = {"in_cm": op["in_cm"], "out_cm": op["out_cm"]}
+    print(f"closed-loop operating point: inputs {op['in_cm']:.4f} V, outputs {op['out_cm']:.4f} V")
+
+    # blocks
+    ota = simulate("model/ota.sp", os.path.join(folder, "ota"), cells, levels)
+    feedback = simulate("model/feedback.sp", os.path.join(folder, "feedback"), cells, levels)
+    scale = sense_scale(temperature, SHEET[res])
+    print(f"sense resistor body at {temperature:g} C: {scale:.4f} of its simulated value")
+    grid = admittances(ota, feedback, scale)
+    gm_curve, pins, output_curve, pseudo_r = curves(ota, feedback, scale)
+    noise_frequency_ota, ota_density = measure.read_columns(os.path.join(ota, "ota_noise.txt"), 2).T
+    white, flicker, exponent = fit_noise(noise_frequency_ota, ota_density)
+    print(f"ota noise fit: white {math.sqrt(white) * 1e9:.2f} nV/rtHz, "
+          f"flicker corner {(flicker / white) ** (1 / exponent):.0f} Hz, exponent {exponent:.3f}")
+
+    model = FrontEnd(admittances=grid, load=10e-12, gm_curve=gm_curve, pin_curves=pins, output_curve=output_curve,
+                     pseudo_r=pseudo_r, ota_noise=(white, flicker, exponent), temperature=temperature)
+    print(f"cin {model.cin * 1e12:.3f} pF, cf {model.cf * 1e12:.3f} pF, input total {model.c_input * 1e12:.3f} pF, "
+          f"output {model.c_output * 1e12:.3f} pF, beta {model.beta():.4f}, "
+          f"A(1 kHz) {abs(model.open_loop(1e3)[0]):.0f}, pseudo-resistor {1 / pseudo_r.slope(0.0) / 1e9:.2f} Gohm")
+
+    # small signal
+    gain_1k = abs(model.gain(1e3)[0])
+    f_low, f_high = model.corners()
+    figure("gain_1k", gain_1k)
+    figure("gain_error_pct", (4 - gain_1k) / 4 * 100)
+    figure("f_low_hz", f_low)
+    figure("f_high_hz", f_high)
+    figure("sr_v_per_us", model.slew() / 1e6)
+
+    # noise against the transistors
+    model_noise = model.integrated_noise()
+    figure("vn_uvrms", model_noise * 1e6)
+    figure("transistor_vn_uvrms", noise_total * 1e6)
+    figure("noise_err_db", abs(20 * math.log10(model_noise / noise_total)))
+
+    # the long record
+    peak, levels_db, thd = model.thd(record=os.path.join(folder, "thd_record.txt"))
+    print("model harmonics, dB below the fundamental: "
+          + ", ".join(f"h{order} {level:.1f}" for order, level in levels_db.items()))
+    figure("thd_out_vpp", 2 * peak)
+    figure("thd_db", thd)
+
+    # release at a full-scale peak: the start against the transistors, the decay over W
+    release = simulate("model/release.sp", os.path.join(folder, "release"), cells)
+    start_transistor = transistor_release(release)
+    start_model = model.release_offset(INPUT_PEAK, release=RELEASE)
+    figure("offset_start_v", start_model)
+    figure("transistor_offset_start_v", start_transistor)
+    figure("offset_start_err_pct", abs(start_model / start_transistor - 1) * 100)
+    wait = wait_cycles() / CLOCK_HZ
+    decay = model.offset_decay(abs(start_model), FULL_SCALE, wait)
+    residual = abs(float(decay.y[0][-1]))
+    times = np.linspace(0, wait, 401)
+    np.savetxt(os.path.join(folder, "offset_decay.txt"), np.column_stack([times, decay.sol(times)[0]]), fmt="%.8e")
+    figure("wait_s", wait)
+    figure("offset_ready_pct", residual / FULL_SCALE * 100)
+    needed = model.offset_time(abs(start_model), FULL_SCALE, 0.02 * FULL_SCALE)
+    figure("wait_needed_s", needed)
+
+
+if __name__ == "__main__":
+    measure.run(main)

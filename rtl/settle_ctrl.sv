@@ -1,0 +1,77 @@
+module settle_ctrl #(
+  // wait after the gates open: the model's decay of a full-scale sampled offset to 2%
+  // takes up to 2.4 s over the crossings, so 2^22 cycles (4.19 s at 1 MHz)
+  parameter int unsigned WAIT_CYCLES = 1 << 22
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       resettle,
+  input  logic [1:0] settle_sel,
+  output logic       fast_settle,
+  output logic       ready
+);
+
+  // wide enough for the longest window too, whatever the wait
+  localparam int unsigned COUNT_BITS = $clog2(WAIT_CYCLES > 4096 ? WAIT_CYCLES : 4096);
+
+  typedef enum logic [1:0] {
+    START,
+    SETTLE,
+    WAIT,
+    READY
+  } state_t;
+
+  state_t                state;
+  logic [COUNT_BITS-1:0] count;
+  logic [1:0]            sync;
+  logic                  rst_sync_n;
+
+  // reset synchroniser: asserts at once, releases on the second edge
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) sync <= 2'b00;
+    else        sync <= {sync[0], 1'b1};
+  end
+
+  assign rst_sync_n = sync[1];
+
+  // window of 64, 256, 1024 or 4096 cycles, less the edge that starts it
+  function automatic logic [COUNT_BITS-1:0] window_last(input logic [1:0] sel);
+    window_last = COUNT_BITS'((64 << (2 * sel)) - 1);
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      state       <= START;
+      count       <= '0;
+      fast_settle <= 1'b1;
+      ready       <= 1'b0;
+    end else if (resettle || state == START) begin
+      state       <= SETTLE;
+      count       <= window_last(settle_sel);
+      fast_settle <= 1'b1;
+      ready       <= 1'b0;
+    end else begin
+      case (state)
+        SETTLE:
+          if (count == '0) begin
+            state       <= WAIT;
+            count       <= COUNT_BITS'(WAIT_CYCLES - 1);
+            fast_settle <= 1'b0;
+          end else begin
+            count <= count - 1'b1;
+          end
+
+        WAIT:
+          if (count == '0) begin
+            state <= READY;
+            ready <= 1'b1;
+          end else begin
+            count <= count - 1'b1;
+          end
+
+        default: ;
+      endcase
+    end
+  end
+
+endmodule

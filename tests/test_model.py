@@ -1,0 +1,189 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from pipvane import measure
+from pipvane.measure import MeasureError
+from pipvane.model import Admittances, Curve, FrontEnd, fit_noise, read_sweep, sense_scale
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+CIN = 10e-12
+CF = 2.5e-12
+CP = 1e-12
+LOAD = 10e-12
+
+
+def front_end(gm=1e-3, pole_hz=None, conductance=1e-8, output_curve=None, pseudo_r=None,
+              ota_noise=(0.0, 0.0, 1.0)):
+    """An ideal OTA in the Pipvane feedback network, optionally with a single-pole A(f)."""
+    frequency = np.geomspace(0.1, 10e6, 801)
+    s = 2j * math.pi * frequency
+    transconductance = np.full(frequency.shape, gm, complex)
+    if pole_hz is not None:
+        transconductance = transconductance / (1 + 1j * frequency / pole_hz)
+    admittances = Admittances(frequency=frequency, gm=transconductance,
+                              output=conductance + 0 * s, ota_input=0 * s,
+                              self_input=s * (CIN + CF + CP), cin=s * CIN, feedback=s * CF,
+                              self_output=s * CF)
+    swing = np.linspace(-1.5, 1.5, 301)
+    if output_curve is None:
+        output_curve = Curve(swing, conductance * swing, "output")
+    if pseudo_r is None:
+        pseudo_r = Curve(swing, 0 * swing, "pseudo-resistor")
+    gm_curve = Curve(swing, gm * swing, "gm")
+    return FrontEnd(admittances=admittances, load=LOAD, gm_curve=gm_curve,
+                    pin_curves=(gm_curve, gm_curve), output_curve=output_curve,
+                    pseudo_r=pseudo_r, ota_noise=ota_noise, temperature=27.0)
+
+
+def test_single_pole_gain_error_matches_closed_form():
+    gm, conductance = 1e-4, 3e-7
+    model = front_end(gm=gm, conductance=conductance)
+    total = CIN + CF + CP
+    beta = CF / total
+    s = 2j * math.pi * 1e3
+    # A(f) of the loaded output: one pole at (g + s (cload + cf - cf beta)) ... taken exactly
+    a = gm / (conductance + s * (LOAD + CF) - s * CF * beta)
+    expected = (CIN / total) / beta / (1 + 1 / (beta * a))
+    gain = model.gain(1e3)[0]
+    assert abs(abs(gain) - abs(expected)) < 2e-4 * abs(expected)
+    error = 1 - abs(gain) / (CIN / CF)
+    assert 0.005 < error < 0.03
+
+
+def test_single_pole_gain_follows_the_loop_gain():
+    # a dominant pole at 100 Hz in the OTA, its output pole far above, A(1 kHz) near 100,
+    # and the feedforward zero of cf
+    gm, conductance = 1e-2, 1e-5
+    model = front_end(gm=gm, pole_hz=100.0, conductance=conductance)
+    total = CIN + CF + CP
+    beta = CF / total
+    for frequency in (1e3, 10e3):
+        s = 2j * math.pi * frequency
+        transconductance = gm / (1 + 1j * frequency / 100.0)
+        a = transconductance / (conductance + s * (LOAD + CF) - s * CF * beta)
+        expected = (CIN / CF) * (1 - s * CF / transconductance) / (1 + 1 / (beta * a))
+        assert abs(model.gain(frequency)[0] - expected) < 1e-4 * abs(expected)
+
+
+def test_white_density_through_noise_gain():
+    white = (20e-9) ** 2
+    model = front_end(ota_noise=(white, 0.0, 1.0))
+    density = model.noise_density(np.array([1e3, 2e3]))
+    expected = 20e-9 * (CIN + CF + CP) / CIN
+    assert density == pytest.approx([expected, expected], rel=0.01)
+    total = model.integrated_noise(100, 20e3)
+    assert total == pytest.approx(expected * math.sqrt(19.9e3), rel=0.02)
+
+
+def test_pseudo_resistor_noise_in_band():
+    # 4kT/R into each input node, referred by Cin: sqrt(2 * 4kT G) / (w Cin) differential
+    conductance = 1 / 20e9
+    swing = np.linspace(-1.5, 1.5, 301)
+    model = front_end(pseudo_r=Curve(swing, conductance * swing, "linear element"))
+    density = model.noise_density(np.array([1e3]))[0]
+    current = math.sqrt(2 * 4 * 1.380649e-23 * 300.15 * conductance)
+    assert density == pytest.approx(current / (2 * math.pi * 1e3 * CIN), rel=0.02)
+
+
+def test_polynomial_output_curve_third_harmonic():
+    gm, g1, g3 = 1e-3, 1e-7, 2e-6
+    swing = np.linspace(-1.5, 1.5, 601)
+    curve = Curve(swing, g1 * swing + g3 * swing ** 3, "cubic output")
+    model = front_end(gm=gm, conductance=g1, output_curve=curve)
+    _, levels, _ = model.thd(output_vpp=1.2, periods=8)
+    # x must carry g3 vo^3 / gm, whose third harmonic reaches vo through ct / cf
+    half_amplitude = 0.3
+    expected = (CIN + CF + CP) / CF * g3 * half_amplitude ** 2 / (4 * gm)
+    assert levels[3] == pytest.approx(20 * math.log10(expected), abs=0.5)
+    assert levels[2] < levels[3] - 40
+
+
+def test_linear_element_decays_with_rc():
+    resistance = 20e9
+    swing = np.linspace(-1.5, 1.5, 301)
+    model = front_end(pseudo_r=Curve(swing, swing / resistance, "linear element"))
+    wait = 0.1
+    result = model.offset_decay(0.6, 0.6, wait)
+    assert result.y[0][-1] == pytest.approx(0.6 * math.exp(-wait / (resistance * CF)), rel=1e-3)
+    assert model.offset_time(0.6, 0.6, 0.012) == pytest.approx(resistance * CF * math.log(50), rel=1e-3)
+
+
+def test_saturated_element_decays_slower_with_signal():
+    swing = np.linspace(-1.5, 1.5, 601)
+    element = Curve(swing, 3e-12 * np.tanh(swing / 0.05), "saturating element")
+    model = front_end(pseudo_r=element)
+    quiet = model.offset_time(0.6, 0.0, 0.012)
+    busy = model.offset_time(0.6, 0.6, 0.012)
+    assert busy > 2 * quiet
+
+
+def test_release_offset_is_the_sampled_peak_times_gain():
+    model = front_end(gm=1e-3, conductance=1e-9)
+    offset = model.release_offset(0.15)
+    assert offset == pytest.approx(-0.15 * CIN / CF, rel=0.01)
+
+
+def test_sense_scale_at_the_corners():
+    assert sense_scale(25.0, 2000.0) == 1.0
+    assert sense_scale(85.0, 1700.0) == pytest.approx(1 - 2.32e-3 * 60 + 2.7e-6 * 3600)
+    assert sense_scale(-40.0, 2300.0) > 1.15
+
+
+def test_noise_fit_recovers_white_and_flicker():
+    frequency = np.geomspace(100, 25e3, 96)
+    white, flicker, exponent = 25e-9 ** 2, 1e-12, 0.9
+    density = np.sqrt(white + flicker / frequency ** exponent)
+    fitted = fit_noise(frequency, density)
+    assert fitted[0] == pytest.approx(white, rel=0.01)
+    assert fitted[1] == pytest.approx(flicker, rel=0.02)
+    assert fitted[2] == pytest.approx(exponent, abs=0.01)
+
+
+def test_noise_fit_refuses_a_spectrum_it_cannot_follow():
+    frequency = np.geomspace(100, 25e3, 96)
+    density = 1e-8 * (1 + 0.9 * np.sin(np.log(frequency) * 3))
+    with pytest.raises(MeasureError):
+        fit_noise(frequency, density)
+
+
+def test_offset_at_recovers_offset_and_drift():
+    time = np.linspace(0, 2e-3, 4001)
+    voltage = 0.3 * np.sin(2 * math.pi * 1e3 * time + 0.4) - 0.6 + 2.0 * time
+    assert measure.offset_at(time, voltage, 1e3, 0.5e-3, 2e-3, 0.0) == pytest.approx(-0.6, abs=1e-9)
+    assert measure.offset_at(time, voltage, 1e3, 0.5e-3, 2e-3, 1e-3) == pytest.approx(-0.598, abs=1e-9)
+
+
+def test_offset_at_refuses_a_short_window():
+    time = np.linspace(0, 2e-3, 4001)
+    with pytest.raises(MeasureError):
+        measure.offset_at(time, np.sin(time), 1e3, 0.5e-3, 1.2e-3, 0.0)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_sweep(str(tmp_path / "absent.txt"), 1)
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(MeasureError):
+        read_sweep(os.path.join(CASES, "garbled_line.txt"), 1)
+
+
+def test_truncated_sweep_fails():
+    with pytest.raises(MeasureError):
+        read_sweep(os.path.join(CASES, "short_row.txt"), 2)
+
+
+def test_sweep_that_turns_back_fails():
+    with pytest.raises(MeasureError):
+        Curve([0, 1, 2, 1.5, 3, 4, 5, 6], np.arange(8.0), "turned sweep")
+
+
+def test_curve_refuses_a_value_outside_its_sweep():
+    curve = Curve(np.linspace(-1, 1, 21), np.linspace(-1, 1, 21), "short sweep")
+    with pytest.raises(MeasureError):
+        curve(1.2)
