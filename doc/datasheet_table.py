@@ -18,6 +18,7 @@ SOURCES = {
     "logic": "RTL, Icarus",
     "flow": "routed netlist",
     "loop_tail": "schematic",
+    "gate": "schematic",
 }
 EXTRACTED = "extracted core"
 
@@ -81,7 +82,7 @@ def cell(row, numbers):
     if row.get("samples"):
         return f"{min(numbers):.4g} to {max(numbers):.4g}"
     worst = min(numbers) if "min" in row and "max" not in row else max(numbers)
-    return f"{worst:.4g}"
+    return f"{worst:.6g}"
 
 
 def source(row):

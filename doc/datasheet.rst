@@ -1,0 +1,338 @@
+Pipvane front end
+=================
+
+Pipvane is a fully differential, capacitively coupled amplifier on SKY130 with a closed-loop gain of 4 V/V from (inp - inn) to (outp - outn). It drives the 10 pF sampling capacitor of a SAR converter on each output and integrates 9.5 to 10.8 uVrms of input-referred noise from 100 Hz to 20 kHz on 24 uA from a 1.8 V supply. Each input drives Cin = 10 pF onto an OTA input, and Cf = 2.5 pF closes the loop from the opposite output. A gate-biased pseudo-resistor across each Cf sets the OTA inputs to the output common mode, and an lvt transmission gate in series with 300 kohm, driven by fast_settle, shorts it at power-up and after an overload.
+
+The OTA is a single-stage class-AB transconductor. An NMOS pair and a pfet_01v8_lvt pair share the inputs and both stay on at 0.9 V, so their transconductances add. A winner-take-all (WTA) circuit drives the common source of each pair, so the pair current stays at about 2 uA a side at balance and grows exponentially with a large differential input. A continuous-time CMFB senses the outputs through 30 Mohm res_xhigh_po resistors and steers both the source and the sink half of each output. The settle logic, settle_ctrl, sequences fast_settle and raises ready once an offset sampled at a full-scale input has decayed.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 26 46
+
+   * - Pin
+     - Direction
+     - Level
+     - Notes
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - vss is the substrate
+   * - inp, inn
+     - input
+     - 0.3 Vpp differential at most
+     - AC-coupled through Cin
+   * - outp, outn
+     - output
+     - 0.6 to 1.2 V each
+     - 10 pF load on each
+   * - vocm
+     - input
+     - 0.9 V
+     - output common-mode reference, draws under 1 nA
+   * - ibias
+     - input
+     - 1 uA into the pin
+     - from the chip's reference, not counted in the vdd current
+   * - fast_settle
+     - input
+     - 1.8 V logic
+     - high shorts the pseudo-resistors; driven by settle_ctrl through a buffer
+
+settle_ctrl (rtl/settle_ctrl.sv) is synthesisable SystemVerilog clocked by the chip's 1 MHz housekeeping clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 1 MHz; the flow times the block at 20 ns
+   * - rst_n
+     - input
+     - asserted low asynchronously, released through a two-flop synchroniser
+   * - resettle
+     - input
+     - sampled high on a rising edge, restarts the sequence in any phase
+   * - settle_sel[1:0]
+     - input
+     - sampled at the start edge; the window is 64·4^settle_sel cycles
+   * - fast_settle
+     - output
+     - high during reset and for the window after each start edge
+   * - ready
+     - output
+     - rises W = 2^22 cycles (4.19 s at 1 MHz) after fast_settle falls
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Bias current
+     - 1 uA into ibias
+   * - Output common-mode reference
+     - 0.9 V on vocm
+   * - Load
+     - 10 pF on each output
+   * - Signal
+     - up to 0.3 Vpp differential at the input, 1.2 Vpp differential at the output
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V, 85 C, low resistors and capacitors).
+
+Performance
+-----------
+
+The table gives every row of the specification and of the project at each corner, from ``.ci/run`` (``make check``) on a clean clone of the project on 2026-12-25, which ran ``signoff run signoff/pipvane.toml`` and ``signoff run signoff/ota_core.toml`` and ended SIGNOFF PASS on both. doc/datasheet_table.py wrote the table from that run, and doc/plot_datasheet.py drew the plots below from it. The logic and flow rows are printed under tt, because their benches run once. A transistor figure comes from the OTA core as its extracted layout (capacitance only) with feedback_net and bias_dist as schematics with junction areas and estimated wire loads, which signoff prints as "met on the schematic". loop_tail builds its own stage from the schematic blocks. Model figures come from pipvane/model.py fitted at that corner. A vocm cell gives mean - 3 sigma to mean + 3 sigma of 16 mismatch samples. Rows marked stretch gate nothing.
+
+.. include:: datasheet_rows.rst
+
+Frequency response
+------------------
+
+.. image:: closed_loop.png
+
+The lower -3 dB corner is set by the pseudo-resistors and Cf, and the upper one by the OTA's transconductance, the feedback factor of 0.16 and the 13 pF that each output drives in effect. Both corners hold at every corner and crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lower -3 dB corner (Hz)
+     - upper -3 dB corner (kHz)
+     - source
+   * - tt
+     - 3.92
+     - 357
+     - ac, extracted core
+   * - ss_cold
+     - 3.15
+     - 355
+     - ac, extracted core
+   * - ff_hot
+     - 4.31
+     - 359
+     - ac, extracted core
+   * - tt
+     - 3.92
+     - 367
+     - model
+   * - ss_cold
+     - 3.15
+     - 365
+     - model
+   * - ff_hot
+     - 4.30
+     - 367
+     - model
+
+Noise
+-----
+
+.. image:: noise_density.png
+
+The OTA's input noise, as the model fits it, has its flicker corner near 7.6 kHz at tt, so most of the band's noise is flicker noise, raised by the noise gain (Cin + Cf + Cp)/Cin of about 1.56. The largest single generators in the noise bench's log are the lvt NMOS sink devices on the outputs, at 1.5 uVrms each at tt. The noise bench's source resistors are noiseless, so the figure is the amplifier's own. In ngspice the body of res_xhigh_po makes no noise, so the figure holds only the resistors' heads. The sense resistors' body noise, worked by hand as 4kT/R into each output and referred through 1.5 x (gm_n + gm_p), adds well under 0.1 uVrms.
+
+Large signals
+-------------
+
+.. image:: slew_step.png
+
+The slew bench steps the differential output by 1.2 V through a 100 ns input edge. The falling edges are the slow ones, because each output sinks about a fifth of the current that it can source (the curves below), and the slowest is outp falling at ss_cold, at 0.88 V/us.
+
+.. image:: output_stage.png
+
+The output stage's static curves come from the model's DC sweeps of the OTA core with its outputs held: each output's current against the differential input, and the differential output current against the differential output voltage with the inputs balanced. The second curve carries the compression of the output devices near the ends of the 0.6 to 1.2 V swing.
+
+Model
+-----
+
+pipvane/model.py describes the front end by its equations in the differential half circuit. Its command bench (pipvane/model_bench.py) simulates ota_core, feedback_net and bias_dist at the run's corner: DC sweeps and AC runs of the core with its outputs held, a .noise run of the core, a DC sweep and AC runs of the feedback network with its ports held, the noise bench on the whole front end, and the bench model/release.sp. From these it takes the OTA's transconductance and output admittance, the input and feedback capacitances, the output stage's static curves, the pseudo-resistor's I-V curve and the OTA's white and flicker noise. ngspice drops the temperature coefficient of res_xhigh_po's body, so the model scales the sense resistors' conductance by the kit's tc1 and tc2 (0.87 of the simulated value at ff_hot, 1.18 at ss_cold).
+
+THD is taken from a record of 64 periods at 1 kHz and 1.2 Vpp differential output, solved in time through the static curves and the pseudo-resistor's curve, with harmonics 2 to 7 in a Hann window.
+
+.. image:: thd_spectrum.png
+
+The model is compared with the transistors at each corner below. Its figures are from the model bench in the run named above, and the transistor figures from the benches of the same run (ac, noise, thd, slew) and from the bench model/release.sp, which the model bench runs itself. The seven crossings are recorded in doc/crossings.rst, where the model's THD lies within 3.0 dB of the transistors' and its noise within 0.33 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain at 1 kHz, model / transistors (V/V)
+     - 3.9895 / 3.9897
+     - 3.9860 / 3.9853
+     - 3.9888 / 3.9900
+   * - noise, model / transistors (uVrms)
+     - 10.16 / 10.30
+     - 9.27 / 9.49
+     - 10.85 / 10.80
+   * - noise error of the model (dB)
+     - 0.12
+     - 0.21
+     - 0.04
+   * - THD at 1.2 Vpp, model / transistors (dB)
+     - -82.0 / -84.7
+     - -81.9 / -82.6
+     - -80.1 / -82.6
+   * - THD difference, model less transistors (dB)
+     - 2.7
+     - 0.8
+     - 2.6
+   * - slew, model / transistors (V/us)
+     - 1.44 / 1.16
+     - 0.87 / 0.88
+     - 1.06 / 1.07
+   * - offset when the gates open at a full-scale peak, model / transistors (V)
+     - -0.597 / -0.597
+     - -0.595 / -0.595
+     - -0.596 / -0.597
+
+The model takes each output's DC current at the full input kick of 96 mV, so it reads high where the transient never reaches that current, by 24% at tt. It agrees within 2% at ss_cold and ff_hot.
+
+Settling after a resettle
+-------------------------
+
+When fast_settle falls, each Cin keeps the input's value at that instant. At a full-scale input peak (0.15 V differential) the outputs start 0.6 V apart, and the offset leaves Cf only through the pseudo-resistors. With the 1 kHz, 0.3 Vpp input still present each element swings 0.3 V about its offset and spends most of each period at its saturated current of a few pA, which it reaches within 0.1 V, so the decay is far slower than the small-signal time constant R_pr·Cf of 37 to 51 ms suggests. The model integrates the period-averaged element current on Cf, cf d(od)/dt = -(<Ipr(od/2 + a sin)> - <Ipr(-od/2 - a sin)>), from the offset that it predicts at release.
+
+.. image:: offset_decay.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - time for the offset to fall to 2% of full scale (s)
+     - 1.65
+     - 2.40
+     - 1.22
+   * - offset left when ready rises after W = 4.19 s (% of full scale)
+     - 0.006
+     - 0.118
+     - 0.0002
+
+The wait W is the power of two in cycles above the slowest decay to 2% of the 0.6 V full scale over the seven crossings (doc/crossings.rst), 2.40 s at ss_cold. The planted fault tests/faults/double_replica_units.patch, which doubles the replicas' unit counts, lengthens that decay to 4.85 s at ss_cold in a scratch run, and in the run above it leaves 3.34% at ready and fails the row offset_ready.
+
+Settle logic
+------------
+
+settle_ctrl counts the window and the wait on one 22-bit down-counter. The logic bench (benches/logic.py) runs a self-checking testbench against a reference model in Icarus, covering every settle_sel, a resettle and a reset in each phase, and a reset test that counts unknown outputs. The flow script flow/run.sh takes the block through OpenROAD-flow-scripts on sky130hd and times the routed netlist at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - routing, DRC, antenna, slew, capacitance and fanout violations
+     - 0
+   * - worst setup or hold slack, slow corner (ns)
+     - 0.1715
+   * - worst setup or hold slack, fast corner (ns)
+     - 0.1186
+   * - logic bench failures against the reference model
+     - 0
+   * - outputs unknown after reset
+     - 0
+
+The worst slack at both corners is a removal check of the synchronised reset at the state registers, which is timed like a hold check against the same edge. The worst setup-type path at the slow corner, to the fast_settle output, has 13.9 ns of slack.
+
+In the whole-circuit bench func, settle_ctrl runs in Icarus through d_cosim with settle_sel = 0, its clock kept inside Icarus, and a sky130_fd_sc_hd__buf_2 from the kit drives fast_settle. The gates open at 76.5 us, 64 cycles after the start edge that follows the reset's release at 10 us. In a rerun of signoff's func deck at tt with ngspice's rusage, func took 8.7 s of CPU time against 6.9 s with the bench source that it replaced, because ngspice tightens its truncation error control whenever an XSPICE device is present.
+
+Mismatch
+--------
+
+``make mismatch`` runs the small-signal benches over 16 fixed mismatch seeds at tt with the extracted core (doc/crossings.rst records the run of 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+   * - gain at 1 kHz (V/V)
+     - 3.9866
+     - 3.9915
+   * - CMRR at 1 kHz (dB)
+     - 69.9
+     - 97.6
+   * - PSRR at 1 kHz (dB)
+     - 75.6
+     - 113.9
+   * - noise (uVrms)
+     - 9.62
+     - 10.33
+   * - output common mode at the operating point (V)
+     - 0.894
+     - 0.919
+
+Area
+----
+
+.. image:: ota_core_layout.png
+
+The OTA core is drawn in Magic from the kit's device generators (doc/layout.rst). feedback_net and bias_dist are not drawn, so their areas are estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um²)
+     - Source
+   * - ota_core
+     - 40,719
+     - bounding box of the drawn layout (``make layout``)
+   * - feedback_net
+     - 17,300
+     - estimate: 20 cap_mim_m3_1 units of 24.85 um at (w + 1)(l + 1), MOS devices at (w + 0.6)(l + 1) and resistors at (w + 1)(l + 2), plus 25% for wells, rings and wiring
+   * - bias_dist
+     - 7,900
+     - estimate by the same rule, mostly the 250 replica units
+   * - front end
+     - 65,900
+     - sum, of which 25,200 um² are estimates
+
+Changes from the 0.8 V form
+---------------------------
+
+The technique comes from "0.8 V Low Power Operational Transconductance Amplifier" (P. P. Deshmukh, M. B. Mali, V. G. Raut, G. Namdev), whose OTA runs in subthreshold from 0.8 V with complementary input pairs, winner-take-all adaptive bias, a class-AB output and common-mode feedforward.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 52
+
+   * - 0.8 V form
+     - Pipvane
+     - Reason
+   * - 0.8 V supply
+     - 1.8 V
+     - the PMOS pair has no headroom at 0.8 V when slow and cold
+   * - pfet_01v8 inputs
+     - wide pfet_01v8_lvt inputs
+     - pfet_01v8's threshold near 1 V leaves no headroom at 1.62 V and -40 C either
+   * - common-mode feedforward
+     - continuous-time CMFB on both output halves
+     - feedforward cannot hold a high-impedance output under mismatch, and a sink-only loop cannot lift the outputs at power-up
+   * - open-loop OTA
+     - capacitive feedback, gain 4
+     - the product is a front end for a SAR input
+   * - complementary pairs for a rail-to-rail input range
+     - both pairs on at the fixed 0.9 V input common mode
+     - their transconductances add, which lowers the noise for the current

@@ -23,6 +23,8 @@ The OTA is a single-stage class-AB transconductor. An NMOS pair and a pfet_01v8_
 
 The feedback of outp returns to vinn and that of outn to vinp. One of each pair is drawn.
 
+The settle logic, settle_ctrl, holds fast_settle high for 64·4^settle_sel cycles of the 1 MHz housekeeping clock after reset or a resettle, then keeps ready low for 2^22 cycles (4.19 s). That wait lets an offset sampled at a full-scale input peak decay to under 2% of full scale at the slowest crossing, which the behavioural model shows from the pseudo-resistor's measured I-V curve.
+
 ## Ports
 
 | Pin | Direction | Level | Notes |
@@ -33,6 +35,8 @@ The feedback of outp returns to vinn and that of outn to vinp. One of each pair 
 | vocm | input | 0.9 V | output common-mode reference, draws under 1 nA |
 | ibias | input | 1 uA into the pin | from the chip's reference, not counted in the vdd current |
 | fast_settle | input | 1.8 V logic | high shorts the pseudo-resistors |
+
+settle_ctrl has clk (1 MHz), rst_n (asserted asynchronously, released through two flops), resettle, settle_sel[1:0], fast_settle and ready. doc/datasheet.rst gives its timing.
 
 ## Blocks
 
@@ -46,12 +50,14 @@ The feedback of outp returns to vinn and that of outn to vinp. One of each pair 
 | Bias distribution | circuits/bias_dist.spice | NMOS diode on ibias, vbn and vbp lines for 0.5 uA units, replicas for the pseudo-resistor gates |
 | Feedback network | circuits/feedback_net.spice | 20 identical 1.25 pF cap_mim_m3_1 units, PMOS and NMOS pseudo-resistor stacks, lvt transmission gates with their series resistors, and the gates' inverter. The PMOS stacks sit in wells of their own on the OTA inputs. The NMOS stacks share the substrate, and their replica carries the same body bias |
 | Front end | circuits/pipvane_afe.spice | ota_core, feedback_net and bias_dist |
+| Settle logic | rtl/settle_ctrl.sv | synthesisable SystemVerilog: reset synchroniser, window and wait on one 22-bit down-counter |
+| Model | pipvane/model.py | the front end's equations in the differential half circuit, fitted at each corner by pipvane/model_bench.py |
 
 The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device generators, and its layout is described in doc/layout.rst. feedback_net and bias_dist are not drawn yet and are simulated as schematics with estimated wire loads.
 
 ## Results
 
-The table gives the figures of `make check` on 2026-12-25: `signoff run signoff/pipvane.toml` for the whole front end, with the OTA core as its extracted layout (capacitance only) and feedback_net and bias_dist as schematics with junction areas and estimated wire loads, and `signoff run signoff/ota_core.toml` for core_pm_dm. signoff labels the whole-circuit rows "met on the schematic", because two of the three blocks are not drawn. The tail loop bench builds its own stage from the schematic blocks, so pm_tail_n and pm_tail_p are schematic figures. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives).
+The table gives the figures of `.ci/run` (`make check`) on a clean clone on 2026-12-25: `signoff run signoff/pipvane.toml` for the whole front end, with the OTA core as its extracted layout (capacitance only) and feedback_net and bias_dist as schematics with junction areas and estimated wire loads, and `signoff run signoff/ota_core.toml` for core_pm_dm. Both ended SIGNOFF PASS, and signoff/pending is empty. signoff labels the whole-circuit rows "met on the schematic", because two of the three blocks are not drawn. The tail loop bench builds its own stage from the schematic blocks and the gate bench runs feedback_net alone, so pm_tail_n, pm_tail_p and gate_on are schematic figures. Rows marked model come from pipvane/model.py, fitted at each corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). doc/datasheet.rst gives every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -66,44 +72,59 @@ The table gives the figures of `make check` on 2026-12-25: `signoff run signoff/
 | vocm, mean -3 sigma to mean +3 sigma of 16 samples (V) | 0.85 to 0.95 | 0.886 to 0.929 | 0.891 to 0.930 | 0.879 to 0.927 |
 | iq (uA) | at most 40 | 24.14 |  |  |
 | function_tt, function (V/V) | 3.92 to 4.08 | 3.979 | 3.978 | 3.980 |
-| startup (us) | at most 200 | 38.6 | 48.3 | 29.6 |
+| startup (us) | at most 200 | 39.2 | 48.9 | 29.9 |
+| model_noise, model against transistors (dB) | at most 1.5 | 0.12 |  |  |
+| thd_model, stretch (dB) | at most -70 | -82.0 | -81.9 | -80.1 |
+| logic_bench, logic_reset | 0 | 0, 0 |  |  |
+| flow_violations | 0 | 0 |  |  |
+| flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.172, 0.119 |  |  |
 | pm_settle, fast_settle high (deg) | at least 45 | 60.6 | 68.6 | 54.3 |
 | pm_tail_n, schematic (deg) | at least 45 | 81.9 | 81.6 | 82.3 |
 | pm_tail_p, schematic (deg) | at least 45 | 86.3 | 89.8 | 78.4 |
 | tail_settle (us) | at most 5 | 1.31 | 1.68 | 1.41 |
-| gain_swing_200, 1.2 Vpp at 200 Hz (V/V) | 3.92 to 4.08 | 3.983 | 3.981 | 3.983 |
-| vin_cm_release (V) | 0.85 to 0.95 | 0.913 | 0.924 | 0.904 |
+| gain_swing_200, 1.2 Vpp at 200 Hz (V/V) | 3.92 to 4.08 | 3.984 | 3.981 | 3.983 |
+| vin_cm_release (V) | 0.85 to 0.95 | 0.912 | 0.923 | 0.904 |
 | thd_transistor, 1.2 Vpp at 1 kHz (dB) | at most -70 | -84.7 | -82.6 | -82.6 |
-| gate_on (kohm) | at most 900 | 315 | 421 | 261 |
+| gate_on, schematic (kohm) | at most 900 | 315 | 421 | 261 |
+| model_gain_1k (V/V) | 3.92 to 4.08 | 3.990 | 3.986 | 3.989 |
+| model_f_high (kHz) | at least 40 | 367 | 365 | 367 |
+| model_f_low (Hz) | at most 200 | 3.92 | 3.15 | 4.30 |
+| model_slew (V/us) | at least 0.5 | 1.44 | 0.87 | 1.06 |
+| model_noise_total (uVrms) | at most 25 | 10.16 | 9.27 | 10.85 |
+| offset_ready, offset left when ready rises (%) | at most 2 | 0.006 | 0.118 | 0.0002 |
+| offset_start, model against transistors (%) | at most 5 | 0.05 | 0.01 | 0.10 |
 
-The last eight rows are the project's own. The drawn core passes DRC in both decks, LVS and extraction, and its bounding box is 40,719 um2 (doc/layout.rst). The model, the settle logic and its flow are not built yet, so their rows (model_noise, thd_model, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no figure and stand in signoff/pending.
+The rows from pm_settle down are the project's own. The drawn core passes DRC in both decks, LVS and extraction, and its bounding box is 40,719 um2 (doc/layout.rst). The four planted faults in tests/faults/ are each caught: regular-threshold fast-settle switches by gate_on, a follower on the wrong input by LVS, doubled pseudo-resistor replicas by offset_ready (3.34% at ss_cold), and a settle window of 64·2^settle_sel cycles by logic_bench. `make check` took 678 s, and the whole `.ci/run` 11 min 22 s.
 
-The noise is 9.5 to 10.8 uVrms over the three corners, against the specification's 25 uVrms and its 15 uVrms goal at typical. The gain at 1 kHz of 3.985 to 3.990 V/V lies within 0.4% of 4. The crossing and mismatch runs outside CI are recorded in doc/crossings.rst. Over the seven crossings with the core extracted, the lowest whole-circuit gain is 3.975 V/V and the highest THD -73.4 dB, both at ff, 85 C and 1.62 V.
+The noise is 9.5 to 10.8 uVrms over the three corners, against the specification's 25 uVrms and its 15 uVrms goal at typical. The gain at 1 kHz of 3.985 to 3.990 V/V lies within 0.4% of 4. The crossing and mismatch runs outside CI are recorded in doc/crossings.rst. Over the seven crossings with the core extracted, the lowest whole-circuit gain is 3.975 V/V and the highest THD -73.4 dB on the transistors and -73.7 dB on the model, at ff, 85 C and 1.62 V.
 
 In ngspice the body of res_xhigh_po is a voltage-dependent resistor that makes no noise, so the noise figure holds only the resistors' heads. The noise bench logs this line for every run. The sense resistors' body noise, worked by hand as 4kT/R into each output and referred through 1.5 x (gm_n + gm_p), adds well under 0.1 uVrms.
 
 ## Building and checking
 
-The project needs these tools, which this machine has on its PATH: ngspice, Magic with the sky130A PDK under $PDK_ROOT, make, Python 3 with venv, and `signoff`, the machine's sign-off command. `signoff` judges the benches against the specification's limits, and for the drawn core it also runs DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools, which this machine has on its PATH: ngspice with its XSPICE d_cosim and Icarus library, Icarus Verilog, Magic with the sky130A PDK under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME with Yosys and OpenROAD, make, Python 3 with venv, and `signoff`, the machine's sign-off command. `signoff` judges the benches against the specification's limits, and for the drawn core it also runs DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 The test command is:
 
     make check
 
-It installs numpy, scipy and pytest from PyPI into build/venv, runs the tests of the measurement code, builds the core's layout with `make layout` (into build/layout, from the scripts in layout/), runs `signoff run` on every configuration in signoff/, and prints the pending list. signoff/ota_core.toml holds the drawn core alone, and signoff/pipvane.toml the whole front end with the extracted core in place of its schematic. `make sim` runs the whole front end at tt from power-up and prints its function figures. One bench at one corner runs with, for example:
+It installs numpy, scipy and pytest from PyPI into build/venv, runs the tests of the measurement and model code, builds the core's layout with `make layout` (into build/layout, from the scripts in layout/) and the Icarus image of settle_ctrl that func runs through d_cosim, runs `signoff run` on every configuration in signoff/, and prints the pending list. Besides the transistor benches, signoff/pipvane.toml runs the model bench at each corner, the logic testbenches in Icarus (benches/logic.py) and the OpenROAD flow of settle_ctrl (flow/run.sh), and plants four faults in copies of the project. signoff/ota_core.toml holds the drawn core alone, and signoff/pipvane.toml the whole front end with the extracted core in place of its schematic. `make sim` runs the whole front end at tt from power-up and prints its function figures. One bench at one corner runs with, for example:
 
     PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/pipvane.toml noise --corner ss_cold
 
-Two longer runs stay outside CI and their results are recorded in doc/crossings.rst: `make crossings` runs each block's shortest bench at the seven crossings of the specification's ranges, and `make mismatch` runs the small-signal benches, with CMRR and PSRR, over 16 fixed mismatch seeds at tt. `make layout-png` redraws doc/ota_core_layout.png, which needs the klayout module of $PYTHON_EXE.
+Two longer runs stay outside CI and their results are recorded in doc/crossings.rst: `make crossings` runs each block's shortest bench at the seven crossings of the specification's ranges, and `make mismatch` runs the small-signal benches, with CMRR and PSRR, over 16 fixed mismatch seeds at tt. `make layout-png` redraws doc/ota_core_layout.png, which needs the klayout module of $PYTHON_EXE. `make datasheet` installs matplotlib into build/venv and redraws the datasheet's plots and its table of rows from the runs that `make check` leaves in build/signoff.
 
 | Path | Contents |
 |---|---|
 | circuits/ | one subcircuit a block |
 | layout/ | Magic Tcl scripts of the drawn core: one a piece, draw.tcl for the shared drawing steps, and ota_core.tcl, which places the pieces and wires them on fixed tracks |
-| benches/ | ngspice decks, one a bench, and common.toml with the benches and settings that the configurations share |
-| pipvane/measure.py | slew, noise integration, phase margin, sine fit, harmonics, settling time and the operating-point check |
+| benches/ | ngspice decks, one a bench, with the model's decks in benches/model/; the logic testbenches in benches/logic/ and their runner benches/logic.py; the d_cosim wrapper of settle_ctrl; and common.toml with the benches and settings that the configurations share |
+| pipvane/measure.py | slew, noise integration, phase margin, sine fit, harmonics, settling time, offset fit and the operating-point check |
+| pipvane/model.py, pipvane/model_bench.py | the behavioural model and its command bench, whose decks are in benches/model/ |
+| rtl/ | settle_ctrl |
+| flow/ | the OpenROAD-flow-scripts configuration of settle_ctrl and the script that runs and times it |
 | pipvane/post.py | the post scripts of the benches |
-| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurement, model and plotting code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations and the pending list |
 | crossings/ | the configuration of the crossing and mismatch runs |
-| doc/ | the design review table, the design failures, the crossing runs and the layout |
+| doc/ | the datasheet and its plots, the design review table, the design failures, the crossing runs and the layout |
