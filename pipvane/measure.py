@@ -41,22 +41,22 @@ def read_columns(path, columns=None):
     return table
 
 
-def read_wave(path, signals, end=None):
-    """Time and one array a signal from a transient wrdata file.
+def read_wave(path, signals, end=None, axis="time"):
+    """The swept axis and one array a signal from a transient or dc wrdata file.
 
-    wrdata writes a (time, value) pair for each vector.  With end given,
+    wrdata writes an (axis, value) pair for each vector.  With end given,
     a run that stops short of it is refused as truncated.
     """
     table = read_columns(path, 2 * signals)
-    time = table[:, 0]
+    sweep = table[:, 0]
     for index in range(1, signals):
-        if not np.allclose(table[:, 2 * index], time):
-            raise MeasureError(f"{path}: signal {index} has its own time axis")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    if end is not None and time[-1] < end * (1 - 1e-6):
-        raise MeasureError(f"{path}: truncated at {time[-1]:.4g} s, expected {end:.4g} s")
-    return time, [table[:, 2 * index + 1] for index in range(signals)]
+        if not np.allclose(table[:, 2 * index], sweep):
+            raise MeasureError(f"{path}: signal {index} has its own {axis} axis")
+    if np.any(np.diff(sweep) <= 0):
+        raise MeasureError(f"{path}: {axis} does not increase")
+    if end is not None and sweep[-1] < end * (1 - 1e-6):
+        raise MeasureError(f"{path}: truncated at {sweep[-1]:.4g} s, expected {end:.4g} s")
+    return sweep, [table[:, 2 * index + 1] for index in range(signals)]
 
 
 def read_complex(path, signals):

@@ -49,14 +49,7 @@ class Curve:
 
 def read_sweep(path, signals):
     """Swept value and one array a signal from a dc wrdata file."""
-    table = measure.read_columns(path, 2 * signals)
-    sweep = table[:, 0]
-    for index in range(1, signals):
-        if not np.allclose(table[:, 2 * index], sweep):
-            raise MeasureError(f"{path}: signal {index} has its own sweep axis")
-    if np.any(np.diff(sweep) <= 0):
-        raise MeasureError(f"{path}: the swept value does not increase")
-    return sweep, [table[:, 2 * index + 1] for index in range(signals)]
+    return measure.read_wave(path, signals, axis="sweep")
 
 
 # res_xhigh_po body
