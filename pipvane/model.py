@@ -13,6 +13,7 @@ from scipy import integrate, interpolate, optimize
 
 from pipvane import measure
 from pipvane.measure import MeasureError
+from pipvane.post import closed_loop
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -194,7 +195,6 @@ class FrontEnd:
     def corners(self):
         """Both -3 dB corners of the closed-loop gain."""
         frequency = np.geomspace(self.admittances.frequency[0], self.admittances.frequency[-1], 2000)
-        from pipvane.post import closed_loop
         return closed_loop(frequency, self.gain(frequency))
 
     def slew(self, step=0.3):

@@ -4,7 +4,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import numpy as np
 
@@ -72,17 +71,6 @@ def simulate(deck, folder, cells, levels=None):
 
 
 # transistor references
-
-def transistor_noise(folder):
-    """Integrated noise, 1 kHz gain and operating point of the noise bench, run here."""
-    values = measure.read_figures(os.path.join(folder, "op.txt"), ["out_cm", "out_dm", "in_cm"])
-    measure.check_operating_point(values["out_cm"], values["out_dm"], values["in_cm"])
-    frequency, (gain,) = measure.read_complex(os.path.join(folder, "gain.txt"), 1)
-    gain_1k = post.at_frequency(frequency, gain, 1e3)
-    spectrum = measure.read_columns(os.path.join(folder, "onoise.txt"), 2)
-    total = measure.band_rms(spectrum[:, 0], spectrum[:, 1], 100, 20e3) / gain_1k
-    return total, spectrum[:, 0], spectrum[:, 1] / gain_1k, values
-
 
 def transistor_release(folder):
     time, (source, outp, outn) = measure.read_wave(os.path.join(folder, "release.txt"), 3, end=2.25e-3)
@@ -152,7 +140,8 @@ def main():
 
     # transistors: the noise bench, which also gives the closed loop's common modes
     noise_folder = simulate("noise.sp", os.path.join(folder, "noise"), cells)
-    noise_total, noise_frequency, noise_density, op = transistor_noise(noise_folder)
+    op = post.operating_point(folder=noise_folder)
+    noise_total, _, _ = post.input_noise(noise_folder)
     levels = {"in_cm": op["in_cm"], "out_cm": op["out_cm"]}
     print(f"closed-loop operating point: inputs {op['in_cm']:.4f} V, outputs {op['out_cm']:.4f} V")
 

@@ -11,16 +11,16 @@ from pipvane import measure
 from pipvane.measure import MeasureError, figure
 
 
-def run_file(name):
-    folder = os.environ.get("SIGNOFF_DIR")
+def run_file(name, folder=None):
+    folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
     return os.path.join(folder, name)
 
 
-def operating_point(name="op.txt"):
+def operating_point(name="op.txt", folder=None):
     """Check the operating point that a small-signal deck printed, and return it."""
-    values = measure.read_figures(run_file(name), ["out_cm", "out_dm", "in_cm"])
+    values = measure.read_figures(run_file(name, folder), ["out_cm", "out_dm", "in_cm"])
     measure.check_operating_point(values["out_cm"], values["out_dm"], values["in_cm"])
     return values
 
@@ -93,15 +93,21 @@ def loop_cm():
     loop("loop", "pm_deg", 1)
 
 
-def noise():
-    operating_point()
-    frequency, (gain,) = measure.read_complex(run_file("gain.txt"), 1)
+def input_noise(folder=None):
+    """Input-referred noise of the noise bench (V), 100 Hz to 20 kHz, its density at 1 kHz and the 1 kHz gain."""
+    operating_point(folder=folder)
+    frequency, (gain,) = measure.read_complex(run_file("gain.txt", folder), 1)
     gain_1k = at_frequency(frequency, gain, 1e3)
-    spectrum = measure.read_columns(run_file("onoise.txt"), 2)
+    spectrum = measure.read_columns(run_file("onoise.txt", folder), 2)
     total = measure.band_rms(spectrum[:, 0], spectrum[:, 1], 100, 20e3)
-    figure("vn_uvrms", total / gain_1k * 1e6)
     density = float(np.interp(math.log(1e3), np.log(spectrum[:, 0]), spectrum[:, 1]))
-    figure("vn_1k_nv", density / gain_1k * 1e9)
+    return total / gain_1k, density / gain_1k, gain_1k
+
+
+def noise():
+    total, density, gain_1k = input_noise()
+    figure("vn_uvrms", total * 1e6)
+    figure("vn_1k_nv", density * 1e9)
     contributors(gain_1k)
 
 
