@@ -158,7 +158,7 @@ A second review of the plan found these cases for the drawn core, the settle log
    * - DR10
      - A resettle releases at a full-scale input peak, which leaves 0.3 V across each pseudo-resistor. There the element is saturated at 1.8 to 3.5 pA (pseudo_r at the crossings), so the 0.6 V differential offset first falls at about 1.6 V/s at ss_cold, and a wait of four small-signal time constants (235 ms) leaves at least 38% of it.
      - serious
-     - The wait comes from the pseudo-resistor's measured I-V curve through the model, with the 1 kHz, 0.3 Vpp input still present, which keeps the elements in saturation for much of each period. The decay to 2% of full scale takes 1.65 s at tt and 2.40 s at ss_cold, the slowest of the seven crossings, so settle_ctrl waits 2^22 cycles (4.19 s at 1 MHz).
+     - The wait comes from the pseudo-resistor's measured I-V curve through the model, with the 1 kHz, 0.3 Vpp input still present, which keeps the elements in saturation for much of each period. On the model (runs recorded in doc/crossings.rst), the decay to 2% of full scale takes 1.65 s at tt and 2.40 s at ss_cold, the slowest of the seven crossings, so settle_ctrl waits 2^22 cycles (4.19 s at 1 MHz).
      - model at every corner (row offset_ready, 2%; offset_start checks the starting offset against the transistor bench model/release.sp); the model at the crossings in make crossings
    * - DR11
      - The Ports paragraph raised ready 64·4^settle_sel cycles after release and the Logic section after a fixed wait, so a reference model written from one text fails an RTL written from the other.

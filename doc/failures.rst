@@ -95,27 +95,27 @@ Fix: loop_dm and loop_cm read both halves' injections and take their difference 
 Model noise fit in a false minimum
 ----------------------------------
 
-The model's first fit of the OTA's input noise, S(f) = white + flicker / f^n by least squares in linear parameters from a flat start, settled at a white density of 184 nV/rtHz with no flicker term. The model then gave 40.5 uVrms at tt against the transistors' 10.30 uVrms, an error of 11.9 dB against the row's 1.5 dB. The density falls as f^-0.45 up to the OTA's flicker corner near 7.6 kHz, so a flat start lies far from the fit.
+The model's first fit of the OTA's input noise, S(f) = white + flicker / f^n by least squares in linear parameters from a flat start, settled at a white density of 184 nV/rtHz with no flicker term. In a scratch run of the model bench at tt (extracted core) the model then gave 40.5 uVrms against the transistors' 10.30 uVrms, an error of 11.9 dB against the row's 1.5 dB. The density falls as f^-0.45 up to the OTA's flicker corner near 7.6 kHz, so a flat start lies far from the fit.
 
-Fix: the fit works in logarithms of the white and flicker terms, starts its exponent from the slope of the lowest decade, and refuses a fit that misses the simulated spectrum by more than 0.43 dB anywhere. The model is now within 0.03 to 0.33 dB of the transistors at the seven crossings.
+Fix: the fit works in logarithms of the white and flicker terms, starts its exponent from the slope of the lowest decade, and refuses a fit that misses the simulated spectrum by more than 0.43 dB anywhere. The model is now within 0.03 to 0.33 dB of the transistors at the seven crossings (doc/crossings.rst).
 
 Model slew from the differential current
 ----------------------------------------
 
-The model's first slew figure divided the half-differential current at the input kick, (I(outp) - I(outn))/2, by the effective load, and gave 4.8 V/us at tt against the transistor bench's 1.16 V/us. At the kick of 96 mV on each input the WTA tails let outp source 108 uA while outn sinks only 19 uA, so the mean hides the slow edge.
+The model's first slew figure divided the half-differential current at the input kick, (I(outp) - I(outn))/2, by the effective load, and gave 4.8 V/us at tt in a scratch run of the model bench, against the transistor bench's 1.16 V/us (extracted core). At the kick of 96 mV on each input the WTA tails let outp source 108 uA while outn sinks only 19 uA, so the mean hides the slow edge.
 
 Fix: the model takes each output's own current at both signs of the kick and keeps the smallest, as the slew bench keeps the worst output and edge. It gives 1.44 V/us at tt and 0.87 V/us at ss_cold, against the transistors' 1.16 and 0.88.
 
 Wait before ready from the small-signal resistance
 --------------------------------------------------
 
-The first wait of 2^19 cycles (0.52 s) was set from the saturated current at 0.3 V and the small-signal time constant, with the input quiet after release. With the 1 kHz, 0.3 Vpp input still present, each output swings 0.3 V about its offset, the elements spend most of each period in saturation, and their mean conductance is far below the small-signal one. The model left 26.9% of the sampled offset at tt and 39.4% at ss_cold when ready rose, and needs 1.65 s and 2.40 s to reach 2%.
+The first wait of 2^19 cycles (0.52 s) was set from the saturated current at 0.3 V and the small-signal time constant, with the input quiet after release. With the 1 kHz, 0.3 Vpp input still present, each output swings 0.3 V about its offset, the elements spend most of each period in saturation, and their mean conductance is far below the small-signal one. In scratch runs of the model bench the model left 26.9% of the sampled offset at tt and 39.4% at ss_cold when ready rose, and needed 1.65 s and 2.40 s to reach 2%.
 
 Fix: settle_ctrl waits 2^22 cycles (4.19 s), the power of two above the slowest crossing's 2.40 s. The model's row offset_ready holds the residual at 2% or less at every corner.
 
 Common-mode rectification in the half circuit
 ---------------------------------------------
 
-The model's first sine records drifted in differential offset by 4.5 mV at tt and 15 mV at ss_cold over 64 periods. The half circuit took the pseudo-resistor's measured curve whole, and that curve is not odd (2.9 pA at +0.3 V against 3.4 pA at -0.3 V at tt). The two elements see opposite voltages, so the even part of their current is the same at both OTA inputs and is common mode, which the CMFB and the feedback network hold, while the half circuit turned it into a differential drift.
+The model's first sine records, from scratch runs of the model bench, drifted in differential offset by 4.5 mV at tt and 15 mV at ss_cold over 64 periods. The half circuit took the pseudo-resistor's measured curve whole, and that curve is not odd (2.9 pA at +0.3 V against 3.4 pA at -0.3 V at tt). The two elements see opposite voltages, so the even part of their current is the same at both OTA inputs and is common mode, which the CMFB and the feedback network hold, while the half circuit turned it into a differential drift.
 
 Fix: the half circuit carries only the odd part of the element's curve. The period-averaged decay of a sampled offset already took the difference of the two elements' currents.
