@@ -119,3 +119,10 @@ Common-mode rectification in the half circuit
 The model's first sine records, from scratch runs of the model bench, drifted in differential offset by 4.5 mV at tt and 15 mV at ss_cold over 64 periods. The half circuit took the pseudo-resistor's measured curve whole, and that curve is not odd (2.9 pA at +0.3 V against 3.4 pA at -0.3 V at tt). The two elements see opposite voltages, so the even part of their current is the same at both OTA inputs and is common mode, which the CMFB and the feedback network hold, while the half circuit turned it into a differential drift.
 
 Fix: the half circuit carries only the odd part of the element's curve. The period-averaged decay of a sampled offset already took the difference of the two elements' currents.
+
+Counter too narrow for a short wait
+-----------------------------------
+
+settle_ctrl first took the width of its one down-counter from the wait alone, $clog2(WAIT_CYCLES). In a scratch run of the logic testbench with a wait of 2048 cycles and settle_sel = 3, fast_settle fell 2048 edges after the start instead of 4096, because the 12-bit window did not fit. The default wait was never affected, but any instance with a wait of 2048 cycles or fewer cut its window short.
+
+Fix: the counter takes the wider of the wait and the longest window (4096 cycles). The testbench keeps a second instance with a wait of 3000 cycles, shorter than the longest window.
