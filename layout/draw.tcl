@@ -1,6 +1,6 @@
 namespace eval draw {
     variable cells [dict create]
-    namespace export snap rect square via1 via2 tap ring unit turn_columns bus_rows pins_out supply_exit
+    namespace export snap rect square via1 via2 tap ring unit turn_columns bus_rows pins_out supply_exit mirror_wire
 }
 
 proc draw::snap {value} {
@@ -150,4 +150,21 @@ proc draw::supply_exit {piece order net right low edge rungs} {
         square via2 [expr {$edge - 0.5}] [expr {$low + $y}] 0.14
     }
     pin $piece $order $edge $net $low [expr {$low + 2.0}]
+}
+
+# a mirror piece's buses, jog columns, pins and supply exit, from its namespace's variables
+proc draw::mirror_wire {piece supply drop rungs} {
+    foreach name {vias ring edge pins columns order pairs shields} {
+        upvar #0 ::${piece}::$name $name
+    }
+    lassign $ring left bottom right top
+    foreach y $shields {
+        dict set vias "$supply $y" {}
+    }
+    set buses [bus_rows $supply $vias $pins $columns $pairs $left $right $edge]
+
+    turn_columns $columns $pins $buses $right $edge
+
+    pins_out $piece $pins $order $edge
+    supply_exit $piece $order $supply $right [expr {$top - $drop}] $edge $rungs
 }

@@ -136,24 +136,7 @@ proc mirror_n::column {name model w l pattern roles tracks x y} {
 # buses, jog columns and pins
 
 proc mirror_n::wire {} {
-    variable vias
-    variable ring
-    variable edge
-    variable pins
-    variable columns
-    variable order
-    variable pairs
-    variable shields
-    lassign $ring left bottom right top
-    foreach y $shields {
-        dict set vias "vss $y" {}
-    }
-    set buses [bus_rows vss $vias $pins $columns $pairs $left $right $edge]
-
-    turn_columns $columns $pins $buses $right $edge
-
-    pins_out mirror_n $pins $order $edge
-    supply_exit mirror_n $order vss $right [expr {$top - 2.3}] $edge {0.2 0.7 1.2 1.7}
+    mirror_wire mirror_n vss 2.3 {0.2 0.7 1.2 1.7}
 }
 
 proc mirror_n::bands {} {

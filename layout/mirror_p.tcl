@@ -79,24 +79,7 @@ proc mirror_p::row {name model w l pattern roles tracks xcentre y} {
 # buses, jog columns and pins
 
 proc mirror_p::wire {} {
-    variable vias
-    variable ring
-    variable edge
-    variable pins
-    variable columns
-    variable order
-    variable pairs
-    variable shields
-    lassign $ring left bottom right top
-    foreach y $shields {
-        dict set vias "vdd $y" {}
-    }
-    set buses [bus_rows vdd $vias $pins $columns $pairs $left $right $edge]
-
-    turn_columns $columns $pins $buses $right $edge
-
-    pins_out mirror_p $pins $order $edge
-    supply_exit mirror_p $order vdd $right [expr {$top - 1.8}] $edge {0.2 0.7 1.2}
+    mirror_wire mirror_p vdd 1.8 {0.2 0.7 1.2}
 }
 
 # piece
