@@ -12,11 +12,14 @@ $(VENV)/.stamp: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	touch $@
 
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PDK_CHECK := test -f $(MAGICRC) || { echo "no Magic rc file at $(MAGICRC): set PDK_ROOT to the folder that holds sky130A"; exit 1; }
 
 layout: build/layout/ota_core.mag
 
 build/layout/ota_core.mag: $(wildcard layout/*.tcl)
+	@$(PDK_CHECK)
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/build.tcl > magic.log 2>&1 \
@@ -25,6 +28,7 @@ build/layout/ota_core.mag: $(wildcard layout/*.tcl)
 
 # the layout picture of the datasheet, from the GDS that Magic writes; klayout's module comes from $(PYTHON_EXE)
 layout-png: build/layout/ota_core.mag
+	@$(PDK_CHECK)
 	cd build/layout && $(MAGIC) ../../layout/gds.tcl > gds.log 2>&1 \
 	  || { cat gds.log; exit 1; }
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/ota_core.gds doc/ota_core_layout.png
@@ -46,7 +50,7 @@ datasheet: $(VENV)/.stamp
 	$(VENV)/bin/python doc/datasheet_table.py signoff/pipvane.toml build/signoff/pipvane \
 	  signoff/ota_core.toml build/signoff/ota_core doc/datasheet_rows.rst
 
-sim: $(VENV)/.stamp cosim
+sim: $(VENV)/.stamp layout cosim
 	signoff sim signoff/pipvane.toml func --corner tt
 
 test: $(VENV)/.stamp
