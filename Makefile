@@ -22,15 +22,15 @@ build/layout/ota_core.mag: $(wildcard layout/*.tcl)
 	@$(PDK_CHECK)
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/build.tcl > magic.log 2>&1 \
-	  || { cat magic.log; exit 1; }
+	cd build/layout && $(MAGIC) ../../layout/build.tcl > magic.log 2> magic.err \
+	  || { cat magic.err; exit 1; }
 	test -s $@
 
 # the layout picture of the datasheet, from the GDS that Magic writes; klayout's module comes from $(PYTHON_EXE)
 layout-png: build/layout/ota_core.mag
 	@$(PDK_CHECK)
-	cd build/layout && $(MAGIC) ../../layout/gds.tcl > gds.log 2>&1 \
-	  || { cat gds.log; exit 1; }
+	cd build/layout && $(MAGIC) ../../layout/gds.tcl > gds.log 2> gds.err \
+	  || { cat gds.err; exit 1; }
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/ota_core.gds doc/ota_core_layout.png
 
 # the Icarus image that benches/func.sp runs through d_cosim; the wrapper comes first,

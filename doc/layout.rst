@@ -34,7 +34,7 @@ The core is about 290 um wide and 140 um tall. Its bounding box is 40,719 um2, a
      - 105.3 x 123.3
      - (184.8, 0)
 
-Every piece brings its ports to one edge as metal3 pins. In the channel each net has a vertical metal2 track, 0.6 um wide at a 1.2 um pitch (3 um for vdd and vss), and each pin reaches its track by a straight metal3 stub. The column's pins reach a left set of tracks and sense_caps' pins a right set, so that no stub from one side can cross one from the other. A net on both sides is joined by a metal3 bridge below the pieces. The script stops with an error if two stubs of different nets would meet. The core's ports are labelled on their tracks.
+Every piece brings its ports to one edge as metal3 pins. In the channel each net has a vertical metal2 track, 0.6 um wide at a 1.2 um pitch (3 um for vdd and vss), and each pin reaches its track by a straight metal3 stub. The column's pins reach a left set of tracks and sense_caps' pins a right set, so that no stub from one side can cross one from the other. A net on both sides is joined by a metal3 bridge below the pieces. The script stops with an error if two stubs of different nets would meet, and ``make layout`` then fails and prints that error. The core's ports are labelled on their tracks.
 
 Matching
 --------
