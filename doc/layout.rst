@@ -69,7 +69,7 @@ In each piece of the column the outp and outn halves are mirror images about the
 Parasitic capacitance
 ---------------------
 
-Extraction is capacitance only. The extracted netlist of ``signoff run signoff/ota_core.toml`` carries 2,238 fF of wiring capacitance in all. The nets that matter most are listed below, each as the sum of its capacitance to ground and to other nets.
+Extraction is capacitance only. The extracted netlist of ``signoff run signoff/ota_core.toml`` carries 2,238 fF of wiring capacitance in all. The nets that matter most are listed below, each as the sum of its capacitance to ground and to other nets. The rows from xtailn_y1 down were read from ``signoff extract signoff/ota_core.toml ota_core`` on 2026-12-25, on the layout of commit 5a4e3fe, whose netlist gives the same total and the same figures for the nets above them.
 
 .. list-table::
    :header-rows: 1
@@ -84,10 +84,71 @@ Extraction is capacitance only. The extracted netlist of ``signoff run signoff/o
      - 47.1, 46.5
    * - sn, sp (tail nodes)
      - 174.5, 86.4
+   * - xtailn_y1, xtailn_y2 (NMOS WTA tail)
+     - 138.5, 139.9
+   * - xtailp_y1, xtailp_y2 (PMOS WTA tail)
+     - 125.7, 125.4
+   * - dna, dnb (NMOS pair drains)
+     - 131.7, 131.8
+   * - dpa, dpb (PMOS pair drains)
+     - 75.1, 76.6
+   * - casp, casn (sink cascode sources)
+     - 18.1, 18.2
 
 The input parasitic adds to the input stage's own gate capacitance, which sets the feedback factor. In ``signoff sim`` runs of the ac bench at tt, ss_cold and ff_hot, the 1 kHz gain was 3.9857 to 3.9904 V/V on the schematic with estimated wire loads and 3.9853 to 3.9900 V/V with the extracted core.
+
+The tail loop bench takes the extracted figures of the tail, WTA, drain and cascode nodes as its loads. Each coupling above 5 fF among these nodes is a capacitor between the two nets, and the rest of each net's capacitance goes to ground. The largest couplings, from the same extraction, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - fF
+   * - xtailn_y1 to xtailn_y2
+     - 23.8
+   * - xtailp_y1 to xtailp_y2
+     - 38.7
+   * - sn to dna, sn to dnb
+     - 40.0, 39.1
+   * - sn to xtailn_y1, sn to xtailn_y2
+     - 14.2, 13.0
+   * - xtailn_y2 to xtailp_y1
+     - 12.7
+   * - sn to xtailp_y2
+     - 8.5
+
+The y nodes carry the tail loop's dominant pole, so the extracted loads lower its crossover and raise its phase margin. The table gives ``signoff sim signoff/pipvane.toml loop_tail`` at each corner on 2026-12-25, with the earlier wire estimates (3 fF on each y node, 25 fF on sn and sp, 15 fF on the drains) and with the extracted loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Loads
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pm_tail_n (deg)
+     - wire estimates
+     - 81.9
+     - 81.6
+     - 82.3
+   * - pm_tail_n (deg)
+     - extracted
+     - 84.3
+     - 83.9
+     - 84.9
+   * - pm_tail_p (deg)
+     - wire estimates
+     - 86.3
+     - 89.8
+     - 78.4
+   * - pm_tail_p (deg)
+     - extracted
+     - 87.9
+     - 90.8
+     - 85.4
 
 Checks
 ------
 
-``signoff run signoff/ota_core.toml`` runs the kit's KLayout DRC deck and Magic's full DRC rules (zero errors), LVS by Magic and netgen, capacitance extraction, and the differential loop's phase margin with the extracted core in the whole circuit (row core_pm_dm). signoff/pipvane.toml simulates every row of the front end on the extracted core, while feedback_net and bias_dist stay schematic. Antenna and density rules are not run. The tail loop bench (loop_tail) builds its own stage from the schematic blocks, so its rows are schematic, and the tail's stability on the extracted core is held by the row tail_settle of the slew bench.
+``signoff run signoff/ota_core.toml`` runs the kit's KLayout DRC deck and Magic's full DRC rules (zero errors), LVS by Magic and netgen, capacitance extraction, and the differential loop's phase margin with the extracted core in the whole circuit (row core_pm_dm). signoff/pipvane.toml simulates every row of the front end on the extracted core, while feedback_net and bias_dist stay schematic. Antenna and density rules are not run. The tail loop bench (loop_tail) builds its own stage from the schematic blocks with the extracted loads given above, so its rows are schematic figures with extracted wire loads, and the tail's stability on the whole extracted core is held by the row tail_settle of the slew bench.
