@@ -1,3 +1,5 @@
+.include pr_replicas.spice
+
 .subckt bias_dist vdd vss ibias vocm vbn vbp vgp vgn
 
 * reference diode, two nmos units
@@ -45,8 +47,8 @@ xsink5 sink_4 vsmall_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.1
 * pseudo-resistor replicas
 * both replica currents meet at vocm and cancel, so vocm only carries their mismatch
 * vgp and vgn need 1 to 2 ms after power-up, because about 1.4 na charges the replica gates, and they approach from the high-resistance side
-xreplica_n vgn vgn vocm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 m=50 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 50 units against a stack of four, lvt keeps vgn below vdd at ss
-xreplica_p vgp vgp vocm vocm sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=200 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 200 units against a stack of four, own well at vocm
+xreplica_n vgn vocm vss pr_replica_n
+xreplica_p vgp vocm pr_replica_p
 
 * wire load
 cw_ibias ibias vss 5f
