@@ -16,7 +16,7 @@ vsweep outn 0 0.9
 voutp outp 0 0.9
 vinp inp 0 0.9
 vinn inn 0 0.9
-xdut vdd 0 inp inn vinp vinn outp outn fast_settle vgp vgn feedback_net
+xdut vdd 0 inp inn vinp vinn outp outn fast_settle vgp vgn vocm feedback_net
 
 .control
 set num_threads=1

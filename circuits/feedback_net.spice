@@ -1,4 +1,4 @@
-.subckt feedback_net vdd vss inp inn vinp vinn outp outn fast_settle vgp vgn
+.subckt feedback_net vdd vss inp inn vinp vinn outp outn fast_settle vgp vgn vocm
 
 * input capacitors
 * every capacitor is the same 1.25 pf unit (25 um square after the kit's 0.15 um growth), so cin/cf is 8/2 by count
@@ -27,24 +27,29 @@ xcf_n1 vinn outp sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ one of two for 2.5
 xcf_n2 vinn outp sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ one of two for 2.5 pf
 
 * pseudo-resistors
-* a gate-biased pmos stack on the amplifier input (well on that input) in series with an nmos stack on the output
+* a gate-biased pmos stack on the amplifier input in series with an nmos stack on the output
 * whichever stack has the quiet end as its source saturates, so the current stays at a few pa either way at full swing
-xpr_p_p1 pr_p_p1 vgp vinp vinp sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four against 200 replica units
-xpr_p_p2 pr_p_p2 vgp pr_p_p1 vinp sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
-xpr_p_p3 pr_p_p3 vgp pr_p_p2 vinp sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
-xpr_p_p4 pr_p_mid vgp pr_p_p3 vinp sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
+xpr_p_p1 pr_p_p1 vgp vinp vocm sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four against 200 replica units
+xpr_p_p2 pr_p_p2 vgp pr_p_p1 vocm sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
+xpr_p_p3 pr_p_p3 vgp pr_p_p2 vocm sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
+xpr_p_p4 pr_p_mid vgp pr_p_p3 vocm sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
 xpr_p_n1 pr_p_n1 vgn pr_p_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four against 50 replica units, lvt like the replica
 xpr_p_n2 pr_p_n2 vgn pr_p_n1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
 xpr_p_n3 pr_p_n3 vgn pr_p_n2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
 xpr_p_n4 outn vgn pr_p_n3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
-xpr_n_p1 pr_n_p1 vgp vinn vinn sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four against 200 replica units
-xpr_n_p2 pr_n_p2 vgp pr_n_p1 vinn sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
-xpr_n_p3 pr_n_p3 vgp pr_n_p2 vinn sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
-xpr_n_p4 pr_n_mid vgp pr_n_p3 vinn sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
+xpr_n_p1 pr_n_p1 vgp vinn vocm sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four against 200 replica units
+xpr_n_p2 pr_n_p2 vgp pr_n_p1 vocm sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
+xpr_n_p3 pr_n_p3 vgp pr_n_p2 vocm sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
+xpr_n_p4 pr_n_mid vgp pr_n_p3 vocm sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
 xpr_n_n1 pr_n_n1 vgn pr_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four against 50 replica units, lvt like the replica
 xpr_n_n2 pr_n_n2 vgn pr_n_n1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
 xpr_n_n3 pr_n_n3 vgn pr_n_n2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
 xpr_n_n4 outp vgn pr_n_n3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
+
+* pseudo-resistor wells
+* each pmos stack sits in a well of its own on vocm, not on its ota input. the well
+* leaks about 2.8 pa to the substrate at 85 c, which an ota input held only by its
+* element would follow tens of mv down, while the pin supplies it unmoved
 
 * fast settle switches
 xsettle_pn settle_p fast_settle vinp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt to conduct near 0.9 v at ss, l=0.5 for low leakage

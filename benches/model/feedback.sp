@@ -16,7 +16,7 @@ vhold hold 0 {out_cm}
 voutn outn hold dc 0 ac 0
 vinp inp 0 dc 0.9 ac 0
 vinn inn 0 dc 0.9
-xdut vdd 0 inp inn vinp vinn outp outn fast_settle vgp vgn feedback_net
+xdut vdd 0 inp inn vinp vinn outp outn fast_settle vgp vgn vocm feedback_net
 
 .control
 set num_threads=1
