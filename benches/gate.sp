@@ -1,4 +1,5 @@
 pipvane fast-settle gate on-resistance over the common mode
+.include ../circuits/input_chopper.spice
 .include ../circuits/feedback_net.spice
 .include ../circuits/bias_dist.spice
 
@@ -14,9 +15,11 @@ vlevel vinp 0 0.5
 vdelta outn vinp 1m
 vvinn vinn 0 0.9
 voutp outp 0 0.9
+* the pins held at 0.9 v and joined through the input chopper's two pairs, as in the window
 vinp inp 0 0.9
 vinn inn 0 0.9
-xdut vdd 0 inp inn vinp vinn outp outn fast_settle vgp vgn feedback_net
+xchop vdd 0 inp inn cinp cinn vdd fast_settle input_chopper
+xdut vdd 0 cinp cinn vinp vinn outp outn fast_settle vgp vgn vocm feedback_net
 
 .control
 set num_threads=1

@@ -19,6 +19,10 @@ xdut vdd 0 inp inn outp outn vocm ibias fast_settle pipvane_afe
 * ibias comes from its own supply, so vdd carries only the ip's current
 .control
 set num_threads=1
+
+* the sense resistors' body model has false solutions at kilovolts, where gmin stepping can
+* land or overflow, so every node gets 1e16 ohm to ground, which steers the iteration
+option rshunt=1e16
 save i(vdd)
 tran 100n 200u 0 1u
 meas tran idd avg i(vdd) from=100u to=200u

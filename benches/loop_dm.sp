@@ -16,8 +16,11 @@ cln outn 0 10p
 
 * the top level of pipvane_afe, opened at the ota inputs for injection
 xcore vdd 0 gatep gaten outp outn outp outn vocm vbn vbp ota_core
-xfeedback vdd 0 inp inn vinp vinn outp outn fast_settle vgp vgn feedback_net
+xchop vdd 0 inp inn cinp cinn vdd fast_settle input_chopper
+xfeedback vdd 0 cinp cinn vinp vinn outp outn fast_settle vgp vgn vocm feedback_net
 xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
+cw_cinp cinp 0 10f
+cw_cinn cinn 0 10f
 cw_vinp vinp 0 15f
 cw_vinn vinn 0 15f
 cw_outp outp 0 30f

@@ -19,6 +19,10 @@ xdut vdd 0 inp inn outp outn vocm ibias fast_settle pipvane_afe
 
 .control
 set num_threads=1
+
+* the sense resistors' body model has false solutions at kilovolts, where gmin stepping can
+* land or overflow, so every node gets 1e16 ohm to ground, which steers the iteration
+option rshunt=1e16
 save v(outp) v(outn) v(xdut.xcore.sn) v(xdut.xcore.sp)
 tran 5n 60u 0 10n
 wrdata slew.txt v(outp) v(outn) v(xdut.xcore.sn) v(xdut.xcore.sp)

@@ -19,6 +19,10 @@ xdut vdd 0 inp inn outp outn vocm ibias fast_settle pipvane_afe
 
 .control
 set num_threads=1
+
+* the sense resistors' body model has false solutions at kilovolts, where gmin stepping can
+* land or overflow, so every node gets 1e16 ohm to ground, which steers the iteration
+option rshunt=1e16
 save v(outp) v(outn) v(sp) v(sn) v(xdut.vinp) v(xdut.vinn)
 tran 1u 15m 0 5u
 let source = v(sp) - v(sn)

@@ -170,3 +170,63 @@ A second review of the plan found these cases for the drawn core, the settle log
      - moderate
      - A bench that injects differential, common-mode and supply signals and prints CMRR and PSRR at 1 kHz. The datasheet gives the drawn core's area with a labelled estimate for the blocks not drawn.
      - rejection in make mismatch, 16 seeds at tt; the datasheet's area table
+
+Plan for the modes
+------------------
+
+A third review read the plan for the chopped mode, release at zero, power-down and the drawing of the whole macro. The first group (DR15 to DR18) was worked by hand and checked in short scratch runs with ideal switches around the schematic core. The plan was then revised and read once more (DR19 to DR23). Where the last column names a row of the chopped mode or of power-down, that row comes with the mode and stands in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - Chopped mode with a full-scale DC input of 0.15 V differential. At release each Cin holds the chopped input, so the OTA side carries 0.6 V of differential state. Each pseudo-resistor sees a square wave of ±0.3 V and saturates both ways, and the state falls only from 0.54 to 0.28 V between 0.1 and 5 s.
+     - serious
+     - Release at zero. The input chopper's straight and crossed pairs both conduct while fast_settle is high, so both Cin arrays sit at the mid-point of the pins and no differential charge is sampled. The normal mode uses the same switches.
+     - release (row release_offset, 16 mismatch samples at every corner, transistors); chop_cm comes with the chopped mode
+   * - DR16
+     - Chopped mode, 50 mV DC input, 31.25 kHz. Cf sits on the OTA side of the output chopper, so at each edge about 3.4 pF of OTA node shares charge with the load, and the gain averaged over whole periods is 3.895 against 3.92.
+     - serious
+     - The output chopper stays open for about 3 us after each edge, so the pins hold on their loads while the OTA settles. 1 MHz/16 is not offered.
+     - chop_gain, chop_gain_100 and pm_hold, which come with the chopped mode
+   * - DR17
+     - Power-down with chop_en left high. The chopper driver keeps switching 0.2 to 0.4 pF, 11 to 22 nA at 31.25 kHz against 20 nA. The vbn pull-down sits behind the 400 kohm filter, so the 1 uA reference keeps flowing to vss. At ff and 100 C the kit's cells leak about 12 to 14 nA each.
+     - moderate
+     - chop is held low while enable is low, a switch stops the ibias current in power-down, and iq_off runs with chop_en high and the clock running, with a limit at ff_hot too.
+     - iq_off at tt and ff_hot, which comes with power-down
+   * - DR18
+     - Wake at settle_sel = 1 to 3. enable runs the reset sequence, whose window is 256 us to 4.1 ms, while the gain is about 0.02 with Cf shorted, so a wake row of 200 us fails at every settle_sel but 0.
+     - moderate
+     - A wake uses the 64-cycle window whatever settle_sel is. The 49 us start-up at ss_cold fits in it.
+     - wake at settle_sel = 3, which comes with power-down
+   * - DR19
+     - A chopped full scale of ±25 mV, set from a model that takes each element's current as a function of the voltage across it alone. Each saturated direction is limited by one stack whose gate drive is the OTA input's level against vgp or vgn, so the ratio of the two directions moves e-fold in about 20 mV of that level, and the balance lies near 0.89 V even at the normal full scale.
+     - serious
+     - The model takes each element's current against both the voltage across it and the OTA input's level, chop_cm is solved with it, and the chopped full scale is the largest input that meets chop_cm, aimed at the normal ±150 mV.
+     - chop_cm at every corner and crossing, which comes with the chopped mode
+   * - DR20
+     - The common-mode loop while the output chopper holds. loop_cm with 0.3 pF a side in place of 10 pF gave 38.7 degrees at tt (crossover 1.07 MHz) in a scratch run, against 74.4 degrees loaded.
+     - serious
+     - Both loops are compensated for the hold state.
+     - pm_hold and pm_cm_hold at every corner, which come with the chopped mode
+   * - DR21
+     - Release at zero leaves only charge injection, switch mismatch and the OTA's offset. offset_ready then reads about 0% with or without the planted replica fault, so the fault goes uncaught, and offset_start divides two numbers near 10 uV. An overload without a resettle still leaves charge on Cf, which leaves only through the saturated elements.
+     - serious
+     - The transistor bench of the model (benches/model/release.sp) keeps the full-scale sampled case, with the crossed pair held off through the window. The model's decay of that case is the row decay_full_scale (3 s), which carries the replica fault, and offset_start and the drift comparison move to it. offset_ready judges the short wait.
+     - model at every corner (rows decay_full_scale, offset_start, offset_drift and offset_ready); the fault double_replica_units, caught by decay_full_scale
+   * - DR22
+     - A SAR whose acquisition falls in a hold takes an undriven pin, and one that ends just after the hold loses the OTA's settling. An unsynchronised SAR with 1 us acquisition meets this in about 40% of samples.
+     - moderate
+     - The logic brings out a signal that marks the acquisition window, the datasheet states it, and the gain rows read the pins at its last instant.
+     - chop_gain and chop_gain_100, read at that instant, which come with the chopped mode
+   * - DR23
+     - The hold samples the whole output noise out to π/2·f_high for 3 us in 16, which folds it into the band by 1.63 in power, so the chopped floor is about 57 nV/rtHz and not 46.
+     - moderate
+     - The chopped noise estimate adds the hold's folding, from f_high.
+     - chop_noise, an estimate from .noise, which comes with the chopped mode

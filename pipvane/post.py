@@ -209,8 +209,15 @@ def swing():
     figure("gain_200", sine_gain("swing.txt", 200, 15e-3))
 
 
+def release():
+    time, (source, outp, outn) = measure.read_wave(run_file("release.txt"), 3, end=2.35e-3)
+    offset = measure.offset_at(time, outp - outn, 1e3, 300e-6, 2.3e-3, 250e-6)
+    figure("offset_mv", offset * 1e3)
+
+
 BENCHES = {"ac": ac, "loop_dm": loop_dm, "loop_cm": loop_cm, "noise": noise,
-           "slew": slew, "func": func, "swing": swing, "thd": thd, "rejection": rejection}
+           "slew": slew, "func": func, "swing": swing, "thd": thd, "rejection": rejection,
+           "release": release}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -1,7 +1,8 @@
 module settle_ctrl #(
-  // wait after the gates open: the model's decay of a full-scale sampled offset to 2%
-  // takes up to 2.4 s over the crossings, so 2^22 cycles (4.19 s at 1 MHz)
-  parameter int unsigned WAIT_CYCLES = 1 << 22
+  // wait after the gates open. a release at zero leaves under 2% of full scale, so the
+  // wait only lets the pseudo-resistors' gate bias settle after a power-up, which takes
+  // up to 2.0 ms at ss and -40 c: 2^12 cycles (4.1 ms at 1 mhz)
+  parameter int unsigned WAIT_CYCLES = 1 << 12
 ) (
   input  logic       clk,
   input  logic       rst_n,

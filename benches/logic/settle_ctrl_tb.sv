@@ -2,7 +2,7 @@
 
 // reference model, one step for each rising edge
 module settle_model #(
-  parameter longint unsigned WAIT_CYCLES = 1 << 22
+  parameter longint unsigned WAIT_CYCLES = 1 << 12
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -50,7 +50,7 @@ module settle_ctrl_tb;
 
   localparam longint HALF       = 500;
   localparam longint PERIOD     = 2 * HALF;
-  localparam longint FULL_WAIT  = 1 << 22;
+  localparam longint FULL_WAIT  = 1 << 12;
   // shorter than the longest window, so the counter must take its width from the window too
   localparam longint SHORT_WAIT = 3000;
   localparam int     SHOWN      = 8;

@@ -1,4 +1,4 @@
-pipvane model check, fast-settle gates opened at the input's peak
+pipvane model check, full-scale offset sampled when the gates open at the input's peak
 .include ../../circuits/pipvane_afe.spice
 
 vdd vdd 0 {vdd}
@@ -17,14 +17,29 @@ rsn sn inn 1k
 clp outp 0 10p
 cln outn 0 10p
 
-xdut vdd 0 inp inn outp outn vocm ibias fast_settle pipvane_afe
+* the top level of pipvane_afe with the input chopper's crossed pair held off through the
+* window, so that each cin array samples the input at release, as after an overload that
+* no resettle follows
+xchop vdd 0 inp inn cinp cinn vdd 0 input_chopper
+xcore vdd 0 vinp vinn outp outn outp outn vocm vbn vbp ota_core
+xfeedback vdd 0 cinp cinn vinp vinn outp outn fast_settle vgp vgn vocm feedback_net
+xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
+cw_cinp cinp 0 10f
+cw_cinn cinn 0 10f
+cw_vinp vinp 0 15f
+cw_vinn vinn 0 15f
+cw_outp outp 0 30f
+cw_outn outn 0 30f
+cw_vbn vbn 0 20f
+cw_vbp vbp 0 20f
+cw_vgp vgp 0 15f
+cw_vgn vgn 0 15f
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(sp) v(sn)
 option rshunt=1e16
 op
-print v(outp) v(outn) > release_op.txt
 tran 0.5u 2.25m 0 1u
 let source = v(sp) - v(sn)
 wrdata release.txt source v(outp) v(outn)

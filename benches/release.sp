@@ -1,0 +1,33 @@
+pipvane release at zero, fast-settle gates opened at the input's peak
+.include ../circuits/pipvane_afe.spice
+
+vdd vdd 0 {vdd}
+vref ref 0 {vdd}
+iref ref ibias 1u
+vcm vocm 0 0.9
+
+* gates closed at the operating point, opened with a 10 ns edge at the sine's positive peak.
+* both input chopper pairs conduct until then, so the cin arrays hold no differential charge
+vfs fast_settle 0 pwl(0 {vdd} 250u {vdd} 250.01u 0)
+
+vsp sp base sin(0 0.075 1k)
+vsn sn base sin(0 -0.075 1k)
+vbase base 0 0.9
+rsp sp inp 1k
+rsn sn inn 1k
+clp outp 0 10p
+cln outn 0 10p
+
+xdut vdd 0 inp inn outp outn vocm ibias fast_settle pipvane_afe
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(sp) v(sn)
+option rshunt=1e16
+op
+print v(outp) v(outn) > release_op.txt
+tran 0.5u 2.35m 0 1u
+let source = v(sp) - v(sn)
+wrdata release.txt source v(outp) v(outn)
+.endc
+.end
