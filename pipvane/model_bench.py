@@ -77,6 +77,36 @@ def transistor_release(folder):
     return measure.offset_at(time, outp - outn, 1e3, RELEASE + 50e-6, time[-1], RELEASE)
 
 
+# figures against the transistors
+
+def gain_error_pct(gain_1k, ideal=4.0):
+    return (ideal - gain_1k) / ideal * 100
+
+
+def error_db(model_value, transistor_value):
+    if not (model_value > 0 and transistor_value > 0):
+        raise MeasureError(f"cannot compare {model_value:.4g} with {transistor_value:.4g} in dB")
+    return abs(20 * math.log10(model_value / transistor_value))
+
+
+def error_pct(model_value, transistor_value):
+    if not (math.isfinite(model_value) and math.isfinite(transistor_value)) or transistor_value == 0:
+        raise MeasureError(f"cannot compare {model_value:.4g} with {transistor_value:.4g} in percent")
+    return abs(model_value / transistor_value - 1) * 100
+
+
+def noise_figures(model_noise, transistor_noise):
+    figure("vn_uvrms", model_noise * 1e6)
+    figure("transistor_vn_uvrms", transistor_noise * 1e6)
+    figure("noise_err_db", error_db(model_noise, transistor_noise))
+
+
+def offset_figures(start_model, start_transistor):
+    figure("offset_start_v", start_model)
+    figure("transistor_offset_start_v", start_transistor)
+    figure("offset_start_err_pct", error_pct(start_model, start_transistor))
+
+
 # the fit
 
 def admittances(ota, feedback, scale):
@@ -167,16 +197,13 @@ def main():
     gain_1k = abs(model.gain(1e3)[0])
     f_low, f_high = model.corners()
     figure("gain_1k", gain_1k)
-    figure("gain_error_pct", (4 - gain_1k) / 4 * 100)
+    figure("gain_error_pct", gain_error_pct(gain_1k))
     figure("f_low_hz", f_low)
     figure("f_high_hz", f_high)
     figure("sr_v_per_us", model.slew() / 1e6)
 
     # noise against the transistors
-    model_noise = model.integrated_noise()
-    figure("vn_uvrms", model_noise * 1e6)
-    figure("transistor_vn_uvrms", noise_total * 1e6)
-    figure("noise_err_db", abs(20 * math.log10(model_noise / noise_total)))
+    noise_figures(model.integrated_noise(), noise_total)
 
     # the long record
     peak, levels_db, thd = model.thd(record=os.path.join(folder, "thd_record.txt"))
@@ -189,9 +216,7 @@ def main():
     release = simulate("model/release.sp", os.path.join(folder, "release"), cells)
     start_transistor = transistor_release(release)
     start_model = model.release_offset(INPUT_PEAK, release=RELEASE)
-    figure("offset_start_v", start_model)
-    figure("transistor_offset_start_v", start_transistor)
-    figure("offset_start_err_pct", abs(start_model / start_transistor - 1) * 100)
+    offset_figures(start_model, start_transistor)
     wait = wait_cycles() / CLOCK_HZ
     decay = model.offset_decay(abs(start_model), FULL_SCALE, wait)
     residual = abs(float(decay.y[0][-1]))

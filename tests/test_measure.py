@@ -41,6 +41,13 @@ def test_ringing_does_not_hide_direction():
         measure.peak_slew(time, voltage, -1)
 
 
+def test_fast_recovery_does_not_pass_for_the_fall():
+    # a fall at 1 V/us that undershoots by 0.1 V and recovers at 4 V/us
+    time = np.linspace(0, 10e-6, 2001)
+    voltage = np.interp(time, [0, 2e-6, 3.3e-6, 3.325e-6, 10e-6], [1.5, 1.5, 0.2, 0.3, 0.3])
+    assert measure.peak_slew(time, voltage, -1) == pytest.approx(1e6, rel=1e-3)
+
+
 def test_white_noise_density():
     frequency = np.geomspace(10, 100e3, 200)
     density = np.full_like(frequency, 10e-9)

@@ -1,10 +1,14 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from pipvane import post
 from pipvane.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
 
 
 def band_pass(frequency, gain, low, high):
@@ -71,11 +75,14 @@ def test_tail_settling_of_a_known_decay():
     assert post.tail_settling(time, voltage, 5e-6, 30e-6) == pytest.approx(expected, abs=2e-8)
 
 
-def write_loop(folder, prefix, frequency, loop_p, loop_n, sign):
-    # a voltage-driven injection point: the current injection all goes one way
-    forward = [1 / (1 + t) for t in (loop_p, loop_n)]
+def write_loop(folder, prefix, frequency, loop_p, loop_n, sign, ratio=1e-9):
+    # ratio is Zs/Zl at the injection point, the driving side's impedance over the OTA input's;
+    # a small ratio is a voltage-driven point, where the current injection nearly all goes one way
+    voltage_ratio = [t * (1 + ratio) + ratio for t in (loop_p, loop_n)]
+    current_ratio = [t * (1 + 1 / ratio) + 1 / ratio for t in (loop_p, loop_n)]
+    forward = [1 / (1 + t) for t in voltage_ratio]
     back = [f - 1 for f in forward]
-    current = [np.full_like(t, 1 - 1e-9) for t in (loop_p, loop_n)]
+    current = [t / (1 + t) for t in current_ratio]
     drive = [1, sign]
     columns = [forward[0] * drive[0], forward[1] * drive[1], back[0] * drive[0], back[1] * drive[1]]
     rows = []
@@ -85,6 +92,14 @@ def write_loop(folder, prefix, frequency, loop_p, loop_n, sign):
     currents = [current[0] * drive[0], current[1] * drive[1]]
     rows = [" ".join(f"{f:.9e} {c[k].real:.12e} {c[k].imag:.12e}" for c in currents) for k, f in enumerate(frequency)]
     (folder / f"{prefix}_i.txt").write_text("\n".join(rows) + "\n")
+
+
+def two_pole_unity(gain, pole1, pole2):
+    # |T| = 1 is a quadratic in f^2
+    a = 1 / (pole1 * pole2) ** 2
+    b = 1 / pole1 ** 2 + 1 / pole2 ** 2
+    c = 1 - gain ** 2
+    return math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
 
 
 def test_differential_loop_from_both_halves(tmp_path, monkeypatch, capsys):
@@ -106,6 +121,20 @@ def test_halves_read_with_the_wrong_sign_fail(tmp_path, monkeypatch):
     write_loop(tmp_path, "loop", frequency, loop_gain, loop_gain, -1)
     with pytest.raises(MeasureError, match="wrong sign"):
         post.loop("loop", "pm_deg", 1)
+
+
+def test_loop_with_a_finite_injection_ratio(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = np.geomspace(10, 1e9, 600)
+    s = 1j * frequency
+    loop_gain = 1000 / ((1 + s / 1e3) * (1 + s / 1e6))
+    write_loop(tmp_path, "loop", frequency, loop_gain, loop_gain, -1, ratio=0.5)
+    post.loop("loop", "pm_deg", -1)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    unity = two_pole_unity(1000, 1e3, 1e6)
+    margin = 180 - math.degrees(math.atan(unity / 1e3) + math.atan(unity / 1e6))
+    assert float(printed["pm_deg"]) == pytest.approx(margin, abs=0.3)
+    assert float(printed["fu_hz"]) == pytest.approx(unity, rel=0.01)
 
 
 def write_func(folder, release):
@@ -136,3 +165,59 @@ def test_gates_that_never_open_fail(tmp_path, monkeypatch):
     write_func(tmp_path, 1.0)
     with pytest.raises(MeasureError, match="falls 0 times"):
         post.func()
+
+
+def write_slew(folder, rates, taus):
+    # rates (V/s) in the order outp rise, outn fall, outp fall, outn rise; tail time constants
+    # in the order tail_n and tail_p at the first edge, then at the second
+    time = np.linspace(0, 60e-6, 6001)
+
+    def ramp(start, rate):
+        return np.clip((time - start) * rate, 0, 0.6)
+
+    def kick(start, tau):
+        return np.where(time > start + 1e-9, 0.04 * np.exp(-(time - start) / tau), 0.0)
+
+    outp = 0.6 + ramp(5e-6, rates[0]) - ramp(30e-6, rates[2])
+    outn = 1.2 - ramp(5e-6, rates[1]) + ramp(30e-6, rates[3])
+    tail_n = 0.4 + kick(5e-6, taus[0]) + kick(30e-6, taus[2])
+    tail_p = 1.3 - kick(5e-6, taus[1]) - kick(30e-6, taus[3])
+    columns = [outp, outn, tail_n, tail_p]
+    rows = [" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)]
+    (folder / "slew.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("rates", [[0.5e6, 0.9e6, 1.3e6, 1.1e6], [1.3e6, 0.9e6, 1.1e6, 0.5e6]])
+def test_slew_takes_the_slowest_edge(tmp_path, monkeypatch, capsys, rates):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_slew(tmp_path, rates, [0.5e-6, 0.5e-6, 0.5e-6, 0.5e-6])
+    post.slew()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["sr_v_per_us"]) == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("taus", [[1.2e-6, 0.4e-6, 0.7e-6, 0.5e-6], [0.5e-6, 0.7e-6, 0.4e-6, 1.2e-6]])
+def test_tail_settle_takes_the_slowest_tail(tmp_path, monkeypatch, capsys, taus):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_slew(tmp_path, [1e6, 1e6, 1e6, 1e6], taus)
+    post.slew()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["tail_settle_us"]) == pytest.approx(1.2 * math.log(0.04 / 2e-3), abs=0.015)
+
+
+def write_spectrum(folder, density, gain):
+    frequency = np.geomspace(10, 100e3, 200)
+    rows = [f"{f:.9e} {density:.9e}" for f in frequency]
+    (folder / "onoise.txt").write_text("\n".join(rows) + "\n")
+    frequency = np.geomspace(10, 100e3, 81)
+    rows = [f"{f:.9e} {gain.real:.9e} {gain.imag:.9e}" for f in frequency]
+    (folder / "gain.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_input_noise_of_a_white_spectrum(tmp_path):
+    shutil.copy(CASES / "balanced_op.txt", tmp_path / "op.txt")
+    write_spectrum(tmp_path, 80e-9, 3.2 + 2.4j)
+    total, density, gain_1k = post.input_noise(str(tmp_path))
+    assert total == pytest.approx(80e-9 * math.sqrt(20e3 - 100) / 4.0, rel=1e-3)
+    assert density == pytest.approx(20e-9, rel=1e-6)
+    assert gain_1k == pytest.approx(4.0, rel=1e-6)
