@@ -247,11 +247,13 @@ def fit_sine(time, voltage, frequency, periods=2):
 
 
 def offset_at(time, voltage, frequency, start, stop, at):
-    """Offset of a sine riding on a slow drift, fitted from start to stop and taken at `at`."""
+    """Offset (V) and drift (V/s) of a sine riding on a slow drift, fitted from start to stop and taken at `at`."""
     time = np.asarray(time, float)
     voltage = np.asarray(voltage, float)
     if len(time) != len(voltage):
         raise MeasureError("time and voltage differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise MeasureError("a value of the waveform is not finite")
     if stop - start < 1 / frequency * (1 - 1e-6):
         raise MeasureError("the fit window is shorter than one period")
     if len(time) < 16 or start < time[0] or stop > time[-1] * (1 + 1e-9):
@@ -267,7 +269,7 @@ def offset_at(time, voltage, frequency, start, stop, at):
     amplitude = math.hypot(linear[0], linear[1])
     if residual > 0.2 * max(amplitude, abs(linear[2])):
         raise MeasureError(f"offset fit failed: residual {residual:.3g} V")
-    return float(linear[2])
+    return float(linear[2]), float(linear[3])
 
 
 def settling_time(time, voltage, target, tolerance):

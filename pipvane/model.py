@@ -265,7 +265,7 @@ class FrontEnd:
         return peak, levels, measure.thd_db(levels)
 
     def release_offset(self, input_peak, frequency=1e3, release=250e-6, span=2e-3, points=256):
-        """Differential offset when the gates open at a sine's peak, fitted as the release bench is.
+        """Differential offset (V) and drift (V/s) when the gates open at a sine's peak, fitted as the release bench is.
 
         With the gates closed the loop is at unity, so x and vo start at zero at release.
         """

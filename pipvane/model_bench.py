@@ -107,6 +107,12 @@ def offset_figures(start_model, start_transistor):
     figure("offset_start_err_pct", error_pct(start_model, start_transistor))
 
 
+def drift_figures(drift_model, drift_transistor):
+    figure("offset_drift_v_per_s", drift_model)
+    figure("transistor_offset_drift_v_per_s", drift_transistor)
+    figure("drift_err_pct", error_pct(drift_model, drift_transistor))
+
+
 # the fit
 
 def admittances(ota, feedback, scale):
@@ -214,9 +220,10 @@ def main():
 
     # release at a full-scale peak: the start against the transistors, the decay over W
     release = simulate("model/release.sp", os.path.join(folder, "release"), cells)
-    start_transistor = transistor_release(release)
-    start_model = model.release_offset(INPUT_PEAK, release=RELEASE)
+    start_transistor, drift_transistor = transistor_release(release)
+    start_model, drift_model = model.release_offset(INPUT_PEAK, release=RELEASE)
     offset_figures(start_model, start_transistor)
+    drift_figures(drift_model, drift_transistor)
     wait = wait_cycles() / CLOCK_HZ
     decay = model.offset_decay(abs(start_model), FULL_SCALE, wait)
     residual = abs(float(decay.y[0][-1]))

@@ -123,8 +123,17 @@ def test_saturated_element_decays_slower_with_signal():
 
 def test_release_offset_is_the_sampled_peak_times_gain():
     model = front_end(gm=1e-3, conductance=1e-9)
-    offset = model.release_offset(0.15)
+    offset, drift = model.release_offset(0.15)
     assert offset == pytest.approx(-0.15 * CIN / CF, rel=0.01)
+    assert abs(drift) < 1e-3
+
+
+def test_release_drift_through_a_linear_element():
+    resistance = 100e9
+    swing = np.linspace(-1.5, 1.5, 301)
+    model = front_end(gm=1e-3, conductance=1e-9, pseudo_r=Curve(swing, swing / resistance, "linear element"))
+    offset, drift = model.release_offset(0.15)
+    assert drift == pytest.approx(-offset / (resistance * CF), rel=0.01)
 
 
 def test_sense_scale_at_the_corners():
@@ -153,8 +162,28 @@ def test_noise_fit_refuses_a_spectrum_it_cannot_follow():
 def test_offset_at_recovers_offset_and_drift():
     time = np.linspace(0, 2e-3, 4001)
     voltage = 0.3 * np.sin(2 * math.pi * 1e3 * time + 0.4) - 0.6 + 2.0 * time
-    assert measure.offset_at(time, voltage, 1e3, 0.5e-3, 2e-3, 0.0) == pytest.approx(-0.6, abs=1e-9)
-    assert measure.offset_at(time, voltage, 1e3, 0.5e-3, 2e-3, 1e-3) == pytest.approx(-0.598, abs=1e-9)
+    offset, drift = measure.offset_at(time, voltage, 1e3, 0.5e-3, 2e-3, 0.0)
+    assert offset == pytest.approx(-0.6, abs=1e-9)
+    assert drift == pytest.approx(2.0, rel=1e-6)
+    offset, drift = measure.offset_at(time, voltage, 1e3, 0.5e-3, 2e-3, 1e-3)
+    assert offset == pytest.approx(-0.598, abs=1e-9)
+    assert drift == pytest.approx(2.0, rel=1e-6)
+
+
+def test_offset_at_recovers_a_falling_drift():
+    time = np.linspace(0, 2.25e-3, 9001)
+    voltage = 0.6 * np.cos(2 * math.pi * 1e3 * time) + 0.59 - 35.0 * (time - 250e-6)
+    offset, drift = measure.offset_at(time, voltage, 1e3, 300e-6, 2.25e-3, 250e-6)
+    assert offset == pytest.approx(0.59, abs=1e-9)
+    assert drift == pytest.approx(-35.0, rel=1e-6)
+
+
+def test_offset_at_refuses_a_value_that_is_not_finite():
+    time = np.linspace(0, 2e-3, 4001)
+    voltage = 0.3 * np.sin(2 * math.pi * 1e3 * time) - 0.6
+    voltage[2500] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.offset_at(time, voltage, 1e3, 0.5e-3, 2e-3, 0.0)
 
 
 def test_offset_at_refuses_a_short_window():

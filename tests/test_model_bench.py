@@ -1,9 +1,14 @@
 import math
+import shutil
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from pipvane import model_bench
 from pipvane.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
 
 
 def printed(capsys):
@@ -29,6 +34,52 @@ def test_model_bench_offset_figure_lines(capsys):
     assert lines["offset_start_v"] == pytest.approx(-0.588)
     assert lines["transistor_offset_start_v"] == pytest.approx(-0.6)
     assert lines["offset_start_err_pct"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_model_bench_drift_figure_lines(capsys):
+    model_bench.drift_figures(-13.2, -12.0)
+    lines = printed(capsys)
+    assert lines["offset_drift_v_per_s"] == pytest.approx(-13.2)
+    assert lines["transistor_offset_drift_v_per_s"] == pytest.approx(-12.0)
+    assert lines["drift_err_pct"] == pytest.approx(10.0, abs=1e-6)
+
+
+def write_release(folder, stop=2.25e-3):
+    time = np.linspace(0, stop, int(round(stop / 0.25e-6)) + 1)
+    source = 0.075 * np.cos(2 * math.pi * 1e3 * time)
+    vod = 4 * source - 0.6 + 20.0 * (time - model_bench.RELEASE)
+    columns = [source, 0.9 + vod / 2, 0.9 - vod / 2]
+    rows = [" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)]
+    (folder / "release.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_transistor_release_offset_and_drift(tmp_path):
+    write_release(tmp_path)
+    offset, drift = model_bench.transistor_release(str(tmp_path))
+    assert offset == pytest.approx(-0.6, abs=1e-6)
+    assert drift == pytest.approx(20.0, rel=1e-4)
+
+
+def test_missing_release_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        model_bench.transistor_release(str(tmp_path))
+
+
+def test_truncated_release_run_fails(tmp_path):
+    write_release(tmp_path, stop=1.5e-3)
+    with pytest.raises(MeasureError, match="truncated"):
+        model_bench.transistor_release(str(tmp_path))
+
+
+def test_garbled_release_run_fails(tmp_path):
+    shutil.copy(CASES / "garbled_release.txt", tmp_path / "release.txt")
+    with pytest.raises(MeasureError, match=":3:"):
+        model_bench.transistor_release(str(tmp_path))
+
+
+def test_drift_against_a_missing_transistor_drift_fails():
+    with pytest.raises(MeasureError):
+        model_bench.drift_figures(-13.2, 0.0)
 
 
 def test_gain_error_of_a_known_gain():
