@@ -17,6 +17,8 @@ from pipvane.post import closed_loop
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
+BODY_TC1 = -1.47e-3
+BODY_TC2 = 2.7e-6
 
 
 # curves from dc sweeps
@@ -55,18 +57,14 @@ def read_sweep(path, signals):
 
 # res_xhigh_po body
 
-def sense_scale(temperature, sheet):
+def sense_scale(temperature):
     """R(T)/R(25 C) of the res_xhigh_po body, which ngspice simulates without it.
 
-    tc1 and tc2 are the kit's body model: tc1 = -1.47e-3 - 5e-7 * rs, tc2 = 2.7e-6, tnom 25 C,
-    with rs the sheet resistance of the corner (1700, 2000 or 2300 ohm).
+    tc1 and tc2 are those of the kit's rbody instance, with tnom 25 C. The kit's resbody model
+    has a tc1 that moves with the sheet resistance, but rbody does not use that model.
     """
     delta = temperature - 25.0
-    tc1 = -1.47e-3 - 5e-7 * sheet
-    return 1 + tc1 * delta + 2.7e-6 * delta ** 2
-
-
-SHEET = {"low": 1700.0, "typ": 2000.0, "high": 2300.0}
+    return 1 + BODY_TC1 * delta + BODY_TC2 * delta ** 2
 
 
 # the front end

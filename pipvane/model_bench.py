@@ -9,7 +9,7 @@ import numpy as np
 
 from pipvane import measure, post
 from pipvane.measure import MeasureError, figure
-from pipvane.model import Admittances, Curve, FrontEnd, SHEET, fit_noise, read_sweep, sense_scale
+from pipvane.model import Admittances, Curve, FrontEnd, fit_noise, read_sweep, sense_scale
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "circuits", "pipvane_afe.spice")
@@ -169,9 +169,6 @@ def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     temperature = float(environment("SIGNOFF_TEMP"))
-    res = os.environ.get("SIGNOFF_RES", "typ")
-    if res not in SHEET:
-        raise MeasureError(f"SIGNOFF_RES is {res!r}, not one of {', '.join(SHEET)}")
     cells = f".include {header}\n.include {netlist}\n" + top_subcircuit()
 
     # transistors: the noise bench, which also gives the closed loop's common modes
@@ -184,7 +181,7 @@ def main():
     # blocks
     ota = simulate("model/ota.sp", os.path.join(folder, "ota"), cells, levels)
     feedback = simulate("model/feedback.sp", os.path.join(folder, "feedback"), cells, levels)
-    scale = sense_scale(temperature, SHEET[res])
+    scale = sense_scale(temperature)
     print(f"sense resistor body at {temperature:g} C: {scale:.4f} of its simulated value")
     grid = admittances(ota, feedback, scale)
     gm_curve, pins, output_curve, pseudo_r = curves(ota, feedback, scale)

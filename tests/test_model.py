@@ -136,10 +136,14 @@ def test_release_drift_through_a_linear_element():
     assert drift == pytest.approx(-offset / (resistance * CF), rel=0.01)
 
 
-def test_sense_scale_at_the_corners():
-    assert sense_scale(25.0, 2000.0) == 1.0
-    assert sense_scale(85.0, 1700.0) == pytest.approx(1 - 2.32e-3 * 60 + 2.7e-6 * 3600)
-    assert sense_scale(-40.0, 2300.0) > 1.15
+@pytest.mark.parametrize("temperature, expected", [
+    (-40.0, 1 + 1.47e-3 * 65 + 2.7e-6 * 65 ** 2),
+    (27.0, 1 - 1.47e-3 * 2 + 2.7e-6 * 2 ** 2),
+    (85.0, 1 - 1.47e-3 * 60 + 2.7e-6 * 60 ** 2),
+])
+def test_sense_scale_from_the_kit_body(temperature, expected):
+    assert sense_scale(temperature) == pytest.approx(expected, rel=1e-12)
+    assert sense_scale(25.0) == 1.0
 
 
 def test_noise_fit_recovers_white_and_flicker():
