@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Run the settle_ctrl testbenches in Icarus and print their two figures."""
-
 import os
 import re
 import shutil

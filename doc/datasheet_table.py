@@ -1,9 +1,3 @@
-"""Write the datasheet's table of rows from a signoff run: python doc/datasheet_table.py RUN... OUT.
-
-Each RUN is a signoff output folder (build/signoff/pipvane, build/signoff/ota_core) whose
-spec/values.csv lists every figure; the limits come from the configurations in signoff/.
-"""
-
 import csv
 import os
 import sys

@@ -1,5 +1,3 @@
-"""Draw the datasheet's plots from one signoff run: python doc/plot_datasheet.py RUN OUT."""
-
 import math
 import os
 import sys

@@ -1,5 +1,3 @@
-"""Draw the OTA core's layout as a PNG: python doc/plot_layout.py GDS PNG (klayout module)."""
-
 import os
 import sys
 

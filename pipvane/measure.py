@@ -1,5 +1,3 @@
-"""Measurements on ngspice output for the Pipvane benches."""
-
 import math
 import os
 import re

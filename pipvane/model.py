@@ -1,10 +1,3 @@
-"""Behavioural model of the Pipvane front end.
-
-The differential half circuit: the OTA input x (vinp, with vinn = -x), the output vo
-(outp, with outn = -vo) and the half input vi/2 on inp.  Every admittance and curve is
-taken from block simulations at one corner; nothing here is tuned by hand.
-"""
-
 import math
 from dataclasses import dataclass
 

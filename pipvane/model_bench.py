@@ -1,5 +1,3 @@
-"""The model's command bench: block simulations at the run's corner, the fitted model and its figures."""
-
 import math
 import os
 import re

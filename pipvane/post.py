@@ -1,5 +1,3 @@
-"""Post scripts of the benches: read what a deck wrote in SIGNOFF_DIR and print figures."""
-
 import math
 import os
 import re
