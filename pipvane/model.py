@@ -1,10 +1,3 @@
-"""Behavioural model of the Pipvane front end.
-
-The differential half circuit: the OTA input x (vinp, with vinn = -x), the output vo
-(outp, with outn = -vo) and the half input vi/2 on inp.  Every admittance and curve is
-taken from block simulations at one corner; nothing here is tuned by hand.
-"""
-
 import math
 from dataclasses import dataclass
 
@@ -17,6 +10,8 @@ from pipvane.post import closed_loop
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
+BODY_TC1 = -1.47e-3
+BODY_TC2 = 2.7e-6
 
 
 # curves from dc sweeps
@@ -55,18 +50,14 @@ def read_sweep(path, signals):
 
 # res_xhigh_po body
 
-def sense_scale(temperature, sheet):
+def sense_scale(temperature):
     """R(T)/R(25 C) of the res_xhigh_po body, which ngspice simulates without it.
 
-    tc1 and tc2 are the kit's body model: tc1 = -1.47e-3 - 5e-7 * rs, tc2 = 2.7e-6, tnom 25 C,
-    with rs the sheet resistance of the corner (1700, 2000 or 2300 ohm).
+    tc1 and tc2 are those of the kit's rbody instance, with tnom 25 C. The kit's resbody model
+    has a tc1 that moves with the sheet resistance, but rbody does not use that model.
     """
     delta = temperature - 25.0
-    tc1 = -1.47e-3 - 5e-7 * sheet
-    return 1 + tc1 * delta + 2.7e-6 * delta ** 2
-
-
-SHEET = {"low": 1700.0, "typ": 2000.0, "high": 2300.0}
+    return 1 + BODY_TC1 * delta + BODY_TC2 * delta ** 2
 
 
 # the front end
@@ -265,7 +256,7 @@ class FrontEnd:
         return peak, levels, measure.thd_db(levels)
 
     def release_offset(self, input_peak, frequency=1e3, release=250e-6, span=2e-3, points=256):
-        """Differential offset when the gates open at a sine's peak, fitted as the release bench is.
+        """Differential offset (V) and drift (V/s) when the gates open at a sine's peak, fitted as the release bench is.
 
         With the gates closed the loop is at unity, so x and vo start at zero at release.
         """

@@ -1,5 +1,3 @@
-"""The model's command bench: block simulations at the run's corner, the fitted model and its figures."""
-
 import math
 import os
 import re
@@ -9,7 +7,7 @@ import numpy as np
 
 from pipvane import measure, post
 from pipvane.measure import MeasureError, figure
-from pipvane.model import Admittances, Curve, FrontEnd, SHEET, fit_noise, read_sweep, sense_scale
+from pipvane.model import Admittances, Curve, FrontEnd, fit_noise, read_sweep, sense_scale
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "circuits", "pipvane_afe.spice")
@@ -77,6 +75,42 @@ def transistor_release(folder):
     return measure.offset_at(time, outp - outn, 1e3, RELEASE + 50e-6, time[-1], RELEASE)
 
 
+# figures against the transistors
+
+def gain_error_pct(gain_1k, ideal=4.0):
+    return (ideal - gain_1k) / ideal * 100
+
+
+def error_db(model_value, transistor_value):
+    if not (model_value > 0 and transistor_value > 0):
+        raise MeasureError(f"cannot compare {model_value:.4g} with {transistor_value:.4g} in dB")
+    return abs(20 * math.log10(model_value / transistor_value))
+
+
+def error_pct(model_value, transistor_value):
+    if not (math.isfinite(model_value) and math.isfinite(transistor_value)) or transistor_value == 0:
+        raise MeasureError(f"cannot compare {model_value:.4g} with {transistor_value:.4g} in percent")
+    return abs(model_value / transistor_value - 1) * 100
+
+
+def noise_figures(model_noise, transistor_noise):
+    figure("vn_uvrms", model_noise * 1e6)
+    figure("transistor_vn_uvrms", transistor_noise * 1e6)
+    figure("noise_err_db", error_db(model_noise, transistor_noise))
+
+
+def offset_figures(start_model, start_transistor):
+    figure("offset_start_v", start_model)
+    figure("transistor_offset_start_v", start_transistor)
+    figure("offset_start_err_pct", error_pct(start_model, start_transistor))
+
+
+def drift_figures(drift_model, drift_transistor):
+    figure("offset_drift_v_per_s", drift_model)
+    figure("transistor_offset_drift_v_per_s", drift_transistor)
+    figure("drift_err_pct", error_pct(drift_model, drift_transistor))
+
+
 # the fit
 
 def admittances(ota, feedback, scale):
@@ -133,9 +167,6 @@ def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     temperature = float(environment("SIGNOFF_TEMP"))
-    res = os.environ.get("SIGNOFF_RES", "typ")
-    if res not in SHEET:
-        raise MeasureError(f"SIGNOFF_RES is {res!r}, not one of {', '.join(SHEET)}")
     cells = f".include {header}\n.include {netlist}\n" + top_subcircuit()
 
     # transistors: the noise bench, which also gives the closed loop's common modes
@@ -148,7 +179,7 @@ def main():
     # blocks
     ota = simulate("model/ota.sp", os.path.join(folder, "ota"), cells, levels)
     feedback = simulate("model/feedback.sp", os.path.join(folder, "feedback"), cells, levels)
-    scale = sense_scale(temperature, SHEET[res])
+    scale = sense_scale(temperature)
     print(f"sense resistor body at {temperature:g} C: {scale:.4f} of its simulated value")
     grid = admittances(ota, feedback, scale)
     gm_curve, pins, output_curve, pseudo_r = curves(ota, feedback, scale)
@@ -167,16 +198,13 @@ def main():
     gain_1k = abs(model.gain(1e3)[0])
     f_low, f_high = model.corners()
     figure("gain_1k", gain_1k)
-    figure("gain_error_pct", (4 - gain_1k) / 4 * 100)
+    figure("gain_error_pct", gain_error_pct(gain_1k))
     figure("f_low_hz", f_low)
     figure("f_high_hz", f_high)
     figure("sr_v_per_us", model.slew() / 1e6)
 
     # noise against the transistors
-    model_noise = model.integrated_noise()
-    figure("vn_uvrms", model_noise * 1e6)
-    figure("transistor_vn_uvrms", noise_total * 1e6)
-    figure("noise_err_db", abs(20 * math.log10(model_noise / noise_total)))
+    noise_figures(model.integrated_noise(), noise_total)
 
     # the long record
     peak, levels_db, thd = model.thd(record=os.path.join(folder, "thd_record.txt"))
@@ -187,11 +215,10 @@ def main():
 
     # release at a full-scale peak: the start against the transistors, the decay over W
     release = simulate("model/release.sp", os.path.join(folder, "release"), cells)
-    start_transistor = transistor_release(release)
-    start_model = model.release_offset(INPUT_PEAK, release=RELEASE)
-    figure("offset_start_v", start_model)
-    figure("transistor_offset_start_v", start_transistor)
-    figure("offset_start_err_pct", abs(start_model / start_transistor - 1) * 100)
+    start_transistor, drift_transistor = transistor_release(release)
+    start_model, drift_model = model.release_offset(INPUT_PEAK, release=RELEASE)
+    offset_figures(start_model, start_transistor)
+    drift_figures(drift_model, drift_transistor)
     wait = wait_cycles() / CLOCK_HZ
     decay = model.offset_decay(abs(start_model), FULL_SCALE, wait)
     residual = abs(float(decay.y[0][-1]))
