@@ -209,8 +209,9 @@ def swing():
 
 def release():
     time, (source, outp, outn) = measure.read_wave(run_file("release.txt"), 3, end=2.35e-3)
-    offset = measure.offset_at(time, outp - outn, 1e3, 300e-6, 2.3e-3, 250e-6)
+    offset, drift = measure.offset_at(time, outp - outn, 1e3, 300e-6, 2.3e-3, 250e-6)
     figure("offset_mv", offset * 1e3)
+    print(f"drift just after release: {drift * 1e3:.4g} mV/s")
 
 
 BENCHES = {"ac": ac, "loop_dm": loop_dm, "loop_cm": loop_cm, "noise": noise,
