@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was brought up at schematic level, with its cause and the fix that went into the design. Every figure below is from the schematic netlists, in the bench named beside it or in a scratch bench that is not kept.
+Each entry is a failure met in the design, with its cause and the fix that went into it. The entries up to the counter's width were met while the first cut was brought up, and their figures are from the schematic netlists. The later entries were met with the OTA core drawn, and their figures are from the extracted core with feedback_net and bias_dist as schematics unless the entry says otherwise. Each figure comes from the bench named beside it or from a scratch bench that is not kept.
 
 Output common mode stuck near vdd
 ---------------------------------
@@ -111,7 +111,7 @@ Wait before ready from the small-signal resistance
 
 The first wait of 2^19 cycles (0.52 s) was set from the saturated current at 0.3 V and the small-signal time constant, with the input quiet after release. With the 1 kHz, 0.3 Vpp input still present, each output swings 0.3 V about its offset, the elements spend most of each period in saturation, and their mean conductance is far below the small-signal one. In scratch runs of the model bench the model left 26.9% of the sampled offset at tt and 39.4% at ss_cold when ready rose, and needed 1.65 s and 2.40 s to reach 2%.
 
-Fix: settle_ctrl waits 2^22 cycles (4.19 s), the power of two above the slowest crossing's 2.40 s. The model's row offset_ready holds the residual at 2% or less at every corner.
+Fix: settle_ctrl waited 2^22 cycles (4.19 s), the power of two above the slowest crossing's 2.40 s, until the release at zero below removed the sampled offset.
 
 Common-mode rectification in the half circuit
 ---------------------------------------------
@@ -126,3 +126,44 @@ Counter too narrow for a short wait
 settle_ctrl first took the width of its one down-counter from the wait alone, $clog2(WAIT_CYCLES). In a scratch run of the logic testbench with a wait of 2048 cycles and settle_sel = 3, fast_settle fell 2048 edges after the start instead of 4096, because the 12-bit window did not fit. The default wait was never affected, but any instance with a wait of 2048 cycles or fewer cut its window short.
 
 Fix: the counter takes the wider of the wait and the longest window (4096 cycles). The testbench keeps a second instance with a wait of 3000 cycles, shorter than the longest window.
+
+Sampled offset at every release
+-------------------------------
+
+Each Cin kept the input's value when fast_settle fell, so a release at a full-scale peak left 0.6 V of differential offset that only the saturated pseudo-resistors could remove, and ready had to wait 4.19 s after every release. The same sampled state would also have stopped a chopped mode from working (DR15).
+
+Fix: the input chopper sits between the pins and the Cin arrays, and its straight and crossed pairs both conduct while fast_settle is high, so both arrays sit at the mid-point of the pins and the input reaches them as a step at release. In the release bench (16 mismatch samples, extracted core) the offset left just after release is -1.23 to 2.18 mV at ss_cold, 3.85 mV at mean + 3 sigma against the 12 mV allowed. settle_ctrl now waits 2^12 cycles (4.1 ms), which covers the pseudo-resistors' gate bias. It settles within 5 mV 2.0 ms after a supply ramp at ss_cold, 1.4 ms at tt and 1.0 ms at ff_hot, in a scratch transient of bias_dist alone. The full-scale sampled case stays as the model's row decay_full_scale, for an overload that no resettle follows.
+
+OTA inputs pulled down by the pseudo-resistor wells
+---------------------------------------------------
+
+Each PMOS pseudo-resistor stack sat in a well of its own on its OTA input, which only the element holds, at a few pA. The kit's pfet model carries no well-to-substrate diode and extraction adds none. With the kit's sky130_fd_pr__model__parasitic__diode_ps2nw added at the planned well's 150 um2 and 170 um of edge on each OTA input, scratch runs of the ac deck (extracted core, the kit's own model file included by hand) put the OTA inputs 71 mV below the outputs at ss_hot (0.838 against 0.909 V) and 54 mV below at ff_hot (0.848 against 0.902 V), where the diode leaks about 2.8 pA.
+
+Fix: both wells sit on vocm, which supplies the leakage from the pin, and the replica's well was already there. ``signoff sim crossings/pipvane_crossings.toml ac`` then puts the OTA inputs 12.5 mV below the outputs at ss_hot, 7.1 mV at ff_hot and 10.2 mV at ff_hot_low, with feedback_net as a schematic and the core extracted.
+
+Replica units sharing one mismatch draw
+---------------------------------------
+
+The pseudo-resistor replicas in bias_dist were single instances with m=50 and m=200. ngspice scales their current, but every copy shares one mismatch draw, so the replicas' spread in mismatch runs was that of one unit, sqrt(50) and sqrt(200) times (7 and 14 times) too wide.
+
+Fix: circuits/pr_replicas.py types out the 50 NMOS and 200 PMOS units as separate instances in circuits/pr_replicas.spice, which bias_dist includes. The planted replica fault now instantiates each replica block twice.
+
+Body temperature coefficient of the sense resistors
+---------------------------------------------------
+
+The model took res_xhigh_po's tc1 as -1.47e-3 - 5e-7 rs, from a model that the kit's body instance does not use, so it scaled the sense conductance by 0.87 at 85 C and 1.18 at -40 C where the kit's tc1 = -1.47e-3 and tc2 = 2.7e-6 give 0.922 and 1.107. The model now uses the kit's values, and its test checks them at -40, 27 and 85 C. In the model bench at ff_hot with the later circuit, the model's gain at 1 kHz is 3.9868 V/V against 3.9875 on transistors.
+
+Tail loop bench with estimated loads
+------------------------------------
+
+benches/loop_tail_loads.spice put 3 fF on each WTA y node, 25 fF on the tail nodes and 15 fF on the mirror nodes, where the extracted core carries 125 to 140 fF, 174.5 and 86.4 fF, and 75 to 132 fF, with 24 and 39 fF between y1 and y2. The bench now takes the extracted values and couplings from ``signoff extract signoff/ota_core.toml ota_core`` (doc/layout.rst). The margins rose, because the y nodes set the tail loop's dominant pole: pm_tail_n from 81.9, 81.6 and 82.3 to 84.3, 83.9 and 84.9 degrees, and pm_tail_p from 86.3, 89.8 and 78.4 to 87.9, 90.8 and 85.4 degrees at tt, ss_cold and ff_hot (schematic stage).
+
+Offset check blind to the decay
+-------------------------------
+
+offset_start compared the model's offset at release with the transistors', which is the sampled peak times Cin/Cf, so a model with a zero-current pseudo-resistor passed it as well, while the wait depends on the decay rate. measure.offset_at fitted the drift and dropped it. It now returns the drift, and the row offset_drift holds the model's drift just after release within 10% of the transistors'. In the model bench at tt, ss_cold and ff_hot the model gives 1.93, 1.48 and 1.79 V/s against 1.84, 1.41 and 1.81 V/s on transistors (4.7, 5.3 and 1.1%).
+
+False operating points after the input chopper was added
+--------------------------------------------------------
+
+With the input chopper and the typed-out replicas in place, the slew, iq and swing decks at ss_cold stopped with an overflow in a sense resistor's body expression during dynamic gmin stepping, which voids the run, although true gmin stepping then converged. These decks now give every node 1e16 ohm to ground, as the small-signal decks already did, and converge at every corner.
