@@ -1,9 +1,9 @@
 Pipvane front end
 =================
 
-Pipvane is a fully differential, capacitively coupled amplifier on SKY130 with a closed-loop gain of 4 V/V from (inp - inn) to (outp - outn). It drives the 10 pF sampling capacitor of a SAR converter on each output and integrates 9.5 to 10.8 uVrms of input-referred noise from 100 Hz to 20 kHz on 24 uA from a 1.8 V supply. Each input drives Cin = 10 pF onto an OTA input, and Cf = 2.5 pF closes the loop from the opposite output. A gate-biased pseudo-resistor across each Cf sets the OTA inputs to the output common mode, and an lvt transmission gate in series with 300 kohm, driven by fast_settle, shorts it at power-up and after an overload.
+Pipvane is a fully differential, capacitively coupled amplifier on SKY130 with a closed-loop gain of 4 V/V from (inp - inn) to (outp - outn). It drives the 10 pF sampling capacitor of a SAR converter on each output and integrates 9.5 to 10.8 uVrms of input-referred noise from 100 Hz to 20 kHz on 24 uA from a 1.8 V supply. Each input drives Cin = 10 pF onto an OTA input, and Cf = 2.5 pF closes the loop from the opposite output. A gate-biased pseudo-resistor across each Cf sets the OTA inputs to the output common mode, and an lvt transmission gate in series with 300 kohm, driven by fast_settle, shorts it at power-up and after an overload. An input chopper of lvt transmission gates lies between the pins and the Cin arrays. In this mode its straight pair always conducts, and its crossed pair joins it while fast_settle is high.
 
-The OTA is a single-stage class-AB transconductor. An NMOS pair and a pfet_01v8_lvt pair share the inputs and both stay on at 0.9 V, so their transconductances add. A winner-take-all (WTA) circuit drives the common source of each pair, so the pair current stays at about 2 uA a side at balance and grows exponentially with a large differential input. A continuous-time CMFB senses the outputs through 30 Mohm res_xhigh_po resistors and steers both the source and the sink half of each output. The settle logic, settle_ctrl, sequences fast_settle and raises ready once an offset sampled at a full-scale input has decayed.
+The OTA is a single-stage class-AB transconductor. An NMOS pair and a pfet_01v8_lvt pair share the inputs and both stay on at 0.9 V, so their transconductances add. A winner-take-all (WTA) circuit drives the common source of each pair, so the pair current stays at about 2 uA a side at balance and grows exponentially with a large differential input. A continuous-time CMFB senses the outputs through 30 Mohm res_xhigh_po resistors and steers both the source and the sink half of each output. The settle logic, settle_ctrl, sequences fast_settle and raises ready a short wait after the gates open.
 
 Ports
 -----
@@ -23,7 +23,7 @@ Ports
    * - inp, inn
      - input
      - 0.3 Vpp differential at most
-     - AC-coupled through Cin
+     - AC-coupled through the input chopper and Cin. While fast_settle is high the pins are joined through two switches, each at most 0.19 kohm at tt and 0.62 kohm at ss_cold from 0.3 to 1.5 V (scratch DC sweep of one switch), so the source must tolerate that load for the window
    * - outp, outn
      - output
      - 0.6 to 1.2 V each
@@ -67,7 +67,7 @@ settle_ctrl (rtl/settle_ctrl.sv) is synthesisable SystemVerilog clocked by the c
      - high during reset and for the window after each start edge
    * - ready
      - output
-     - rises W = 2^22 cycles (4.19 s at 1 MHz) after fast_settle falls
+     - rises W = 2^12 cycles (4.1 ms at 1 MHz) after fast_settle falls
 
 Operating conditions
 --------------------
@@ -96,7 +96,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and cap
 Performance
 -----------
 
-The table gives every row of the specification and of the project at each corner, from ``.ci/run`` (``make check``) on a clean clone of the project on 2026-12-25, which ran ``signoff run signoff/pipvane.toml`` and ``signoff run signoff/ota_core.toml`` and ended SIGNOFF PASS on both. doc/datasheet_table.py wrote the table from that run, and doc/plot_datasheet.py drew the plots below from it. The logic and flow rows are printed under tt, because their benches run once. A transistor figure comes from the OTA core as its extracted layout (capacitance only) with feedback_net and bias_dist as schematics with junction areas and estimated wire loads, which signoff prints as "met on the schematic". loop_tail builds its own stage from the schematic blocks. Model figures come from pipvane/model.py fitted at that corner. A vocm cell gives mean - 3 sigma to mean + 3 sigma of 16 mismatch samples. Rows marked stretch gate nothing.
+The table gives every row of the specification and of the project at each corner, from ``.ci/run`` (``make check``) on a clean clone of the project on 2026-12-25, which ran ``signoff run signoff/pipvane.toml`` and ``signoff run signoff/ota_core.toml`` and ended SIGNOFF PASS on both. doc/datasheet_table.py wrote the table from that run, and doc/plot_datasheet.py drew the plots below from it. The logic and flow rows are printed under tt, because their benches run once. A transistor figure comes from the OTA core as its extracted layout (capacitance only) with input_chopper, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, which signoff prints as "met on the schematic". loop_tail builds its own stage from the schematic blocks. Model figures come from pipvane/model.py fitted at that corner. A vocm or release_offset cell gives mean - 3 sigma to mean + 3 sigma of 16 mismatch samples. Rows marked stretch gate nothing.
 
 .. include:: datasheet_rows.rst
 
@@ -209,9 +209,7 @@ The model takes each output's DC current at the full input kick of 96 mV, so it 
 Settling after a resettle
 -------------------------
 
-When fast_settle falls, each Cin keeps the input's value at that instant. At a full-scale input peak (0.15 V differential) the outputs start 0.6 V apart, and the offset leaves Cf only through the pseudo-resistors. With the 1 kHz, 0.3 Vpp input still present each element swings 0.3 V about its offset and spends most of each period at its saturated current of a few pA, which it reaches within 0.1 V, so the decay is far slower than the small-signal time constant R_pr·Cf of 37 to 51 ms suggests. The model integrates the period-averaged element current on Cf, cf d(od)/dt = -(<Ipr(od/2 + a sin)> - <Ipr(-od/2 - a sin)>), from the offset that it predicts at release.
-
-.. image:: offset_decay.png
+While fast_settle is high both pairs of the input chopper conduct, so both Cin arrays sit at the mid-point of the pins with the input's own common mode and no differential charge. When the gates open, the differential input reaches the arrays as a step, which the amplifier passes with its gain and no offset. The pins see each other through two switches for the window, which a sensor with a driven output tolerates. What is left at release is the switches' charge injection, the mismatch of their on-resistances and the OTA's own offset. The release bench opens the gates at a full-scale input peak (1 kHz, 0.3 Vpp differential through 1 kohm a side) and fits the differential offset just after release, over 16 mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -220,21 +218,28 @@ When fast_settle falls, each Cin keeps the input's value at that instant. At a f
      - tt
      - ss_cold
      - ff_hot
-   * - time for the offset to fall to 2% of full scale (s)
-     - 1.65
-     - 2.40
-     - 1.22
-   * - offset left when ready rises after W = 4.19 s (% of full scale)
-     - 0.006
-     - 0.118
-     - 0.0002
+   * - offset just after release, mean - 3 sigma to mean + 3 sigma (mV)
+     - RELEASE_TT
+     - RELEASE_SS
+     - RELEASE_FF
 
-The wait W is the power of two in cycles above the slowest decay to 2% of the 0.6 V full scale over the seven crossings (doc/crossings.rst), 2.40 s at ss_cold. The planted fault tests/faults/double_replica_units.patch, which doubles the replicas' unit counts, lengthens that decay to 4.85 s at ss_cold in a scratch run, and in the run above it leaves 3.34% at ready and fails the row offset_ready.
+That residue is under 2% of the 0.6 V full scale (12 mV) when the gates open, so ready waits for no decay. settle_ctrl waits W = 2^12 cycles (4.1 ms at 1 MHz), which covers the pseudo-resistors' gate bias after a power-up: in a scratch transient of bias_dist from a supply ramp, vgp settles within 5 mV in 2.0 ms at ss_cold, 1.4 ms at tt and 1.0 ms at ff_hot. ready therefore rises 64 + 4096 cycles (4.16 ms) after the start edge at settle_sel = 0 and 8.19 ms after it at settle_sel = 3. The model's row offset_ready starts its decay from 12 mV, the largest residue that the row release_offset admits, and leaves it at OFFSET_READY of full scale when ready rises.
+
+Full-scale sampled offset
+-------------------------
+
+An overload that no resettle follows can still leave charge on Cf, up to the offset that a full-scale input sampled at its peak would leave. The model's transistor bench (benches/model/release.sp) keeps that case: it holds the input chopper's crossed pair off through the window, so each Cin keeps the input's value when the gates open, and the outputs start 0.6 V apart. The offset then leaves Cf only through the pseudo-resistors. With the 1 kHz, 0.3 Vpp input still present each element swings 0.3 V about its offset and spends most of each period at its saturated current of a few pA, so the decay is far slower than the small-signal time constant R_pr·Cf of 37 to 51 ms suggests. The model integrates the period-averaged element current on Cf, cf d(od)/dt = -(<Ipr(od/2 + a sin)> - <Ipr(-od/2 - a sin)>), from the offset that it predicts at release.
+
+.. image:: offset_decay.png
+
+DECAY_TABLE
+
+The planted fault tests/faults/double_replica_units.patch instantiates each replica twice, which halves the elements' current, and FAULT_SENTENCE
 
 Settle logic
 ------------
 
-settle_ctrl counts the window and the wait on one 22-bit down-counter. The logic bench (benches/logic.py) runs a self-checking testbench against a reference model in Icarus, covering every settle_sel, a resettle and a reset in each phase, and a reset test that counts unknown outputs. The flow script flow/run.sh takes the block through OpenROAD-flow-scripts on sky130hd and times the routed netlist at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate.
+settle_ctrl counts the window and the wait on one 12-bit down-counter. The logic bench (benches/logic.py) runs a self-checking testbench against a reference model in Icarus, covering every settle_sel, a resettle and a reset in each phase, and a reset test that counts unknown outputs. The flow script flow/run.sh takes the block through OpenROAD-flow-scripts on sky130hd and times the routed netlist at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate.
 
 .. list-table::
    :header-rows: 1

@@ -17,6 +17,7 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 SIZE = (6.4, 4.0)
 DPI = 100
 FULL_SCALE = 0.6
+DECAY_LIMIT = 3.0
 THD_FREQUENCY = 1e3
 THD_PERIODS = 64
 THD_ORDERS = range(2, 8)
@@ -146,11 +147,11 @@ def offset_decay(run, corner):
 
 
 def decays(run, corners):
-    """Offset records of every corner, which must all end on the same wait."""
+    """Offset records of every corner, which must all end at the same time."""
     records = {corner: offset_decay(run, corner) for corner in corners}
     ends = {corner: time[-1] for corner, (time, _) in records.items()}
     if max(ends.values()) - min(ends.values()) > 1e-9 * max(ends.values()):
-        raise MeasureError("the offset records end at different waits: "
+        raise MeasureError("the offset records end at different times: "
                            + ", ".join(f"{corner} {end:.6g} s" for corner, end in ends.items()))
     return records
 
@@ -282,11 +283,10 @@ def draw_decay(data):
         axes.semilogy(time, np.abs(offset) * 1e3, color=COLOURS[corner], linewidth=1, label=corner)
     axes.axhline(limit * 1e3, color="0.4", linewidth=0.8, linestyle="--",
                  label=f"{limit * 1e3:g} mV, 2 % of the {FULL_SCALE:g} V full scale")
-    wait = next(iter(data.values()))[0][-1]
-    axes.axvline(wait, color="0.4", linewidth=0.8, linestyle=":", label=f"wait {wait:.4g} s")
+    axes.axvline(DECAY_LIMIT, color="0.4", linewidth=0.8, linestyle=":", label=f"{DECAY_LIMIT:g} s, decay_full_scale")
     axes.set_xlabel("time after release (s)")
     axes.set_ylabel("|differential offset| (mV)")
-    axes.set_title("Model differential offset after release")
+    axes.set_title("Model decay of a full-scale sampled offset")
     grid(axes)
     axes.legend()
     return fig

@@ -118,7 +118,7 @@ def shorten(path, rows):
     ("spec/model/tt/ota/ota_output_sweep.txt", lambda path: shorten(path, 200), "expected -1.3 to 1.3 V"),
     ("spec/model/ff_hot/thd_record.txt", os.remove, "no such file"),
     ("spec/model/tt/thd_record.txt", lambda path: shorten(path, 9000), "truncated"),
-    ("spec/model/ff_hot/offset_decay.txt", lambda path: shorten(path, 300), "different waits"),
+    ("spec/model/ff_hot/offset_decay.txt", lambda path: shorten(path, 300), "different times"),
     ("spec/model/tt/offset_decay.txt", lambda path: path.write_bytes(b"\x89PNG\r\n\x1a\n\xff\xfe\n"), "not a text file"),
 ])
 def test_a_bad_input_is_refused_and_nothing_is_drawn(tmp_path, name, spoil, message):

@@ -2,7 +2,7 @@
 
 Pipvane is a low-noise, fully differential analog front end on SKY130 for an industrial vibration-monitoring chip. It has a closed-loop gain of 4 V/V from (inp - inn) to (outp - outn), drives a 10 pF SAR sampling capacitor on each output, and runs from 1.62 to 1.98 V over -40 to 85 C.
 
-The amplifier is capacitively coupled. Each input drives Cin = 10 pF onto an OTA input and Cf = 2.5 pF closes the loop from the opposite output, so the mid-band gain is Cin/Cf. A gate-biased pseudo-resistor across each Cf holds the OTA inputs at the output common mode of 0.9 V. An lvt transmission gate in series with 300 kohm, driven by fast_settle, shorts it at power-up.
+The amplifier is capacitively coupled. Each input drives Cin = 10 pF onto an OTA input and Cf = 2.5 pF closes the loop from the opposite output, so the mid-band gain is Cin/Cf. A gate-biased pseudo-resistor across each Cf holds the OTA inputs at the output common mode of 0.9 V. An lvt transmission gate in series with 300 kohm, driven by fast_settle, shorts it at power-up and after an overload. An input chopper of lvt transmission gates sits between the pins and the Cin arrays. Its straight pair always conducts in this mode, and its crossed pair joins it while fast_settle is high, so both arrays sit at the mid-point of the pins and the release samples no differential charge (release at zero).
 
 The OTA is a single-stage class-AB transconductor. An NMOS pair and a pfet_01v8_lvt pair share the inputs, and both stay on at 0.9 V, so their transconductances add. A winner-take-all (WTA) circuit drives the common source of each pair, so the pair current stays at about 2 uA a side for a common-mode input and grows exponentially for a large differential one. Mirrors of ratio 1.5 take the pair currents to the outputs, and an NMOS cascode on each output, shared with the CMFB's sink units, raises the DC gain. A continuous-time CMFB senses the outputs through 30 Mohm res_xhigh_po resistors and steers both the source and the sink half of each output. Its error pair has a WTA tail of its own, so it can pull the outputs back from either rail.
 
@@ -11,10 +11,10 @@ The OTA is a single-stage class-AB transconductor. An NMOS pair and a pfet_01v8_
                                    [TG]            [TG]
                                ┌─[pseudo-R]─┐   ┌─[pseudo-R]─┐
                                ├──── Cf ────┤   ├──── Cf ────┤
- inp ── Cin ── vinp ──┬────────┤            │   │            │
+ inp [chop]─ Cin ─vinp┬────────┤            │   │            │
                       │  ┌─────┴────────────┴───┴──┐         │
                       └──┤ ota_core                ├── outn ─┘── 10 pF
- inn ── Cin ── vinn ─────┤  NMOS and PMOS pairs,   ├── outp ──── 10 pF
+ inn [chop]─ Cin ─vinn ──┤  NMOS and PMOS pairs,   ├── outp ──── 10 pF
                          │  WTA tails, class-AB    │
  vocm ───────────────────┤  outputs, CMFB          │
                          └───────────┬─────────────┘
@@ -23,14 +23,14 @@ The OTA is a single-stage class-AB transconductor. An NMOS pair and a pfet_01v8_
 
 The feedback of outp returns to vinn and that of outn to vinp. One of each pair is drawn.
 
-The settle logic, settle_ctrl, holds fast_settle high for 64·4^settle_sel cycles of the 1 MHz housekeeping clock after reset or a resettle, then keeps ready low for 2^22 cycles (4.19 s). That wait lets an offset sampled at a full-scale input peak decay to under 2% of full scale at the slowest crossing, which the behavioural model shows from the pseudo-resistor's measured I-V curve.
+The settle logic, settle_ctrl, holds fast_settle high for 64·4^settle_sel cycles of the 1 MHz housekeeping clock after reset or a resettle, then keeps ready low for 2^12 cycles (4.1 ms). A release at zero leaves under 2% of full scale, so the wait only covers the pseudo-resistors' gate bias, which settles within 2.0 ms of a power-up at ss_cold. An offset sampled at a full-scale input peak, which an overload without a resettle can leave, still decays through the pseudo-resistors, and the behavioural model gives that decay from their measured I-V curve.
 
 ## Ports
 
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | |
-| inp, inn | input | AC-coupled, 0.3 Vpp differential at most | |
+| inp, inn | input | AC-coupled, 0.3 Vpp differential at most | joined through two switches while fast_settle is high |
 | outp, outn | output | 0.6 to 1.2 V each | 10 pF SAR load on each |
 | vocm | input | 0.9 V | output common-mode reference, draws under 1 nA |
 | ibias | input | 1 uA into the pin | from the chip's reference, not counted in the vdd current |
@@ -42,18 +42,19 @@ settle_ctrl has clk (1 MHz), rst_n (asserted asynchronously, released through tw
 
 | Block | File | Contents |
 |---|---|---|
+| Input chopper | circuits/input_chopper.spice | straight and crossed pairs of lvt transmission gates (nfet 20/0.15, pfet 40/0.35) between the pins and the Cin arrays, and their gate inverters |
 | Input stage | circuits/ota_input.spice | NMOS pair (8 x 40/0.5 a side) and pfet_01v8_lvt pair (4 x 25/1 a side) |
 | WTA tails | circuits/wta_tail_n.spice, circuits/wta_tail_p.spice | minimum selector on the NMOS pair's source, maximum selector on the PMOS pair's |
 | Class-AB output | circuits/class_ab_out.spice | 2:3 mirrors from the pair drains to the outputs (lvt 12/8 source units, lvt 2/16 sink units), NMOS sink cascodes and their bias |
 | CMFB | circuits/cmfb.spice | 2 x 30 Mohm res_xhigh_po sense, 0.5 pF sense capacitors, NMOS error pair with a WTA tail, source units (lvt 6/8) and sink units (lvt 4/16) that share the class-AB cascodes |
 | OTA core | circuits/ota_core.spice | the four blocks above; drawn in layout/ |
-| Bias distribution | circuits/bias_dist.spice | NMOS diode on ibias, vbn and vbp lines for 0.5 uA units, replicas for the pseudo-resistor gates |
-| Feedback network | circuits/feedback_net.spice | 20 identical 1.25 pF cap_mim_m3_1 units, PMOS and NMOS pseudo-resistor stacks, lvt transmission gates with their series resistors, and the gates' inverter. The PMOS stacks sit in wells of their own on the OTA inputs. The NMOS stacks share the substrate, and their replica carries the same body bias |
-| Front end | circuits/pipvane_afe.spice | ota_core, feedback_net and bias_dist |
+| Bias distribution | circuits/bias_dist.spice | NMOS diode on ibias, vbn and vbp lines for 0.5 uA units, replicas for the pseudo-resistor gates (50 NMOS and 200 PMOS units, typed out in circuits/pr_replicas.spice by circuits/pr_replicas.py) |
+| Feedback network | circuits/feedback_net.spice | 20 identical 1.25 pF cap_mim_m3_1 units, PMOS and NMOS pseudo-resistor stacks, lvt transmission gates with their series resistors, and the gates' inverter. The PMOS stacks sit in wells of their own on vocm, which supplies the wells' leakage. The NMOS stacks share the substrate, and their replica carries the same body bias |
+| Front end | circuits/pipvane_afe.spice | input_chopper, ota_core, feedback_net and bias_dist |
 | Settle logic | rtl/settle_ctrl.sv | synthesisable SystemVerilog: reset synchroniser, window and wait on one 22-bit down-counter |
 | Model | pipvane/model.py | the front end's equations in the differential half circuit, fitted at each corner by pipvane/model_bench.py |
 
-The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device generators, and its layout is described in doc/layout.rst. feedback_net and bias_dist are not drawn yet and are simulated as schematics with estimated wire loads.
+The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device generators, and its layout is described in doc/layout.rst. input_chopper, feedback_net and bias_dist are not drawn yet and are simulated as schematics with estimated wire loads. The chopped mode, power-down and the drawing of the rest of the macro are not built yet, and signoff/pending lists them.
 
 ## Results
 
