@@ -36,25 +36,29 @@ izn 0 gaten dc 0 ac 0
 .control
 set num_threads=1
 
+* a failed operating point must void the run, so ngspice's transient fallback, whose end
+* need not be a dc solution, is deselected and a failure stops ngspice
+optran 0 1 1 0 10u 0
+set strict_errorhandling
+
 * the sense resistors' body model has false solutions at kilovolts, where gmin stepping can
 * land or overflow, so every node gets 1e16 ohm to ground, which steers the iteration and
-* moves the OTA inputs by under 0.1 mV
-option rshunt=1e16
+* moves the OTA inputs by under 0.1 mV. every solve starts with gmin stepping, so the
+* ac analyses' own solves repeat the one checked here
+option rshunt=1e16 noopiter
 save v(gatep) v(gaten) v(vinp) v(vinn) i(vzp) i(vzn) v(vdd) v(outp) v(outn)
-op
-let out_cm = (v(outp) + v(outn)) / 2
-let out_dm = v(outp) - v(outn)
-let in_cm = (v(vinp) + v(vinn)) / 2
-* a balanced input must leave the outputs and inputs balanced. the shunt steers a few
-* mismatch samples to a false solution that plain gmin stepping avoids, so such an
-* operating point is solved once more with the shunt at 1e25 ohm, since ngspice
-* keeps the old value for rshunt=0
-if abs(out_cm - 0.9) > 0.1 | abs(out_dm) > 0.1 | abs(in_cm - out_cm) > 0.1
-  option rshunt=1e25
+
+* a balanced input must leave the outputs and inputs balanced. a few mismatch samples
+* latch at one gmin step factor and not at another, so the factors are tried in turn
+foreach factor 3 2 5
+  option gminfactor=$factor
   op
   let out_cm = (v(outp) + v(outn)) / 2
   let out_dm = v(outp) - v(outn)
   let in_cm = (v(vinp) + v(vinn)) / 2
+  if abs(out_cm - 0.9) < 0.1 & abs(out_dm) < 0.1 & abs(in_cm - out_cm) < 0.1
+    break
+  end
 end
 print out_cm out_dm in_cm > op.txt
 let high = v(vdd)
@@ -68,15 +72,18 @@ alter izn acmag=-1
 ac dec 20 10 1g
 wrdata loop_i.txt i(vzp) i(vzn)
 
-* with the gates closed the operating point is taken from a 300 us transient after the
-* supplies step on, which gmin stepping cannot always find at ss_cold. a ramped start
-* failed on the extracted core with too small a time step
-optran 0 0 0 0.1u 300u 0
+* fast_settle high, solved the same way
 alter vfs dc=$high
-op
-let out_cm = (v(outp) + v(outn)) / 2
-let out_dm = v(outp) - v(outn)
-let in_cm = (v(vinp) + v(vinn)) / 2
+foreach factor 3 2 5
+  option gminfactor=$factor
+  op
+  let out_cm = (v(outp) + v(outn)) / 2
+  let out_dm = v(outp) - v(outn)
+  let in_cm = (v(vinp) + v(vinn)) / 2
+  if abs(out_cm - 0.9) < 0.1 & abs(out_dm) < 0.1 & abs(in_cm - out_cm) < 0.1
+    break
+  end
+end
 print out_cm out_dm in_cm > op_settle.txt
 ac dec 20 10 1g
 wrdata loop_settle_i.txt i(vzp) i(vzn)

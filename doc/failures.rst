@@ -64,7 +64,9 @@ False operating points of the sense resistors
 
 With lvt sink mirrors, the noise bench at tt converged by gmin stepping to a solution with the CMFB sense node at -15.8 kV and printed 1.5e6 uVrms. The body expression of res_xhigh_po multiplies its resistance by 1.12 - 0.12 sqrt(1 + (1.3 V Efac)^2), which goes negative for several kilovolts across a 678 um piece, so such solutions exist. In the loop bench at ss_cold, gmin stepping in the settle-mode operating point overflowed the same expression (1.2e187) and ngspice reported an error.
 
-Fix: every small-signal bench sets 1e16 ohm from every node to ground (ngspice's rshunt) before its operating point, which steers gmin stepping clear of those solutions and moves the OTA inputs by under 0.1 mV. The shunt in turn steers a few mismatch samples to a false solution that plain gmin stepping avoids (2 of 16 at tt in ac, loop_dm, noise and rejection), so an operating point that is off balance is solved once more with the shunt at 1e25 ohm, because ngspice keeps the old value when rshunt is set to 0. Source stepping, tried first as the second attempt, failed outright at ss_cold on the extracted core, and gmin stepping without the shunt overflowed the body expression in one of 16 mismatch samples of loop_cm. In both cases ngspice reports an error, which voids the run. The benches print their operating point's common modes, and their post scripts refuse one whose outputs are more than 0.1 V from 0.9 V or from each other, or whose OTA inputs are more than 0.1 V from the outputs, so that a false operating point never prints a figure. With fast_settle high, loop_dm takes its operating point from a 300 us transient after the supplies step on (ngspice's optran), which reaches the state that a power-up does. Gmin stepping with the shunt gave a false settle-mode operating point in 3 of 16 mismatch samples, and a ramped start of the transient failed on the extracted core with too small a time step.
+Fix: every small-signal bench sets 1e16 ohm from every node to ground (ngspice's rshunt) before its operating point, which steers gmin stepping clear of those solutions and moves the OTA inputs by under 0.1 mV. With the shunt and ngspice's default gmin step factor of 10, a few mismatch samples still converged to a false solution (2 of 16 at tt in ac, loop_dm, noise and rejection, and 1 of 16 at ss_cold in rejection), and solving those once more with the shunt at 1e25 ohm overflowed the body expression at ss_cold. The benches now step gmin by a factor of 3, then 2, then 5, and keep the first solution that is balanced. Every solve starts with gmin stepping (ngspice's noopiter), so the solves of the ac and noise analyses repeat the checked one. Source stepping failed outright at ss_cold on the extracted core, and gmin stepping without the shunt overflowed the body expression in one of 16 mismatch samples of loop_cm. The benches print their operating point's common modes, and their post scripts refuse one whose outputs are more than 0.1 V from 0.9 V or from each other, or whose OTA inputs are more than 0.1 V from the outputs, so that a false operating point never prints a figure.
+
+With fast_settle high, loop_dm took its operating point from ngspice's transient fallback (optran), a 300 us transient after the supplies step on, whose end need not be a DC solution. It is now solved by gmin stepping like the other operating points. ngspice falls back to a transient by default once gmin and source stepping fail, so every small-signal bench deselects that fallback (optran with a step of 0) and sets strict_errorhandling, which stops ngspice on a failed operating point and voids the run.
 
 Longer input pairs raised the noise
 -----------------------------------
