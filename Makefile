@@ -77,15 +77,16 @@ crossings: $(VENV)/.stamp layout cosim
 	  grep -q "^row .*missed\|^row .*not measured" build/crossings/$$bench.$$corner.log && failed=1; \
 	done; done; exit $$failed
 
-# small-signal benches over 16 fixed mismatch seeds at tt, outside CI; results in doc/crossings.rst
+# small-signal benches over 16 fixed mismatch seeds at three corners, outside CI; results in doc/crossings.rst
 MISMATCH_BENCHES := ac loop_dm loop_cm noise rejection
+MISMATCH_CORNERS := tt,ss_cold,ff_hot
 mismatch: $(VENV)/.stamp layout
 	@mkdir -p build/mismatch
 	@failed=0; for bench in $(MISMATCH_BENCHES); do \
-	  signoff sim crossings/pipvane_crossings.toml $$bench --corner tt --samples 16 \
+	  signoff sim crossings/pipvane_crossings.toml $$bench --corner $(MISMATCH_CORNERS) --samples 16 -j $(JOBS) \
 	    --out build/mismatch/$$bench > build/mismatch/$$bench.log 2>&1 \
 	    || { echo "$$bench: FAILED, see build/mismatch/$$bench.log"; failed=1; }; \
-	  grep -h "^$$bench tt" build/mismatch/$$bench.log; \
+	  grep -h "^$$bench " build/mismatch/$$bench.log; \
 	done; exit $$failed
 
 clean:

@@ -389,54 +389,194 @@ The model's THD lies within 3.0 dB of the transistors' at every crossing. It is 
 Mismatch
 --------
 
-``make mismatch`` runs ac, loop_dm, loop_cm, noise and rejection at tt over 16 fixed mismatch seeds, with the extracted core. rejection drives the inputs differentially, then in common mode, then the supply, and prints CMRR and PSRR at 1 kHz. The ranges below are the lowest and highest of the 16 samples, from that command on 2026-12-25. Every sample found a balanced operating point and printed its figures.
+``make mismatch`` runs ac, loop_dm, loop_cm, noise and rejection at tt, ss_cold and ff_hot over 16 fixed mismatch seeds, with the extracted core and feedback_net and bias_dist as schematics, so signoff labels its figures schematic ones. rejection drives the inputs differentially, then in common mode, then the supply, and prints CMRR and PSRR at 1 kHz. The figures below are from that command on 2026-12-25, over the 16 samples at each corner. Every run found the balanced operating point by gmin stepping and printed its figures, and none fell back to a transient. Of the 288 operating points, 16 were found at the second gmin step factor and one (loop_dm at ss_cold, seed 14) at the third.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CMRR mean (dB)
+     - CMRR sigma (dB)
+     - CMRR worst (dB)
+     - PSRR mean (dB)
+     - PSRR sigma (dB)
+     - PSRR worst (dB)
+   * - tt
+     - 83.2
+     - 8.8
+     - 69.9
+     - 89.2
+     - 10.2
+     - 75.6
+   * - ss_cold
+     - 86.8
+     - 10.6
+     - 72.3
+     - 83.0
+     - 9.0
+     - 69.8
+   * - ff_hot
+     - 80.7
+     - 11.2
+     - 65.3
+     - 86.3
+     - 10.4
+     - 73.4
+
+The worst sample is the lowest. The other figures of the same runs follow.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Corner
+     - Mean
+     - Sigma
      - Least
      - Greatest
-     - Sigma
    * - gain at 1 kHz (V/V)
+     - tt
+     - 3.9893
+     - 0.0011
      - 3.9866
      - 3.9915
-     - 0.0011
+   * - gain at 1 kHz (V/V)
+     - ss_cold
+     - 3.9850
+     - 0.0015
+     - 3.9828
+     - 3.9885
+   * - gain at 1 kHz (V/V)
+     - ff_hot
+     - 3.9897
+     - 0.0013
+     - 3.9862
+     - 3.9910
    * - upper corner (kHz)
+     - tt
+     - 360
+     - 10
      - 350
      - 383
-     - 10
+   * - upper corner (kHz)
+     - ss_cold
+     - 358
+     - 12
+     - 345
+     - 384
+   * - upper corner (kHz)
+     - ff_hot
+     - 361
+     - 8.5
+     - 352
+     - 380
    * - lower corner (Hz)
+     - tt
+     - 3.71
+     - 0.29
      - 3.20
      - 4.20
-     - 0.29
+   * - lower corner (Hz)
+     - ss_cold
+     - 2.95
+     - 0.23
+     - 2.66
+     - 3.45
+   * - lower corner (Hz)
+     - ff_hot
+     - 4.13
+     - 0.24
+     - 3.72
+     - 4.59
    * - output common mode at the operating point (V)
+     - tt
+     - 0.908
+     - 0.0072
      - 0.894
      - 0.919
-     - 0.0072
+   * - output common mode at the operating point (V)
+     - ss_cold
+     - 0.910
+     - 0.0066
+     - 0.898
+     - 0.921
+   * - output common mode at the operating point (V)
+     - ff_hot
+     - 0.903
+     - 0.0080
+     - 0.888
+     - 0.915
    * - pm_dm (deg)
+     - tt
+     - 82.4
+     - 0.13
      - 82.2
      - 82.6
-     - 0.13
+   * - pm_dm (deg)
+     - ss_cold
+     - 83.9
+     - 0.15
+     - 83.7
+     - 84.2
+   * - pm_dm (deg)
+     - ff_hot
+     - 81.6
+     - 0.11
+     - 81.4
+     - 81.8
    * - pm_settle (deg)
+     - tt
+     - 60.7
+     - 0.30
      - 60.3
      - 61.3
-     - 0.30
+   * - pm_settle (deg)
+     - ss_cold
+     - 68.7
+     - 0.46
+     - 68.1
+     - 69.7
+   * - pm_settle (deg)
+     - ff_hot
+     - 54.4
+     - 0.26
+     - 54.0
+     - 55.0
    * - pm_cm (deg)
+     - tt
+     - 73.0
+     - 4.2
      - 68.9
      - 81.4
+   * - pm_cm (deg)
+     - ss_cold
+     - 72.2
      - 4.2
+     - 67.5
+     - 80.4
+   * - pm_cm (deg)
+     - ff_hot
+     - 72.5
+     - 4.2
+     - 67.1
+     - 79.4
    * - noise (uVrms)
+     - tt
+     - 10.16
+     - 0.20
      - 9.62
      - 10.33
-     - 0.20
-   * - CMRR at 1 kHz (dB)
-     - 69.9
-     - 97.6
-     - 8.8
-   * - PSRR at 1 kHz (dB)
-     - 75.6
-     - 113.9
-     - 10.2
+   * - noise (uVrms)
+     - ss_cold
+     - 9.38
+     - 0.18
+     - 8.93
+     - 9.53
+   * - noise (uVrms)
+     - ff_hot
+     - 10.67
+     - 0.18
+     - 10.16
+     - 10.86
 
-The common-mode margin spreads more than the differential one, because the CMFB error pair's offset moves its WTA tail's current, and with it the CM loop's crossover from 266 to 345 kHz.
+The common-mode margin spreads more than the differential one, because the CMFB error pair's offset moves its WTA tail's current, and with it the CM loop's crossover (from 266 to 345 kHz at tt).

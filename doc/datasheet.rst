@@ -259,7 +259,7 @@ In the whole-circuit bench func, settle_ctrl runs in Icarus through d_cosim with
 Mismatch
 --------
 
-``make mismatch`` runs the small-signal benches over 16 fixed mismatch seeds at tt with the extracted core (doc/crossings.rst records the run of 2026-12-25).
+``make mismatch`` runs the small-signal benches over 16 fixed mismatch seeds at tt, ss_cold and ff_hot with the extracted core, and signoff labels the figures schematic ones because feedback_net and bias_dist are not drawn. The ranges below span all 48 samples of the run of 2026-12-25, and the figures of each corner are given in "Crossing and mismatch runs", section Mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -268,20 +268,20 @@ Mismatch
      - Least
      - Greatest
    * - gain at 1 kHz (V/V)
-     - 3.9866
+     - 3.9828
      - 3.9915
    * - CMRR at 1 kHz (dB)
-     - 69.9
-     - 97.6
+     - 65.3
+     - 112.0
    * - PSRR at 1 kHz (dB)
-     - 75.6
+     - 69.8
      - 113.9
    * - noise (uVrms)
-     - 9.62
-     - 10.33
+     - 8.93
+     - 10.86
    * - output common mode at the operating point (V)
-     - 0.894
-     - 0.919
+     - 0.888
+     - 0.921
 
 Area
 ----

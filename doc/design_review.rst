@@ -113,8 +113,8 @@ The first cut was measured again at schematic level before the core was drawn. T
    * - RC2
      - An AC run with 16 mismatch samples at tt stopped on an overflow in a res_xhigh_po body expression in one sample, and converged to a dead amplifier in another. A false operating point printed figures.
      - serious
-     - The small-signal benches put 1e16 ohm from every node to ground before the operating point, which steers gmin stepping clear of the false solutions, and their post scripts refuse an operating point that is off balance. The settle-mode operating point comes from a transient after the supplies step on.
-     - ac, loop_dm, loop_cm, noise and rejection at every corner; make mismatch over 16 seeds at tt
+     - The small-signal benches put 1e16 ohm from every node to ground before the operating point, which steers gmin stepping clear of the false solutions, and their post scripts refuse an operating point that is off balance. Every operating point, the settle-mode one of loop_dm included, is found by gmin stepping, and a failed one stops ngspice rather than fall back to a transient.
+     - ac, loop_dm, loop_cm, noise and rejection at every corner; make mismatch over 16 seeds at tt, ss_cold and ff_hot
    * - RC3
      - The output common mode at ff_hot had a mean of 0.878 V, so the 3-sigma edge of 16 seeds was 16.5 mV from the limit. The CMFB absorbed the difference between the two pairs' mirrored currents, which spread by 36% over the corners.
      - moderate
@@ -169,4 +169,4 @@ A second review of the plan found these cases for the drawn core, the settle log
      - No bench printed CMRR or PSRR, so the mismatch figures had no run behind them. The only area any run gave was the drawn core's, while feedback_net's twenty MIM units alone take about 12,500 um², so the front end's area would be understated by about half.
      - moderate
      - A bench that injects differential, common-mode and supply signals and prints CMRR and PSRR at 1 kHz. The datasheet gives the drawn core's area with a labelled estimate for the blocks not drawn.
-     - rejection in make mismatch, 16 seeds at tt; the datasheet's area table
+     - rejection in make mismatch, 16 seeds at tt, ss_cold and ff_hot; the datasheet's area table

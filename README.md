@@ -112,7 +112,7 @@ It installs numpy, scipy and pytest from PyPI into build/venv, runs the tests of
 
     PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/pipvane.toml noise --corner ss_cold
 
-Two longer runs stay outside CI and their results are recorded in doc/crossings.rst: `make crossings` runs each block's shortest bench at the seven crossings of the specification's ranges, and `make mismatch` runs the small-signal benches, with CMRR and PSRR, over 16 fixed mismatch seeds at tt. `make layout-png` redraws doc/ota_core_layout.png, which needs the klayout module of $PYTHON_EXE. `make datasheet` installs matplotlib into build/venv and redraws the datasheet's plots and its table of rows from the runs that `make check` leaves in build/signoff.
+Two longer runs stay outside CI and their results are recorded in doc/crossings.rst: `make crossings` runs each block's shortest bench at the seven crossings of the specification's ranges, and `make mismatch` runs the small-signal benches, with CMRR and PSRR, over 16 fixed mismatch seeds at tt, ss_cold and ff_hot. `make layout-png` redraws doc/ota_core_layout.png, which needs the klayout module of $PYTHON_EXE. `make datasheet` installs matplotlib into build/venv and redraws the datasheet's plots and its table of rows from the runs that `make check` leaves in build/signoff.
 
 | Path | Contents |
 |---|---|
