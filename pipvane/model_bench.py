@@ -73,7 +73,9 @@ def simulate(deck, folder, cells, levels=None):
 # transistor references
 
 def transistor_release(folder):
+    op = post.operating_point(folder=folder)
     time, (source, outp, outn) = measure.read_wave(os.path.join(folder, "release.txt"), 3, end=2.25e-3)
+    post.transient_start(outp, outn, op)
     return measure.offset_at(time, outp - outn, 1e3, RELEASE + 50e-6, time[-1], RELEASE)
 
 

@@ -207,8 +207,17 @@ def swing():
     figure("gain_200", sine_gain("swing.txt", 200, 15e-3))
 
 
+def transient_start(outp, outn, op, tolerance=0.01):
+    """Refuse a transient whose first point is not the operating point that was checked."""
+    if abs((outp[0] + outn[0]) / 2 - op["out_cm"]) > tolerance or abs(outp[0] - outn[0] - op["out_dm"]) > tolerance:
+        raise MeasureError(f"the transient starts with outputs at {outp[0]:.4g} and {outn[0]:.4g} V, "
+                           "not at the operating point that was checked")
+
+
 def release():
+    op = operating_point()
     time, (source, outp, outn) = measure.read_wave(run_file("release.txt"), 3, end=2.35e-3)
+    transient_start(outp, outn, op)
     offset, drift = measure.offset_at(time, outp - outn, 1e3, 300e-6, 2.3e-3, 250e-6)
     figure("offset_mv", offset * 1e3)
     print(f"drift just after release: {drift * 1e3:.4g} mV/s")

@@ -44,13 +44,15 @@ def test_model_bench_drift_figure_lines(capsys):
     assert lines["drift_err_pct"] == pytest.approx(10.0, abs=1e-6)
 
 
-def write_release(folder, stop=2.25e-3):
+def write_release(folder, stop=2.25e-3, start_dm=0.0):
+    # balanced while the gates are closed, then the sine on an offset and a drift
     time = np.linspace(0, stop, int(round(stop / 0.25e-6)) + 1)
     source = 0.075 * np.cos(2 * math.pi * 1e3 * time)
-    vod = 4 * source - 0.6 + 20.0 * (time - model_bench.RELEASE)
+    vod = np.where(time < model_bench.RELEASE, start_dm, 4 * source - 0.6 + 20.0 * (time - model_bench.RELEASE))
     columns = [source, 0.9 + vod / 2, 0.9 - vod / 2]
     rows = [" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)]
     (folder / "release.txt").write_text("\n".join(rows) + "\n")
+    (folder / "op.txt").write_text("out_cm = 0.9\nout_dm = 0.0\nin_cm = 0.9\n")
 
 
 def test_transistor_release_offset_and_drift(tmp_path):
@@ -61,7 +63,21 @@ def test_transistor_release_offset_and_drift(tmp_path):
 
 
 def test_missing_release_run_fails(tmp_path):
+    (tmp_path / "op.txt").write_text("out_cm = 0.9\nout_dm = 0.0\nin_cm = 0.9\n")
     with pytest.raises(MeasureError, match="no such file"):
+        model_bench.transistor_release(str(tmp_path))
+
+
+def test_release_run_without_its_operating_point_fails(tmp_path):
+    write_release(tmp_path)
+    (tmp_path / "op.txt").unlink()
+    with pytest.raises(MeasureError, match="op.txt: no such file"):
+        model_bench.transistor_release(str(tmp_path))
+
+
+def test_release_run_from_another_operating_point_fails(tmp_path):
+    write_release(tmp_path, start_dm=0.05)
+    with pytest.raises(MeasureError, match="not at the operating point"):
         model_bench.transistor_release(str(tmp_path))
 
 
@@ -73,6 +89,7 @@ def test_truncated_release_run_fails(tmp_path):
 
 def test_garbled_release_run_fails(tmp_path):
     shutil.copy(CASES / "garbled_release.txt", tmp_path / "release.txt")
+    (tmp_path / "op.txt").write_text("out_cm = 0.9\nout_dm = 0.0\nin_cm = 0.9\n")
     with pytest.raises(MeasureError, match=":3:"):
         model_bench.transistor_release(str(tmp_path))
 

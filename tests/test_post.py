@@ -221,3 +221,38 @@ def test_input_noise_of_a_white_spectrum(tmp_path):
     assert total == pytest.approx(80e-9 * math.sqrt(20e3 - 100) / 4.0, rel=1e-3)
     assert density == pytest.approx(20e-9, rel=1e-6)
     assert gain_1k == pytest.approx(4.0, rel=1e-6)
+
+
+def write_release_run(folder, offset, start_dm=0.0):
+    time = np.linspace(0, 2.35e-3, 9401)
+    source = 0.15 * np.sin(2 * math.pi * 1e3 * time)
+    vod = np.where(time < 250e-6, start_dm, 4 * (source - 0.15) + offset)
+    columns = [source, 0.9 + vod / 2, 0.9 - vod / 2]
+    rows = [" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)]
+    (folder / "release.txt").write_text("\n".join(rows) + "\n")
+    (folder / "op.txt").write_text("out_cm = 0.9\nout_dm = 0.0\nin_cm = 0.9\n")
+
+
+def test_release_offset_of_a_known_residue(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_release_run(tmp_path, 0.6 + 3e-3)
+    post.release()
+    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    printed = dict(line.split(" = ") for line in lines)
+    assert float(printed["offset_mv"]) == pytest.approx(3.0, abs=1e-3)
+
+
+def test_release_from_an_unchecked_start_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_release_run(tmp_path, 0.6, start_dm=0.03)
+    with pytest.raises(MeasureError, match="not at the operating point"):
+        post.release()
+
+
+def test_truncated_release_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_release_run(tmp_path, 0.6)
+    lines = (tmp_path / "release.txt").read_text().splitlines()
+    (tmp_path / "release.txt").write_text("\n".join(lines[:6000]) + "\n")
+    with pytest.raises(MeasureError, match="truncated"):
+        post.release()
