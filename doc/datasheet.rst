@@ -293,7 +293,7 @@ Area
 
 .. image:: ota_core_layout.png
 
-The OTA core is drawn in Magic from the kit's device generators (doc/layout.rst). feedback_net and bias_dist are not drawn, so their areas are estimates.
+The OTA core is drawn in Magic from the kit's device generators (doc/layout.rst). input_chopper, feedback_net and bias_dist are not drawn, so their areas are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -307,12 +307,15 @@ The OTA core is drawn in Magic from the kit's device generators (doc/layout.rst)
    * - feedback_net
      - 17,300
      - estimate: 20 cap_mim_m3_1 units of 24.85 um at (w + 1)(l + 1), MOS devices at (w + 0.6)(l + 1) and resistors at (w + 1)(l + 2), plus 25% for wells, rings and wiring
+   * - input_chopper
+     - 400
+     - estimate by the same rule
    * - bias_dist
-     - 7,900
-     - estimate by the same rule, mostly the 250 replica units
+     - 6,600
+     - estimate by the same rule, mostly the 200 replica units
    * - front end
-     - 65,900
-     - sum, of which 25,200 um² are estimates
+     - 65,000
+     - sum, of which 24,300 um² are estimates
 
 Changes from the 0.8 V form
 ---------------------------

@@ -61,6 +61,7 @@ def sense_scale(temperature):
 
 
 # the front end
+# the half circuit carries x on vinp (vinn = -x), vo on outp (outn = -vo) and vi/2 on inp
 
 @dataclass
 class Admittances:

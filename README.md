@@ -48,7 +48,7 @@ settle_ctrl has clk (1 MHz), rst_n (asserted asynchronously, released through tw
 | Class-AB output | circuits/class_ab_out.spice | 2:3 mirrors from the pair drains to the outputs (lvt 12/8 source units, lvt 2/16 sink units), NMOS sink cascodes and their bias |
 | CMFB | circuits/cmfb.spice | 2 x 30 Mohm res_xhigh_po sense, 0.5 pF sense capacitors, NMOS error pair with a WTA tail, source units (lvt 6/8) and sink units (lvt 4/16) that share the class-AB cascodes |
 | OTA core | circuits/ota_core.spice | the four blocks above; drawn in layout/ |
-| Bias distribution | circuits/bias_dist.spice | NMOS diode on ibias, vbn and vbp lines for 0.5 uA units, replicas for the pseudo-resistor gates (50 NMOS and 200 PMOS units, typed out in circuits/pr_replicas.spice by circuits/pr_replicas.py) |
+| Bias distribution | circuits/bias_dist.spice | NMOS diode on ibias, vbn and vbp lines for 0.5 uA units, replicas for the pseudo-resistor gates (40 NMOS and 160 PMOS units, typed out in circuits/pr_replicas.spice by circuits/pr_replicas.py) |
 | Feedback network | circuits/feedback_net.spice | 20 identical 1.25 pF cap_mim_m3_1 units, PMOS and NMOS pseudo-resistor stacks, lvt transmission gates with their series resistors, and the gates' inverter. The PMOS stacks sit in wells of their own on vocm, which supplies the wells' leakage. The NMOS stacks share the substrate, and their replica carries the same body bias |
 | Front end | circuits/pipvane_afe.spice | input_chopper, ota_core, feedback_net and bias_dist |
 | Settle logic | rtl/settle_ctrl.sv | synthesisable SystemVerilog: reset synchroniser, window and wait on one 22-bit down-counter |
