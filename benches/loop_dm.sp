@@ -53,7 +53,7 @@ save v(gatep) v(gaten) v(vinp) v(vinn) i(vzp) i(vzn) v(vdd) v(outp) v(outn)
 
 * a balanced input must leave the outputs and inputs balanced. a few mismatch samples
 * latch at one gmin step factor and not at another, so the factors are tried in turn
-foreach factor 3 2 5
+foreach factor 3 2 5 4 1.5 10
   option gminfactor=$factor
   op
   let out_cm = (v(outp) + v(outn)) / 2
@@ -77,7 +77,7 @@ wrdata loop_i.txt i(vzp) i(vzn)
 
 * fast_settle high, solved the same way
 alter vfs dc=$high
-foreach factor 3 2 5
+foreach factor 3 2 5 4 1.5 10
   option gminfactor=$factor
   op
   let out_cm = (v(outp) + v(outn)) / 2

@@ -33,7 +33,7 @@ save v(outp) v(outn) v(xdut.vinp) v(xdut.vinn)
 
 * a balanced input must leave the outputs and inputs balanced. a few mismatch samples
 * latch at one gmin step factor and not at another, so the factors are tried in turn
-foreach factor 3 2 5
+foreach factor 3 2 5 4 1.5 10
   option gminfactor=$factor
   op
   let out_cm = (v(outp) + v(outn)) / 2

@@ -29,6 +29,8 @@ xcf_n2 vinn outp sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ one of two for 2.5
 * pseudo-resistors
 * a gate-biased pmos stack on the amplifier input in series with an nmos stack on the output
 * whichever stack has the quiet end as its source saturates, so the current stays at a few pa either way at full swing
+* each pmos stack sits in a well of its own on vocm, not on its ota input, because the well leaks
+* about 2.8 pa to the substrate at 85 c, which would pull an input held only by its element tens of mv down
 xpr_p_p1 pr_p_p1 vgp vinp vocm sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four against 160 replica units
 xpr_p_p2 pr_p_p2 vgp pr_p_p1 vocm sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
 xpr_p_p3 pr_p_p3 vgp pr_p_p2 vocm sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
@@ -45,11 +47,6 @@ xpr_n_n1 pr_n_n1 vgn pr_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1
 xpr_n_n2 pr_n_n2 vgn pr_n_n1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
 xpr_n_n3 pr_n_n3 vgn pr_n_n2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
 xpr_n_n4 outp vgn pr_n_n3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four
-
-* pseudo-resistor wells
-* each pmos stack sits in a well of its own on vocm, not on its ota input. the well
-* leaks about 2.8 pa to the substrate at 85 c, which an ota input held only by its
-* element would follow tens of mv down, while the pin supplies it unmoved
 
 * fast settle switches
 xsettle_pn settle_p fast_settle vinp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt to conduct near 0.9 v at ss, l=0.5 for low leakage

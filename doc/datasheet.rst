@@ -264,7 +264,7 @@ In the whole-circuit bench func, settle_ctrl runs in Icarus through d_cosim with
 Mismatch
 --------
 
-``make mismatch`` runs the small-signal benches over 16 fixed mismatch seeds at tt, ss_cold and ff_hot with the extracted core, and signoff labels the figures schematic ones because feedback_net and bias_dist are not drawn. The ranges below span all 48 samples of the run of 2026-12-25, and the figures of each corner are given in "Crossing and mismatch runs", section Mismatch.
+``make mismatch`` runs the small-signal benches over 16 fixed mismatch seeds at tt, ss_cold and ff_hot with the extracted core, and signoff labels the figures schematic ones because input_chopper, feedback_net and bias_dist are not drawn. The ranges below span all 48 samples of the run of 2026-12-25, and the figures of each corner are given in "Crossing and mismatch runs", section Mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -273,20 +273,20 @@ Mismatch
      - Least
      - Greatest
    * - gain at 1 kHz (V/V)
-     - 3.9828
-     - 3.9915
+     - 3.9855
+     - 3.9945
    * - CMRR at 1 kHz (dB)
-     - 65.3
-     - 112.0
+     - 65.0
+     - 91.0
    * - PSRR at 1 kHz (dB)
-     - 69.8
-     - 113.9
+     - 70.2
+     - 103.6
    * - noise (uVrms)
-     - 8.93
-     - 10.86
+     - 8.84
+     - 10.79
    * - output common mode at the operating point (V)
-     - 0.888
-     - 0.921
+     - 0.892
+     - 0.920
 
 Area
 ----

@@ -141,14 +141,14 @@ OTA inputs pulled down by the pseudo-resistor wells
 
 Each PMOS pseudo-resistor stack sat in a well of its own on its OTA input, which only the element holds, at a few pA. The kit's pfet model carries no well-to-substrate diode and extraction adds none. With the kit's sky130_fd_pr__model__parasitic__diode_ps2nw added at the planned well's 150 um2 and 170 um of edge on each OTA input, scratch runs of the ac deck (extracted core, the kit's own model file included by hand) put the OTA inputs 71 mV below the outputs at ss_hot (0.838 against 0.909 V) and 54 mV below at ff_hot (0.848 against 0.902 V), where the diode leaks about 2.8 pA.
 
-Fix: both wells sit on vocm, which supplies the leakage from the pin, and the replica's well was already there. ``signoff sim crossings/pipvane_crossings.toml ac`` then puts the OTA inputs 12.5 mV below the outputs at ss_hot, 7.1 mV at ff_hot and 10.2 mV at ff_hot_low, with feedback_net as a schematic and the core extracted.
+Fix: both wells sit on vocm, which supplies the leakage from the pin, and the replica's well was already there. The ac bench of ``make crossings`` then puts the OTA inputs 10.8 mV below the outputs at ss_hot, 6.1 mV at ff_hot and 8.8 mV at ff_hot_low, with feedback_net as a schematic and the core extracted, and with the replicas of the entry after next.
 
 Replica units sharing one mismatch draw
 ---------------------------------------
 
 The pseudo-resistor replicas in bias_dist were single instances with m=50 and m=200. ngspice scales their current, but every copy shares one mismatch draw, so the replicas' spread in mismatch runs was that of one unit, sqrt(50) and sqrt(200) times (7 and 14 times) too wide.
 
-Fix: circuits/pr_replicas.py types out the 50 NMOS and 200 PMOS units as separate instances in circuits/pr_replicas.spice, which bias_dist includes. The planted replica fault now instantiates each replica block twice.
+Fix: circuits/pr_replicas.py types out the units as separate instances in circuits/pr_replicas.spice, which bias_dist includes (50 and 200 at first, 40 and 160 after the next entry). The planted replica fault now instantiates each replica block twice.
 
 Body temperature coefficient of the sense resistors
 ---------------------------------------------------
@@ -159,6 +159,13 @@ Tail loop bench with estimated loads
 ------------------------------------
 
 benches/loop_tail_loads.spice put 3 fF on each WTA y node, 25 fF on the tail nodes and 15 fF on the mirror nodes, where the extracted core carries 125 to 140 fF, 174.5 and 86.4 fF, and 75 to 132 fF, with 24 and 39 fF between y1 and y2. The bench now takes the extracted values and couplings from ``signoff extract signoff/ota_core.toml ota_core`` (doc/layout.rst). The margins rose, because the y nodes set the tail loop's dominant pole: pm_tail_n from 81.9, 81.6 and 82.3 to 84.3, 83.9 and 84.9 degrees, and pm_tail_p from 86.3, 89.8 and 78.4 to 87.9, 90.8 and 85.4 degrees at tt, ss_cold and ff_hot (schematic stage).
+
+Slow decay at ss and 85 C with the wells on vocm
+------------------------------------------------
+
+With the wells moved to vocm and the replicas at 50 and 200 units, the model's decay of a full-scale sampled offset took 3.43 s at ss_hot in ``make crossings``, against the 3 s of the row decay_full_scale, while it had been 2.22 s there before. With each well on its OTA input, the junction leakage of the stack's inner p+ nodes at 85 C reached the OTA input and added to the element's current. On vocm it reaches the pin, so the element's saturated current at ±0.3 V fell from 1.84 and 2.57 pA to 1.18 and 1.73 pA at ss_hot, and from 2.88 and 3.46 pA to 2.09 and 2.56 pA at ff_hot (pseudo_r).
+
+Fix: the replicas have 40 and 160 units, which bias each element for 1.25 times the current. In scratch runs of the model bench the decay is then 2.50 s at ss_hot and 1.83 s at ss_cold, and 3.69 s at ss_cold with the planted replica fault, which the row still catches. A trial with 35 and 140 units gave 2.09 s at ss_hot but would have left the fault at about 3.2 s, too close to the row.
 
 Offset check blind to the decay
 -------------------------------

@@ -23,6 +23,13 @@ def operating_point(name="op.txt", folder=None):
     return values
 
 
+def transient_start(outp, outn, op, tolerance=0.01):
+    """Refuse a transient whose first point is not the operating point that was checked."""
+    if abs((outp[0] + outn[0]) / 2 - op["out_cm"]) > tolerance or abs(outp[0] - outn[0] - op["out_dm"]) > tolerance:
+        raise MeasureError(f"the transient starts with outputs at {outp[0]:.4g} and {outn[0]:.4g} V, "
+                           "not at the operating point that was checked")
+
+
 def closed_loop(frequency, gain):
     magnitude = np.abs(gain)
     peak = int(np.argmax(magnitude))
@@ -135,7 +142,9 @@ def contributors(gain_1k):
 
 
 def slew():
+    op = operating_point()
     time, (outp, outn, tail_n, tail_p) = measure.read_wave(run_file("slew.txt"), 4, end=60e-6)
+    transient_start(outp, outn, op)
     rates = [
         measure.peak_slew(time, outp, 1, 4e-6, 30e-6),
         measure.peak_slew(time, outn, -1, 4e-6, 30e-6),
@@ -204,14 +213,16 @@ def thd():
 
 
 def swing():
+    op = operating_point()
+    time, (source, outp, outn) = measure.read_wave(run_file("swing.txt"), 3, end=15e-3)
+    transient_start(outp, outn, op)
     figure("gain_200", sine_gain("swing.txt", 200, 15e-3))
 
 
-def transient_start(outp, outn, op, tolerance=0.01):
-    """Refuse a transient whose first point is not the operating point that was checked."""
-    if abs((outp[0] + outn[0]) / 2 - op["out_cm"]) > tolerance or abs(outp[0] - outn[0] - op["out_dm"]) > tolerance:
-        raise MeasureError(f"the transient starts with outputs at {outp[0]:.4g} and {outn[0]:.4g} V, "
-                           "not at the operating point that was checked")
+def iq():
+    op = operating_point()
+    time, (outp, outn) = measure.read_wave(run_file("iq.txt"), 2, end=200e-6)
+    transient_start(outp, outn, op)
 
 
 def release():
@@ -225,7 +236,7 @@ def release():
 
 BENCHES = {"ac": ac, "loop_dm": loop_dm, "loop_cm": loop_cm, "noise": noise,
            "slew": slew, "func": func, "swing": swing, "thd": thd, "rejection": rejection,
-           "release": release}
+           "release": release, "iq": iq}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

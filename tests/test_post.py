@@ -178,13 +178,14 @@ def write_slew(folder, rates, taus):
     def kick(start, tau):
         return np.where(time > start + 1e-9, 0.04 * np.exp(-(time - start) / tau), 0.0)
 
-    outp = 0.6 + ramp(5e-6, rates[0]) - ramp(30e-6, rates[2])
-    outn = 1.2 - ramp(5e-6, rates[1]) + ramp(30e-6, rates[3])
+    outp = 0.9 + ramp(5e-6, rates[0]) - ramp(30e-6, rates[2])
+    outn = 0.9 - ramp(5e-6, rates[1]) + ramp(30e-6, rates[3])
     tail_n = 0.4 + kick(5e-6, taus[0]) + kick(30e-6, taus[2])
     tail_p = 1.3 - kick(5e-6, taus[1]) - kick(30e-6, taus[3])
     columns = [outp, outn, tail_n, tail_p]
     rows = [" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)]
     (folder / "slew.txt").write_text("\n".join(rows) + "\n")
+    (folder / "op.txt").write_text("out_cm = 0.9\nout_dm = 0.0\nin_cm = 0.9\n")
 
 
 @pytest.mark.parametrize("rates", [[0.5e6, 0.9e6, 1.3e6, 1.1e6], [1.3e6, 0.9e6, 1.1e6, 0.5e6]])
@@ -256,3 +257,11 @@ def test_truncated_release_run_fails(tmp_path, monkeypatch):
     (tmp_path / "release.txt").write_text("\n".join(lines[:6000]) + "\n")
     with pytest.raises(MeasureError, match="truncated"):
         post.release()
+
+
+def test_slew_from_an_unchecked_start_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_slew(tmp_path, [1e6, 1e6, 1e6, 1e6], [0.5e-6] * 4)
+    (tmp_path / "op.txt").write_text("out_cm = 0.9\nout_dm = 0.05\nin_cm = 0.9\n")
+    with pytest.raises(MeasureError, match="not at the operating point"):
+        post.slew()

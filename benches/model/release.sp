@@ -48,7 +48,7 @@ set strict_errorhandling
 * checked here. with the gates closed the ota inputs sit at the outputs' common mode
 option rshunt=1e16 noopiter
 save v(outp) v(outn) v(sp) v(sn) v(vinp) v(vinn)
-foreach factor 3 2 5
+foreach factor 3 2 5 4 1.5 10
   option gminfactor=$factor
   op
   let out_cm = (v(outp) + v(outn)) / 2
