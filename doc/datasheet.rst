@@ -160,13 +160,13 @@ The output stage's static curves come from the model's DC sweeps of the OTA core
 Model
 -----
 
-pipvane/model.py describes the front end by its equations in the differential half circuit. Its command bench (pipvane/model_bench.py) simulates ota_core, feedback_net and bias_dist at the run's corner: DC sweeps and AC runs of the core with its outputs held, a .noise run of the core, a DC sweep and AC runs of the feedback network with its ports held, the noise bench on the whole front end, and the bench model/release.sp. From these it takes the OTA's transconductance and output admittance, the input and feedback capacitances, the output stage's static curves, the pseudo-resistor's I-V curve and the OTA's white and flicker noise. ngspice drops the temperature coefficient of res_xhigh_po's body, so the model divides the sense resistors' simulated conductance by R(T)/R(25 C) = 1 + tc1 (T - 25) + tc2 (T - 25)^2, where tc1 = -1.47e-3 and tc2 = 2.7e-6 are the kit's values for the body instance and T is in C. From the model's equations this factor is 0.922 at ff_hot (85 C) and 1.107 at ss_cold (-40 C).
+pipvane/model.py describes the front end by its equations in the differential half circuit. Its command bench (pipvane/model_bench.py) simulates ota_core, feedback_net and bias_dist at the run's corner: DC sweeps and AC runs of the core with its outputs held, a .noise run of the core, a DC sweep and AC runs of the feedback network with its ports held, the noise bench on the whole front end, and the bench model/release.sp, which holds the input chopper's crossed pair off through the window so that a full-scale offset is sampled. From these it takes the OTA's transconductance and output admittance, the input and feedback capacitances, the output stage's static curves, the pseudo-resistor's I-V curve and the OTA's white and flicker noise. ngspice drops the temperature coefficient of res_xhigh_po's body, so the model divides the sense resistors' simulated conductance by R(T)/R(25 C) = 1 + tc1 (T - 25) + tc2 (T - 25)^2, where tc1 = -1.47e-3 and tc2 = 2.7e-6 are the kit's values for the body instance and T is in C. From the model's equations this factor is 0.922 at ff_hot (85 C) and 1.107 at ss_cold (-40 C).
 
 THD is taken from a record of 64 periods at 1 kHz and 1.2 Vpp differential output, solved in time through the static curves and the pseudo-resistor's curve, with harmonics 2 to 7 in a Hann window.
 
 .. image:: thd_spectrum.png
 
-The model is compared with the transistors at each corner below. Its figures are from the model bench in the run named above, and the transistor figures from the benches of the same run (ac, noise, thd, slew) and from the bench model/release.sp, which the model bench runs itself. The seven crossings are recorded in doc/crossings.rst, where the model's THD lies within 3.0 dB of the transistors' and its noise within 0.33 dB.
+The model is compared with the transistors at each corner below. Its figures are from the model bench in the run named above, and the transistor figures from the benches of the same run (ac, noise, thd, slew) and from the bench model/release.sp, which the model bench runs itself. The seven crossings are recorded in "Crossing and mismatch runs", section Model, where the model's noise lies within 0.35 dB of the transistors' and its THD is the higher of the two by 0.7 to 14.8 dB.
 
 .. list-table::
    :header-rows: 1
@@ -176,35 +176,39 @@ The model is compared with the transistors at each corner below. Its figures are
      - ss_cold
      - ff_hot
    * - gain at 1 kHz, model / transistors (V/V)
-     - 3.9895 / 3.9897
-     - 3.9860 / 3.9853
-     - 3.9888 / 3.9900
+     - 3.9930 / 3.9932
+     - 3.9882 / 3.9879
+     - 3.9893 / 3.9900
    * - noise, model / transistors (uVrms)
-     - 10.16 / 10.30
-     - 9.27 / 9.49
-     - 10.85 / 10.80
+     - 10.20 / 10.34
+     - 9.29 / 9.54
+     - 10.80 / 10.80
    * - noise error of the model (dB)
      - 0.12
-     - 0.21
-     - 0.04
+     - 0.23
+     - 0.01
    * - THD at 1.2 Vpp, model / transistors (dB)
-     - -82.0 / -84.7
-     - -81.9 / -82.6
-     - -80.1 / -82.6
+     - -79.9 / -89.0
+     - -80.7 / -84.0
+     - -80.4 / -95.2
    * - THD difference, model less transistors (dB)
-     - 2.7
-     - 0.8
-     - 2.6
+     - 9.1
+     - 3.3
+     - 14.8
    * - slew, model / transistors (V/us)
      - 1.44 / 1.16
      - 0.87 / 0.88
      - 1.06 / 1.07
-   * - offset when the gates open at a full-scale peak, model / transistors (V)
+   * - offset when the gates open at a full-scale peak with the crossed pair held off, model / transistors (V)
      - -0.597 / -0.597
      - -0.595 / -0.595
      - -0.596 / -0.597
+   * - drift just after that release, model / transistors (V/s)
+     - 2.41 / 2.34
+     - 1.81 / 1.76
+     - 2.37 / 2.41
 
-The model takes each output's DC current at the full input kick of 96 mV, so it reads high where the transient never reaches that current, by 24% at tt. It agrees within 2% at ss_cold and ff_hot.
+The model takes each output's DC current at the full input kick of 96 mV, so it reads high where the transient never reaches that current, by 24% at tt. It agrees within 2% at ss_cold and ff_hot. The model's THD is the higher of the two at every corner, by up to 14.8 dB at ff_hot, so it is the pessimistic figure. At the two worst crossings it lies within 1 dB of the transistors'.
 
 Settling after a resettle
 -------------------------
@@ -219,22 +223,42 @@ While fast_settle is high both pairs of the input chopper conduct, so both Cin a
      - ss_cold
      - ff_hot
    * - offset just after release, mean - 3 sigma to mean + 3 sigma (mV)
-     - RELEASE_TT
-     - RELEASE_SS
-     - RELEASE_FF
+     - -2.33 to 2.12
+     - -3.77 to 3.82
+     - -2.25 to 2.13
 
-That residue is under 2% of the 0.6 V full scale (12 mV) when the gates open, so ready waits for no decay. settle_ctrl waits W = 2^12 cycles (4.1 ms at 1 MHz), which covers the pseudo-resistors' gate bias after a power-up: in a scratch transient of bias_dist from a supply ramp, vgp settles within 5 mV in 2.0 ms at ss_cold, 1.4 ms at tt and 1.0 ms at ff_hot. ready therefore rises 64 + 4096 cycles (4.16 ms) after the start edge at settle_sel = 0 and 8.19 ms after it at settle_sel = 3. The model's row offset_ready starts its decay from 12 mV, the largest residue that the row release_offset admits, and leaves it at OFFSET_READY of full scale when ready rises.
+That residue is under 2% of the 0.6 V full scale (12 mV) when the gates open, so ready waits for no decay. settle_ctrl waits W = 2^12 cycles (4.1 ms at 1 MHz), which covers the pseudo-resistors' gate bias after a power-up: in a scratch transient of bias_dist from a supply ramp, vgp settles within 5 mV in 1.65 ms at ss_cold, 1.17 ms at tt and 0.85 ms at ff_hot, so the wait leaves more than twice that. ready therefore rises 64 + 4096 cycles (4.16 ms) after the start edge at settle_sel = 0 and 8.19 ms after it at settle_sel = 3. The model's row offset_ready starts its decay from 12 mV, the largest residue that the row release_offset admits, and leaves 1.98% of full scale at every corner when ready rises, because 4.1 ms is short against the small-signal time constant R_pr·Cf of 32 to 39 ms.
 
 Full-scale sampled offset
 -------------------------
 
-An overload that no resettle follows can still leave charge on Cf, up to the offset that a full-scale input sampled at its peak would leave. The model's transistor bench (benches/model/release.sp) keeps that case: it holds the input chopper's crossed pair off through the window, so each Cin keeps the input's value when the gates open, and the outputs start 0.6 V apart. The offset then leaves Cf only through the pseudo-resistors. With the 1 kHz, 0.3 Vpp input still present each element swings 0.3 V about its offset and spends most of each period at its saturated current of a few pA, so the decay is far slower than the small-signal time constant R_pr·Cf of 37 to 51 ms suggests. The model integrates the period-averaged element current on Cf, cf d(od)/dt = -(<Ipr(od/2 + a sin)> - <Ipr(-od/2 - a sin)>), from the offset that it predicts at release.
+An overload that no resettle follows can still leave charge on Cf, up to the offset that a full-scale input sampled at its peak would leave. The model's transistor bench (benches/model/release.sp) keeps that case: it holds the input chopper's crossed pair off through the window, so each Cin keeps the input's value when the gates open, and the outputs start 0.6 V apart. The offset then leaves Cf only through the pseudo-resistors. With the 1 kHz, 0.3 Vpp input still present each element swings 0.3 V about its offset and spends most of each period at its saturated current of a few pA, so the decay is far slower than the small-signal time constant R_pr·Cf of 32 to 39 ms suggests. The model integrates the period-averaged element current on Cf, cf d(od)/dt = -(<Ipr(od/2 + a sin)> - <Ipr(-od/2 - a sin)>), from the offset that it predicts at release.
 
 .. image:: offset_decay.png
 
-DECAY_TABLE
+.. list-table::
+   :header-rows: 1
 
-The planted fault tests/faults/double_replica_units.patch instantiates each replica twice, which halves the elements' current, and FAULT_SENTENCE
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - offset when the gates open, model / transistors (V)
+     - -0.596 / -0.597
+     - -0.595 / -0.595
+     - -0.596 / -0.597
+   * - drift just after release, model / transistors (V/s)
+     - 2.41 / 2.34
+     - 1.81 / 1.76
+     - 2.37 / 2.41
+   * - time for the offset to fall to 2% of full scale (s)
+     - 1.28
+     - 1.83
+     - 1.28
+
+The slowest decay over the seven crossings is 2.50 s at ss_hot ("Crossing and mismatch runs", section Model), against the 3 s of the row decay_full_scale.
+
+The planted fault tests/faults/double_replica_units.patch instantiates each replica twice, which halves the elements' current, and lengthens the decay to 2.58 s at tt, 3.69 s at ss_cold and 3.29 s at ff_hot in a run of the model bench on a patched copy, so the row decay_full_scale fails.
 
 Settle logic
 ------------

@@ -83,8 +83,8 @@ Second reading of the plan
    * - SR3
      - A resettle with a 1 kHz, 0.3 Vpp signal present. Cin samples the input peak when the gates open, so the outputs start 0.15 V x 4 off their common mode and decay with the pseudo-resistor's time constant of tens to hundreds of ms, while ready rises after 64 us to 4.1 ms.
      - serious
-     - settle_ctrl holds ready low for a fixed wait after the gates open, derived on the model (DR10).
-     - the model at every corner (rows offset_start and offset_ready); logic, whose reference model checks the wait
+     - settle_ctrl holds ready low for a fixed wait after the gates open, derived on the model (DR10). The input chopper later released the arrays at zero (DR15), so no peak is sampled at a resettle and the wait is 2^12 cycles.
+     - release (row release_offset, 16 mismatch samples); the model at every corner (rows offset_ready, decay_full_scale, offset_start and offset_drift); logic, whose reference model checks the wait
    * - SR4
      - The local loops of the WTA tails had no stability bench, and the differential bench does not excite them at balance.
      - serious
@@ -158,8 +158,8 @@ A second review of the plan found these cases for the drawn core, the settle log
    * - DR10
      - A resettle releases at a full-scale input peak, which leaves 0.3 V across each pseudo-resistor. There the element is saturated at 1.8 to 3.5 pA (pseudo_r at the crossings), so the 0.6 V differential offset first falls at about 1.6 V/s at ss_cold, and a wait of four small-signal time constants (235 ms) leaves at least 38% of it.
      - serious
-     - The wait comes from the pseudo-resistor's measured I-V curve through the model, with the 1 kHz, 0.3 Vpp input still present, which keeps the elements in saturation for much of each period. On the model (runs recorded in doc/crossings.rst), the decay to 2% of full scale takes 1.65 s at tt and 2.40 s at ss_cold, the slowest of the seven crossings, so settle_ctrl waits 2^22 cycles (4.19 s at 1 MHz).
-     - model at every corner (row offset_ready, 2%; offset_start checks the starting offset against the transistor bench model/release.sp); the model at the crossings in make crossings
+     - The wait comes from the pseudo-resistor's measured I-V curve through the model, with the 1 kHz, 0.3 Vpp input still present, which keeps the elements in saturation for much of each period. On the model (runs recorded in doc/crossings.rst), the decay to 2% of full scale takes 1.65 s at tt and 2.40 s at ss_cold, the slowest of the seven crossings, so settle_ctrl waits 2^22 cycles (4.19 s at 1 MHz). Release at zero (DR15, DR21) later removed the sampled offset from every resettle, and the wait is now 2^12 cycles (4.1 ms).
+     - model at every corner (row decay_full_scale, 3 s, for the full-scale case that an overload without a resettle leaves; offset_start and offset_drift against the transistor bench model/release.sp); the model at the crossings in make crossings
    * - DR11
      - The Ports paragraph raised ready 64·4^settle_sel cycles after release and the Logic section after a fixed wait, so a reference model written from one text fails an RTL written from the other.
      - moderate

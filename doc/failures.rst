@@ -134,7 +134,7 @@ Sampled offset at every release
 
 Each Cin kept the input's value when fast_settle fell, so a release at a full-scale peak left 0.6 V of differential offset that only the saturated pseudo-resistors could remove, and ready had to wait 4.19 s after every release. The same sampled state would also have stopped a chopped mode from working (DR15).
 
-Fix: the input chopper sits between the pins and the Cin arrays, and its straight and crossed pairs both conduct while fast_settle is high, so both arrays sit at the mid-point of the pins and the input reaches them as a step at release. In the release bench (16 mismatch samples, extracted core) the offset left just after release is -1.23 to 2.18 mV at ss_cold, 3.85 mV at mean + 3 sigma against the 12 mV allowed. settle_ctrl now waits 2^12 cycles (4.1 ms), which covers the pseudo-resistors' gate bias. It settles within 5 mV 2.0 ms after a supply ramp at ss_cold, 1.4 ms at tt and 1.0 ms at ff_hot, in a scratch transient of bias_dist alone. The full-scale sampled case stays as the model's row decay_full_scale, for an overload that no resettle follows.
+Fix: the input chopper sits between the pins and the Cin arrays, and its straight and crossed pairs both conduct while fast_settle is high, so both arrays sit at the mid-point of the pins and the input reaches them as a step at release. In the release bench (16 mismatch samples, extracted core, the final replicas) the offset left just after release is -1.26 to 2.16 mV at ss_cold, 3.82 mV at mean + 3 sigma against the 12 mV allowed. settle_ctrl now waits 2^12 cycles (4.1 ms), which covers the pseudo-resistors' gate bias. It settles within 5 mV 1.65 ms after a supply ramp at ss_cold, 1.17 ms at tt and 0.85 ms at ff_hot, in a scratch transient of bias_dist alone with the replicas of the later entry. The full-scale sampled case stays as the model's row decay_full_scale, for an overload that no resettle follows.
 
 OTA inputs pulled down by the pseudo-resistor wells
 ---------------------------------------------------
@@ -176,3 +176,10 @@ False operating points after the input chopper was added
 --------------------------------------------------------
 
 With the input chopper and the typed-out replicas in place, the slew, iq and swing decks at ss_cold stopped with an overflow in a sense resistor's body expression during dynamic gmin stepping, which voids the run, although true gmin stepping then converged. These decks now give every node 1e16 ohm to ground, as the small-signal decks already did, and converge at every corner.
+
+Model sweeps stalled by the replica nodes
+-----------------------------------------
+
+In the first CI run with the planted replica fault, the model bench at tt ran past its 10 minutes, because nearly every point of the OTA's DC sweeps fell back to gmin stepping (over 700 times in the input sweep alone, against 172 in the whole OTA deck without the fault). The sweeps of model/ota.sp carry bias_dist for vbn and vbp, and with it the replica nodes vgp and vgn, which settle at a few nA through up to 400 units and which the OTA never uses. The fault was not caught, because its row had no value at tt.
+
+Fix: model/ota.sp holds vgp and vgn at 0.3 and 1.3 V. A scratch rerun of that deck's input sweep took 131 s with 156 gmin steps, and the model bench on the patched copy then finished at every corner, with decay_full_scale at 2.58 s (tt), 3.69 s (ss_cold) and 3.29 s (ff_hot).

@@ -1,7 +1,7 @@
 module settle_ctrl #(
   // wait after the gates open. a release at zero leaves under 2% of full scale, so the
   // wait only lets the pseudo-resistors' gate bias settle after a power-up, which takes
-  // up to 2.0 ms at ss and -40 c: 2^12 cycles (4.1 ms at 1 mhz)
+  // up to 1.7 ms at ss and -40 c: 2^12 cycles (4.1 ms at 1 mhz) leaves twice that
   parameter int unsigned WAIT_CYCLES = 1 << 12
 ) (
   input  logic       clk,

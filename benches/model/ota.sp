@@ -26,6 +26,11 @@ vmi vinp vinp_core dc 0
 
 xcore vdd 0 vinp_core vinn outp outn sensep sensen vocm vbn vbp ota_core
 xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
+
+* the ota needs neither pseudo-resistor gate line, and their nanoampere replica nodes
+* can make every sweep point fall back to gmin stepping, so both are held near their level
+vhold_gp vgp 0 0.3
+vhold_gn vgn 0 1.3
 cw_vbn vbn 0 20f
 cw_vbp vbp 0 20f
 

@@ -23,7 +23,7 @@ The OTA is a single-stage class-AB transconductor. An NMOS pair and a pfet_01v8_
 
 The feedback of outp returns to vinn and that of outn to vinp. One of each pair is drawn.
 
-The settle logic, settle_ctrl, holds fast_settle high for 64·4^settle_sel cycles of the 1 MHz housekeeping clock after reset or a resettle, then keeps ready low for 2^12 cycles (4.1 ms). A release at zero leaves under 2% of full scale, so the wait only covers the pseudo-resistors' gate bias, which settles within 2.0 ms of a power-up at ss_cold. An offset sampled at a full-scale input peak, which an overload without a resettle can leave, still decays through the pseudo-resistors, and the behavioural model gives that decay from their measured I-V curve.
+The settle logic, settle_ctrl, holds fast_settle high for 64·4^settle_sel cycles of the 1 MHz housekeeping clock after reset or a resettle, then keeps ready low for 2^12 cycles (4.1 ms). A release at zero leaves under 2% of full scale, so the wait only covers the pseudo-resistors' gate bias, which settles within 1.7 ms of a power-up at ss_cold. An offset sampled at a full-scale input peak, which an overload without a resettle can leave, still decays through the pseudo-resistors, and the behavioural model gives that decay from their measured I-V curve.
 
 ## Ports
 
@@ -51,53 +51,56 @@ settle_ctrl has clk (1 MHz), rst_n (asserted asynchronously, released through tw
 | Bias distribution | circuits/bias_dist.spice | NMOS diode on ibias, vbn and vbp lines for 0.5 uA units, replicas for the pseudo-resistor gates (40 NMOS and 160 PMOS units, typed out in circuits/pr_replicas.spice by circuits/pr_replicas.py) |
 | Feedback network | circuits/feedback_net.spice | 20 identical 1.25 pF cap_mim_m3_1 units, PMOS and NMOS pseudo-resistor stacks, lvt transmission gates with their series resistors, and the gates' inverter. The PMOS stacks sit in wells of their own on vocm, which supplies the wells' leakage. The NMOS stacks share the substrate, and their replica carries the same body bias |
 | Front end | circuits/pipvane_afe.spice | input_chopper, ota_core, feedback_net and bias_dist |
-| Settle logic | rtl/settle_ctrl.sv | synthesisable SystemVerilog: reset synchroniser, window and wait on one 22-bit down-counter |
+| Settle logic | rtl/settle_ctrl.sv | synthesisable SystemVerilog: reset synchroniser, window and wait on one 12-bit down-counter |
 | Model | pipvane/model.py | the front end's equations in the differential half circuit, fitted at each corner by pipvane/model_bench.py |
 
 The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device generators, and its layout is described in doc/layout.rst. input_chopper, feedback_net and bias_dist are not drawn yet and are simulated as schematics with estimated wire loads. The chopped mode, power-down and the drawing of the rest of the macro are not built yet, and signoff/pending lists them.
 
 ## Results
 
-The table gives the figures of `.ci/run` (`make check`) on a clean clone on 2026-12-25: `signoff run signoff/pipvane.toml` for the whole front end, with the OTA core as its extracted layout (capacitance only) and feedback_net and bias_dist as schematics with junction areas and estimated wire loads, and `signoff run signoff/ota_core.toml` for core_pm_dm. Both ended SIGNOFF PASS, and signoff/pending is empty. signoff labels the whole-circuit rows "met on the schematic", because two of the three blocks are not drawn. The tail loop bench builds its own stage from the schematic blocks and the gate bench runs feedback_net alone, so pm_tail_n, pm_tail_p and gate_on are schematic figures. Rows marked model come from pipvane/model.py, fitted at each corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). doc/datasheet.rst gives every row with its source.
+The table gives the figures of `.ci/run` (`make check`) on a clean clone on 2026-12-25: `signoff run signoff/pipvane.toml` for the whole front end, with the OTA core as its extracted layout (capacitance only) and input_chopper, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, and `signoff run signoff/ota_core.toml` for core_pm_dm. Both ended SIGNOFF PASS, and signoff/pending lists only the parts not built yet (the chopped mode, power-down and the drawing of the rest of the macro). signoff labels the whole-circuit rows "met on the schematic", because three of the four blocks are not drawn. The tail loop bench builds its own stage from the schematic blocks with the extracted core's node capacitances, and the gate bench runs feedback_net and input_chopper alone, so pm_tail_n, pm_tail_p and gate_on are schematic figures. Rows marked model come from pipvane/model.py, fitted at each corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). doc/datasheet.rst gives every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain_1k (V/V) | 3.92 to 4.08 | 3.990 | 3.985 | 3.990 |
-| f_high (kHz) | at least 40 | 357 | 355 | 359 |
-| f_low (Hz) | at most 200 | 3.92 | 3.15 | 4.31 |
-| pm_dm (deg) | at least 60 | 82.5 | 84.0 | 81.6 |
-| core_pm_dm, the core alone in ota_core.toml (deg) | at least 60 | 82.5 | 84.0 | 81.6 |
-| pm_cm (deg) | at least 50 | 74.4 | 71.9 | 78.5 |
-| noise, 100 Hz to 20 kHz (uVrms) | at most 25 | 10.30 | 9.49 | 10.80 |
+| gain_1k (V/V) | 3.92 to 4.08 | 3.993 | 3.988 | 3.990 |
+| f_high (kHz) | at least 40 | 357 | 350 | 360 |
+| f_low (Hz) | at most 200 | 5.03 | 4.08 | 4.19 |
+| pm_dm (deg) | at least 60 | 82.5 | 84.5 | 81.6 |
+| core_pm_dm, the core alone in ota_core.toml (deg) | at least 60 | 82.5 | 84.5 | 81.6 |
+| pm_cm (deg) | at least 50 | 74.4 | 72.0 | 78.4 |
+| noise, 100 Hz to 20 kHz (uVrms) | at most 25 | 10.34 | 9.54 | 10.80 |
 | slew (V/us) | at least 0.5 | 1.16 | 0.88 | 1.07 |
-| vocm, mean -3 sigma to mean +3 sigma of 16 samples (V) | 0.85 to 0.95 | 0.886 to 0.929 | 0.891 to 0.930 | 0.879 to 0.927 |
+| vocm, mean -3 sigma to mean +3 sigma of 16 samples (V) | 0.85 to 0.95 | 0.892 to 0.924 | 0.896 to 0.925 | 0.885 to 0.922 |
 | iq (uA) | at most 40 | 24.14 |  |  |
-| function_tt, function (V/V) | 3.92 to 4.08 | 3.979 | 3.978 | 3.980 |
-| startup (us) | at most 200 | 39.2 | 48.9 | 29.9 |
+| function_tt, function (V/V) | 3.92 to 4.08 | 3.980 | 3.978 | 3.981 |
+| startup (us) | at most 200 | 38.6 | 48.6 | 29.9 |
 | model_noise, model against transistors (dB) | at most 1.5 | 0.12 |  |  |
-| thd_model, stretch (dB) | at most -70 | -82.0 | -81.9 | -80.1 |
+| thd_model, stretch (dB) | at most -70 | -79.9 | -80.7 | -80.4 |
 | logic_bench, logic_reset | 0 | 0, 0 |  |  |
 | flow_violations | 0 | 0 |  |  |
-| flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.172, 0.119 |  |  |
-| pm_settle, fast_settle high (deg) | at least 45 | 60.6 | 68.6 | 54.3 |
-| pm_tail_n, schematic (deg) | at least 45 | 81.9 | 81.6 | 82.3 |
-| pm_tail_p, schematic (deg) | at least 45 | 86.3 | 89.8 | 78.4 |
-| tail_settle (us) | at most 5 | 1.31 | 1.68 | 1.41 |
-| gain_swing_200, 1.2 Vpp at 200 Hz (V/V) | 3.92 to 4.08 | 3.984 | 3.981 | 3.983 |
-| vin_cm_release (V) | 0.85 to 0.95 | 0.912 | 0.923 | 0.904 |
-| thd_transistor, 1.2 Vpp at 1 kHz (dB) | at most -70 | -84.7 | -82.6 | -82.6 |
+| flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.225, 0.134 |  |  |
+| pm_settle, fast_settle high (deg) | at least 45 | 59.8 | 67.9 | 53.6 |
+| pm_tail_n, schematic (deg) | at least 45 | 84.3 | 83.9 | 84.9 |
+| pm_tail_p, schematic (deg) | at least 45 | 87.9 | 90.8 | 85.4 |
+| tail_settle (us) | at most 5 | 1.31 | 1.68 | 1.40 |
+| gain_swing_200, 1.2 Vpp at 200 Hz (V/V) | 3.92 to 4.08 | 3.986 | 3.984 | 3.985 |
+| vin_cm_release (V) | 0.85 to 0.95 | 0.908 | 0.920 | 0.897 |
+| thd_transistor, 1.2 Vpp at 1 kHz (dB) | at most -70 | -89.0 | -84.0 | -95.2 |
 | gate_on, schematic (kohm) | at most 900 | 315 | 421 | 261 |
-| model_gain_1k (V/V) | 3.92 to 4.08 | 3.990 | 3.986 | 3.989 |
-| model_f_high (kHz) | at least 40 | 367 | 365 | 367 |
-| model_f_low (Hz) | at most 200 | 3.92 | 3.15 | 4.30 |
+| release_offset, mean -3 sigma to mean +3 sigma of 16 samples (mV) | -12 to 12 | -2.33 to 2.12 | -3.77 to 3.82 | -2.25 to 2.13 |
+| model_gain_1k (V/V) | 3.92 to 4.08 | 3.993 | 3.988 | 3.989 |
+| model_f_high (kHz) | at least 40 | 367 | 365 | 369 |
+| model_f_low (Hz) | at most 200 | 5.03 | 4.07 | 4.18 |
 | model_slew (V/us) | at least 0.5 | 1.44 | 0.87 | 1.06 |
-| model_noise_total (uVrms) | at most 25 | 10.16 | 9.27 | 10.85 |
-| offset_ready, offset left when ready rises (%) | at most 2 | 0.006 | 0.118 | 0.0002 |
-| offset_start, model against transistors (%) | at most 5 | 0.05 | 0.01 | 0.10 |
+| model_noise_total (uVrms) | at most 25 | 10.20 | 9.29 | 10.80 |
+| offset_ready, a 12 mV residue left when ready rises (%) | at most 2 | 1.98 | 1.98 | 1.98 |
+| decay_full_scale, full-scale sampled offset to 2% (s) | at most 3 | 1.28 | 1.83 | 1.28 |
+| offset_start, model against transistors (%) | at most 5 | 0.091 | 0.035 | 0.105 |
+| offset_drift, model against transistors (%) | at most 10 | 2.9 | 3.4 | 1.6 |
 
-The rows from pm_settle down are the project's own. The drawn core passes DRC in both decks, LVS and extraction, and its bounding box is 40,719 um2 (doc/layout.rst). The four planted faults in tests/faults/ are each caught: regular-threshold fast-settle switches by gate_on, a follower on the wrong input by LVS, doubled pseudo-resistor replicas by offset_ready (3.34% at ss_cold), and a settle window of 64·2^settle_sel cycles by logic_bench. `make check` took 678 s, and the whole `.ci/run` 11 min 22 s.
+The rows from pm_settle down are the project's own. The drawn core passes DRC in both decks, LVS and extraction, and its bounding box is 40,719 um2 (doc/layout.rst). The four planted faults in tests/faults/ are each caught: regular-threshold fast-settle switches by gate_on, a follower on the wrong input by LVS, doubled pseudo-resistor replicas by decay_full_scale (3.69 s at ss_cold against 3 s), and a settle window of 64·2^settle_sel cycles by logic_bench. CI_TIME
 
-The noise is 9.5 to 10.8 uVrms over the three corners, against the specification's 25 uVrms and its 15 uVrms goal at typical. The gain at 1 kHz of 3.985 to 3.990 V/V lies within 0.4% of 4. The crossing and mismatch runs outside CI are recorded in doc/crossings.rst. Over the seven crossings with the core extracted, the lowest whole-circuit gain is 3.975 V/V and the highest THD -73.4 dB on the transistors and -73.7 dB on the model, at ff, 85 C and 1.62 V.
+The noise is 9.5 to 10.8 uVrms over the three corners, against the specification's 25 uVrms and its 15 uVrms goal at typical. The gain at 1 kHz of 3.988 to 3.993 V/V lies within 0.4% of 4. After a resettle the input chopper releases both Cin arrays at zero, so the offset left on the outputs is -3.77 to 3.82 mV at mean ± 3 sigma of 16 mismatch samples at its worst corner (ss_cold), and ready rises 2^12 cycles (4.1 ms) after the gates open. The crossing and mismatch runs outside CI are recorded in doc/crossings.rst. Over the seven crossings with the core extracted, the lowest whole-circuit gain is 3.975 V/V, at ss, -40 C and low passives, the highest THD is -74.4 dB on the transistors and -73.7 dB on the model, at ff, 85 C and 1.62 V, and the slowest decay of a full-scale sampled offset is 2.50 s at ss, 85 C (model).
 
 In ngspice the body of res_xhigh_po is a voltage-dependent resistor that makes no noise, so the noise figure holds only the resistors' heads. The noise bench logs this line for every run. The sense resistors' body noise, worked by hand as 4kT/R into each output and referred through 1.5 x (gm_n + gm_p), adds well under 0.1 uVrms.
 
