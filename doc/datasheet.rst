@@ -160,7 +160,7 @@ The output stage's static curves come from the model's DC sweeps of the OTA core
 Model
 -----
 
-pipvane/model.py describes the front end by its equations in the differential half circuit. Its command bench (pipvane/model_bench.py) simulates ota_core, feedback_net and bias_dist at the run's corner: DC sweeps and AC runs of the core with its outputs held, a .noise run of the core, a DC sweep and AC runs of the feedback network with its ports held, the noise bench on the whole front end, and the bench model/release.sp, which holds the input chopper's crossed pair off through the window so that a full-scale offset is sampled. From these it takes the OTA's transconductance and output admittance, the input and feedback capacitances, the output stage's static curves, the pseudo-resistor's I-V curve and the OTA's white and flicker noise. ngspice drops the temperature coefficient of res_xhigh_po's body, so the model divides the sense resistors' simulated conductance by R(T)/R(25 C) = 1 + tc1 (T - 25) + tc2 (T - 25)^2, where tc1 = -1.47e-3 and tc2 = 2.7e-6 are the kit's values for the body instance and T is in C. From the model's equations this factor is 0.922 at ff_hot (85 C) and 1.107 at ss_cold (-40 C).
+pipvane/model.py describes the front end by its equations in the differential half circuit. Its command bench (pipvane/model_bench.py) simulates ota_core, input_chopper, feedback_net and bias_dist at the run's corner: DC sweeps and AC runs of the core with its outputs held, a .noise run of the core, a DC sweep and AC runs of the feedback network with its ports held, the noise bench on the whole front end, and the bench model/release.sp, which holds the input chopper's crossed pair off through the window so that a full-scale offset is sampled. From these it takes the OTA's transconductance and output admittance, the input and feedback capacitances, the output stage's static curves, the pseudo-resistor's I-V curve and the OTA's white and flicker noise. ngspice drops the temperature coefficient of res_xhigh_po's body, so the model divides the sense resistors' simulated conductance by R(T)/R(25 C) = 1 + tc1 (T - 25) + tc2 (T - 25)^2, where tc1 = -1.47e-3 and tc2 = 2.7e-6 are the kit's values for the body instance and T is in C. From the model's equations this factor is 0.922 at ff_hot (85 C) and 1.107 at ss_cold (-40 C).
 
 THD is taken from a record of 64 periods at 1 kHz and 1.2 Vpp differential output, solved in time through the static curves and the pseudo-resistor's curve, with harmonics 2 to 7 in a Hann window.
 

@@ -265,3 +265,25 @@ def test_slew_from_an_unchecked_start_fails(tmp_path, monkeypatch):
     (tmp_path / "op.txt").write_text("out_cm = 0.9\nout_dm = 0.05\nin_cm = 0.9\n")
     with pytest.raises(MeasureError, match="not at the operating point"):
         post.slew()
+
+
+def write_iq_run(folder, outp_start):
+    time = np.linspace(0, 200e-6, 201)
+    outp = np.full_like(time, 0.9)
+    outp[0] = outp_start
+    rows = [f"{t:.9e} {p:.9e} {t:.9e} 0.9" for t, p in zip(time, outp)]
+    (folder / "iq.txt").write_text("\n".join(rows) + "\n")
+    (folder / "op.txt").write_text("out_cm = 0.9\nout_dm = 0.0\nin_cm = 0.9\n")
+
+
+def test_iq_from_the_checked_start_passes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_iq_run(tmp_path, 0.9)
+    post.iq()
+
+
+def test_iq_from_an_unchecked_start_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_iq_run(tmp_path, 1.7)
+    with pytest.raises(MeasureError, match="not at the operating point"):
+        post.iq()
