@@ -115,28 +115,28 @@ The lower -3 dB corner is set by the pseudo-resistors and Cf, and the upper one 
      - upper -3 dB corner (kHz)
      - source
    * - tt
-     - 3.92
+     - 5.03
      - 357
      - ac, extracted core
    * - ss_cold
-     - 3.15
-     - 355
+     - 4.08
+     - 350
      - ac, extracted core
    * - ff_hot
-     - 4.31
-     - 359
+     - 4.19
+     - 360
      - ac, extracted core
    * - tt
-     - 3.92
+     - 5.03
      - 367
      - model
    * - ss_cold
-     - 3.15
+     - 4.07
      - 365
      - model
    * - ff_hot
-     - 4.30
-     - 367
+     - 4.18
+     - 369
      - model
 
 Noise

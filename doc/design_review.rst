@@ -124,12 +124,12 @@ The first cut was measured again at schematic level before the core was drawn. T
      - The noise was 13.0 uVrms at tt, mostly flicker noise of NMOS devices in the class-AB mirrors, the input stage and the CMFB sink units, against an aim of 10 uVrms.
      - moderate
      - Class-AB sink mirrors of lvt 2/16 and CMFB sink units of lvt 4/16, both in strong inversion, which quarters their flicker noise against 8 um devices.
-     - noise at every corner and crossing. The aim of 10 uVrms is not reached at every corner: with the core extracted the noise is 10.30 uVrms at tt, 9.49 at ss_cold and 10.80 at ff_hot, and up to 11.13 at ff, 1.62 V, 85 C (make crossings). The largest remaining share is the flicker noise of the NMOS input pair, whose area is held by the noise gain that a larger input capacitance brings
+     - noise at every corner and crossing. The aim of 10 uVrms is not reached at every corner: with the core extracted the noise is 10.34 uVrms at tt, 9.54 at ss_cold and 10.80 at ff_hot in the last CI run, and up to 11.15 at ff, 1.62 V, 85 C (make crossings). The largest remaining share is the flicker noise of the NMOS input pair, whose area is held by the noise gain that a larger input capacitance brings
    * - RC5
      - The worst 1 kHz gain was 3.957 V/V at the corners and 3.929 V/V at ff, 85 C, 1.62 V, about 1% from the limit, and the drawn core's input capacitance lowers the feedback factor further.
      - moderate
      - NMOS cascodes on both outputs, shared by the class-AB and CMFB sink units, and longer PMOS output units, so that the gain stays within 1% of 4 at every corner and crossing.
-     - gain_1k and function at every corner; ac and func at every crossing, held at 3.96 to 4.04 V/V in the crossing configuration. With the core extracted, the gain at 1 kHz is 3.984 to 3.990 V/V and the gain from power-up 3.975 to 3.982 V/V over the seven crossings
+     - gain_1k and function at every corner; ac and func at every crossing, held at 3.96 to 4.04 V/V in the crossing configuration. With the core extracted, the gain at 1 kHz is 3.984 to 3.993 V/V and the gain from power-up 3.975 to 3.983 V/V over the seven crossings (make crossings)
 
 Plan for layout, logic, model and datasheet
 -------------------------------------------

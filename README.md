@@ -98,7 +98,7 @@ The table gives the figures of `.ci/run` (`make check`) on a clean clone on 2026
 | offset_start, model against transistors (%) | at most 5 | 0.091 | 0.035 | 0.105 |
 | offset_drift, model against transistors (%) | at most 10 | 2.9 | 3.4 | 1.6 |
 
-The rows from pm_settle down are the project's own. The drawn core passes DRC in both decks, LVS and extraction, and its bounding box is 40,719 um2 (doc/layout.rst). The four planted faults in tests/faults/ are each caught: regular-threshold fast-settle switches by gate_on, a follower on the wrong input by LVS, doubled pseudo-resistor replicas by decay_full_scale (3.69 s at ss_cold against 3 s), and a settle window of 64·2^settle_sel cycles by logic_bench. CI_TIME
+The rows from pm_settle down are the project's own. The drawn core passes DRC in both decks, LVS and extraction, and its bounding box is 40,719 um2 (doc/layout.rst). The four planted faults in tests/faults/ are each caught: regular-threshold fast-settle switches by gate_on, a follower on the wrong input by LVS, doubled pseudo-resistor replicas by decay_full_scale (3.69 s at ss_cold against 3 s), and a settle window of 64·2^settle_sel cycles by logic_bench. In the run that made these figures, `make check` took 1,234 s and the whole `.ci/run` 20 min 37 s, against the specification's aim of 30 minutes.
 
 The noise is 9.5 to 10.8 uVrms over the three corners, against the specification's 25 uVrms and its 15 uVrms goal at typical. The gain at 1 kHz of 3.988 to 3.993 V/V lies within 0.4% of 4. After a resettle the input chopper releases both Cin arrays at zero, so the offset left on the outputs is -3.77 to 3.82 mV at mean ± 3 sigma of 16 mismatch samples at its worst corner (ss_cold), and ready rises 2^12 cycles (4.1 ms) after the gates open. The crossing and mismatch runs outside CI are recorded in doc/crossings.rst. Over the seven crossings with the core extracted, the lowest whole-circuit gain is 3.975 V/V, at ss, -40 C and low passives, the highest THD is -74.4 dB on the transistors and -73.7 dB on the model, at ff, 85 C and 1.62 V, and the slowest decay of a full-scale sampled offset is 2.50 s at ss, 85 C (model).
 
