@@ -134,21 +134,21 @@ Sampled offset at every release
 
 Each Cin kept the input's value when fast_settle fell, so a release at a full-scale peak left 0.6 V of differential offset that only the saturated pseudo-resistors could remove, and ready had to wait 4.19 s after every release. The same sampled state would also have stopped a chopped mode from working (DR15).
 
-Fix: the input chopper sits between the pins and the Cin arrays, and its straight and crossed pairs both conduct while fast_settle is high, so both arrays sit at the mid-point of the pins and the input reaches them as a step at release. In the release bench (16 mismatch samples, extracted core, the final replicas) the offset left just after release is -1.26 to 2.16 mV at ss_cold, 3.82 mV at mean + 3 sigma against the 12 mV allowed. settle_ctrl now waits 2^12 cycles (4.1 ms), which covers the pseudo-resistors' gate bias. It settles within 5 mV 1.65 ms after a supply ramp at ss_cold, 1.17 ms at tt and 0.85 ms at ff_hot, in a scratch transient of bias_dist alone with the replicas of the later entry. The full-scale sampled case stays as the model's row decay_full_scale, for an overload that no resettle follows.
+Fix: the input chopper sits between the pins and the Cin arrays, and its straight and crossed pairs both conduct while fast_settle is high, so both arrays sit at the mid-point of the pins and the input reaches them as a step at release. In the release bench (16 mismatch samples, extracted core, the final replicas) the offset left just after release is -1.26 to 2.16 mV at ss_cold, 3.82 mV at mean + 3 sigma against the 12 mV allowed. settle_ctrl now waits 2^12 cycles (4.1 ms), which covers the pseudo-resistors' gate bias. It settles within 5 mV 1.65 ms after a supply ramp at ss_cold, 1.17 ms at tt and 0.85 ms at ff_hot, in a scratch transient of bias_dist alone with the replica counts of the entry on the slow decay at ss and 85 C. The full-scale sampled case stays as the model's row decay_full_scale, for an overload that no resettle follows.
 
 OTA inputs pulled down by the pseudo-resistor wells
 ---------------------------------------------------
 
 Each PMOS pseudo-resistor stack sat in a well of its own on its OTA input, which only the element holds, at a few pA. The kit's pfet model carries no well-to-substrate diode and extraction adds none. With the kit's sky130_fd_pr__model__parasitic__diode_ps2nw added at the planned well's 150 um2 and 170 um of edge on each OTA input, scratch runs of the ac deck (extracted core, the kit's own model file included by hand) put the OTA inputs 71 mV below the outputs at ss_hot (0.838 against 0.909 V) and 54 mV below at ff_hot (0.848 against 0.902 V), where the diode leaks about 2.8 pA.
 
-Fix: both wells sit on vocm, which supplies the leakage from the pin, and the replica's well was already there. The ac bench of ``make crossings`` then puts the OTA inputs 10.8 mV below the outputs at ss_hot, 6.1 mV at ff_hot and 8.8 mV at ff_hot_low, with feedback_net as a schematic and the core extracted, and with the replicas of the entry after next.
+Fix: both wells sit on vocm, which supplies the leakage from the pin, and the replica's well was already there. The ac bench of ``make crossings`` then puts the OTA inputs 10.8 mV below the outputs at ss_hot, 6.1 mV at ff_hot and 8.8 mV at ff_hot_low, with feedback_net as a schematic and the core extracted, and with the replica counts of the entry on the slow decay at ss and 85 C.
 
 Replica units sharing one mismatch draw
 ---------------------------------------
 
 The pseudo-resistor replicas in bias_dist were single instances with m=50 and m=200. ngspice scales their current, but every copy shares one mismatch draw, so the replicas' spread in mismatch runs was that of one unit, sqrt(50) and sqrt(200) times (7 and 14 times) too wide.
 
-Fix: circuits/pr_replicas.py types out the units as separate instances in circuits/pr_replicas.spice, which bias_dist includes (50 and 200 at first, 40 and 160 after the next entry). The planted replica fault now instantiates each replica block twice.
+Fix: circuits/pr_replicas.py types out the units as separate instances in circuits/pr_replicas.spice, which bias_dist includes (50 and 200 at first, 40 and 160 after the slow decay at ss and 85 C below). The planted replica fault now instantiates each replica block twice.
 
 Body temperature coefficient of the sense resistors
 ---------------------------------------------------
