@@ -166,8 +166,7 @@ def tail_settling(time, voltage, edge, stop, tolerance=2e-3):
     return measure.settling_time(time[keep], voltage[keep], final, tolerance) - edge
 
 
-def sine_gain(filename, frequency, end):
-    time, (source, outp, outn) = measure.read_wave(run_file(filename), 3, end=end)
+def sine_gain(time, source, outp, outn, frequency):
     output, offset, decay, tau = measure.fit_sine(time, outp - outn, frequency)
     drive, *_ = measure.fit_sine(time, source, frequency)
     print(f"fit: output {output:.4g} V peak, offset {offset * 1e3:.3g} mV, decay {decay * 1e3:.3g} mV, tau {tau * 1e6:.4g} us")
@@ -176,7 +175,8 @@ def sine_gain(filename, frequency, end):
 
 def func():
     time, (outp, outn, vinp, vinn, fast_settle) = measure.read_wave(run_file("func.txt"), 5, end=2.1e-3)
-    figure("gain", sine_gain("func_sine.txt", 1e3, 2.1e-3))
+    sine_time, (source, sine_outp, sine_outn) = measure.read_wave(run_file("func_sine.txt"), 3, end=2.1e-3)
+    figure("gain", sine_gain(sine_time, source, sine_outp, sine_outn, 1e3))
     output_cm = (outp + outn) / 2
     figure("t_settle_us", measure.settling_time(time, output_cm, 0.9, 0.05) * 1e6)
 
@@ -216,7 +216,7 @@ def swing():
     op = operating_point()
     time, (source, outp, outn) = measure.read_wave(run_file("swing.txt"), 3, end=15e-3)
     transient_start(outp, outn, op)
-    figure("gain_200", sine_gain("swing.txt", 200, 15e-3))
+    figure("gain_200", sine_gain(time, source, outp, outn, 200))
 
 
 def iq():
