@@ -175,7 +175,7 @@ offset_start compared the model's offset at release with the transistors', which
 False operating points after the input chopper was added
 --------------------------------------------------------
 
-With the input chopper and the typed-out replicas in place, the slew, iq and swing decks at ss_cold stopped with an overflow in a sense resistor's body expression during dynamic gmin stepping, which voids the run, although true gmin stepping then converged. These decks now give every node 1e16 ohm to ground, as the small-signal decks already did, and converge at every corner.
+With the input chopper and the typed-out replicas in place, the slew, iq and swing decks at ss_cold stopped with an overflow in a sense resistor's body expression during dynamic gmin stepping, which voids the run, although true gmin stepping then converged. These decks now give every node 1e16 ohm to ground, as the small-signal decks already did. With the replicas at 40 and 160 units, slew and swing at ss_cold then started their transients from a false operating point (outputs at several volts) in ``make crossings``, and the release bench did so in one of 16 mismatch samples at tt (sample 7) in a full signoff run. Each of them now solves its operating point with the small-signal decks' ladder of gmin step factors, checks it for balance, and its post script refuses a transient whose first point is not that operating point. In ``make mismatch`` one noise sample (ss_cold, seed 16) latched at the first three factors, so the ladder gained three more (4, 1.5 and 10), and the fourth finds its balanced point.
 
 Model sweeps stalled by the replica nodes
 -----------------------------------------
