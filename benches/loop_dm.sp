@@ -6,6 +6,7 @@ vref ref 0 {vdd}
 iref ref ibias 1u
 vcm vocm 0 0.9
 vfs fast_settle 0 0
+vhold hold 0 0
 
 vsp sp 0 0.9
 vsn sn 0 0.9
@@ -15,20 +16,28 @@ clp outp 0 10p
 cln outn 0 10p
 
 * the top level of pipvane_afe, opened at the ota inputs for injection
-xcore vdd 0 gatep gaten outp outn outp outn vocm vbn vbp ota_core
-xchop vdd 0 inp inn cinp cinn vdd fast_settle input_chopper
-xfeedback vdd 0 cinp cinn vinp vinn outp outn fast_settle vgp vgn vocm feedback_net
+xdrive vdd 0 0 hold fast_settle in_straight in_cross out_straight out_cross chop_drive
+xchop vdd 0 inp inn cinp cinn in_straight in_cross input_chopper
+xcore vdd 0 gatep gaten otap otan otap otan vocm vbn vbp ota_core
+xfeedback vdd 0 cinp cinn vinp vinn otap otan fast_settle vgp vgn vocm feedback_net
+xoutput vdd 0 otap otan outp outn out_straight out_cross output_chopper
 xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
 cw_cinp cinp 0 10f
 cw_cinn cinn 0 10f
 cw_vinp vinp 0 15f
 cw_vinn vinn 0 15f
-cw_outp outp 0 30f
-cw_outn outn 0 30f
+cw_otap otap 0 30f
+cw_otan otan 0 30f
+cw_outp outp 0 20f
+cw_outn outn 0 20f
 cw_vbn vbn 0 20f
 cw_vbp vbp 0 20f
 cw_vgp vgp 0 15f
 cw_vgn vgn 0 15f
+cw_in_straight in_straight 0 10f
+cw_in_cross in_cross 0 10f
+cw_out_straight out_straight 0 10f
+cw_out_cross out_cross 0 10f
 
 * middlebrook injection, differential
 vzp gatep vinp dc 0 ac 1
@@ -49,15 +58,15 @@ set strict_errorhandling
 * moves the OTA inputs by under 0.1 mV. every solve starts with gmin stepping, so the
 * ac analyses' own solves repeat the one checked here
 option rshunt=1e16 noopiter
-save v(gatep) v(gaten) v(vinp) v(vinn) i(vzp) i(vzn) v(vdd) v(outp) v(outn)
+save v(gatep) v(gaten) v(vinp) v(vinn) i(vzp) i(vzn) v(vdd) v(otap) v(otan)
 
 * a balanced input must leave the outputs and inputs balanced. a few mismatch samples
 * latch at one gmin step factor and not at another, so the factors are tried in turn
 foreach factor 3 2 5 4 1.5 10
   option gminfactor=$factor
   op
-  let out_cm = (v(outp) + v(outn)) / 2
-  let out_dm = v(outp) - v(outn)
+  let out_cm = (v(otap) + v(otan)) / 2
+  let out_dm = v(otap) - v(otan)
   let in_cm = (v(vinp) + v(vinn)) / 2
   if abs(out_cm - 0.9) < 0.1 & abs(out_dm) < 0.1 & abs(in_cm - out_cm) < 0.1
     break
@@ -80,8 +89,8 @@ alter vfs dc=$high
 foreach factor 3 2 5 4 1.5 10
   option gminfactor=$factor
   op
-  let out_cm = (v(outp) + v(outn)) / 2
-  let out_dm = v(outp) - v(outn)
+  let out_cm = (v(otap) + v(otan)) / 2
+  let out_dm = v(otap) - v(otan)
   let in_cm = (v(vinp) + v(vinn)) / 2
   if abs(out_cm - 0.9) < 0.1 & abs(out_dm) < 0.1 & abs(in_cm - out_cm) < 0.1
     break
@@ -96,5 +105,28 @@ alter izp acmag=0
 alter izn acmag=0
 ac dec 20 10 1g
 wrdata loop_settle_v.txt v(gatep) v(gaten) v(vinp) v(vinn)
+
+* the output chopper open, as in the hold after each chopper edge, fast_settle low
+alter vfs dc=0
+alter vhold dc=$high
+foreach factor 3 2 5 4 1.5 10
+  option gminfactor=$factor
+  op
+  let out_cm = (v(otap) + v(otan)) / 2
+  let out_dm = v(otap) - v(otan)
+  let in_cm = (v(vinp) + v(vinn)) / 2
+  if abs(out_cm - 0.9) < 0.1 & abs(out_dm) < 0.1 & abs(in_cm - out_cm) < 0.1
+    break
+  end
+end
+print out_cm out_dm in_cm > op_hold.txt
+ac dec 20 10 1g
+wrdata loop_hold_v.txt v(gatep) v(gaten) v(vinp) v(vinn)
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=1
+alter izn acmag=-1
+ac dec 20 10 1g
+wrdata loop_hold_i.txt i(vzp) i(vzn)
 .endc
 .end

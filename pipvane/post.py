@@ -89,13 +89,17 @@ def loop(prefix, name, sign):
 def loop_dm():
     operating_point()
     operating_point("op_settle.txt")
+    operating_point("op_hold.txt")
     loop("loop", "pm_deg", -1)
     loop("loop_settle", "pm_settle_deg", -1)
+    loop("loop_hold", "pm_hold_deg", -1)
 
 
 def loop_cm():
     operating_point()
+    operating_point("op_hold.txt")
     loop("loop", "pm_deg", 1)
+    loop("loop_hold", "pm_hold_deg", 1)
 
 
 def input_noise(folder=None):
