@@ -53,5 +53,14 @@ noise v(outp,outn) vin dec 40 100 25k 1
 print all > contributors.txt
 setplot previous
 wrdata onoise.txt onoise_spectrum
+
+* wide sweeps for the chopped mode's estimate, which reads the density at the chopper's
+* odd harmonics up to 2 mhz, and for the normal mode's noise from 1 to 100 hz
+ac dec 20 1 3meg
+let gain = v(outp) - v(outn)
+wrdata gain_wide.txt gain
+noise v(outp,outn) vin dec 20 1 3meg
+setplot previous
+wrdata onoise_wide.txt onoise_spectrum
 .endc
 .end

@@ -164,6 +164,39 @@ def band_rms(frequency, density, low, high):
     return float(math.sqrt(np.trapezoid(power, grid)))
 
 
+def chopped_density(frequency, density, chop_hz, harmonics=63):
+    """Baseband density that a chopper pair leaves from a density read at its odd harmonics.
+
+    Each odd harmonic n of the square wave folds its band to baseband with the weight
+    8/(pi^2 n^2), and the weights of all n add up to one.
+    """
+    frequency = np.asarray(frequency, float)
+    density = np.asarray(density, float)
+    if len(frequency) != len(density) or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("spectrum too short or not increasing")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise MeasureError("density negative or not finite")
+    orders = np.arange(1, harmonics + 1, 2)
+    points = orders * chop_hz
+    if points[0] < frequency[0] or points[-1] > frequency[-1]:
+        raise MeasureError(f"spectrum {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not reach "
+                           f"harmonic {harmonics} of {chop_hz:.4g} Hz")
+    power = np.exp(np.interp(np.log(points), np.log(frequency), np.log(np.maximum(density, 1e-300) ** 2)))
+    weights = 8 / (math.pi ** 2 * orders ** 2)
+    return float(math.sqrt(np.sum(weights * power)))
+
+
+def hold_folding(hold, half_period, bandwidth):
+    """Power factor by which a track-and-hold of the output raises its baseband noise.
+
+    The pins hold for `hold` seconds of each half period, sampling the output's noise out to
+    its noise bandwidth, which folds into the band as 1 + 2 hold^2 bandwidth / half_period.
+    """
+    if not 0 < hold < half_period or bandwidth <= 0:
+        raise MeasureError(f"a hold of {hold:.3g} s in {half_period:.3g} s at {bandwidth:.3g} Hz is not a hold")
+    return 1 + 2 * hold ** 2 * bandwidth / half_period
+
+
 def phase_margin(frequency, loop):
     """Phase margin in degrees of a negative-feedback loop gain T(f).
 

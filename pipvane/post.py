@@ -9,6 +9,11 @@ from pipvane import measure
 from pipvane.measure import MeasureError, figure
 
 
+# the logic's chopper at 1 MHz: 1 MHz/32, with a hold of 3 cycles after each edge
+CHOP_HZ = 1e6 / 32
+HOLD_S = 3e-6
+
+
 def run_file(name, folder=None):
     folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -118,6 +123,29 @@ def noise():
     figure("vn_uvrms", total * 1e6)
     figure("vn_1k_nv", density * 1e9)
     contributors(gain_1k)
+    chopped_noise()
+
+
+def chopped_noise():
+    """The normal mode's noise from 1 to 100 Hz and the chopped mode's estimate over the same band.
+
+    ngspice's .noise knows no clocked circuit, so the chopped figure is an estimate: the output
+    density at the chopper's odd harmonics, raised by the hold's folding of the whole output noise
+    out to pi/2 f_high, referred by the gain at f_ch.
+    """
+    frequency, (gain,) = measure.read_complex(run_file("gain_wide.txt"), 1)
+    spectrum = measure.read_columns(run_file("onoise_wide.txt"), 2)
+    spot, density = spectrum[:, 0], spectrum[:, 1]
+    gain_100 = at_frequency(frequency, gain, 100)
+    figure("noise_1_100_uvrms", measure.band_rms(spot, density, 1, 100) / gain_100 * 1e6)
+
+    _, f_high = closed_loop(frequency, gain)
+    gain_chop = at_frequency(frequency, gain, CHOP_HZ)
+    folding = measure.hold_folding(HOLD_S, 0.5 / CHOP_HZ, math.pi / 2 * f_high)
+    floor = measure.chopped_density(spot, density, CHOP_HZ) * math.sqrt(folding) / gain_chop
+    print(f"chopped mode, estimate: hold folding {folding:.3f} in power, floor {floor * 1e9:.1f} nV/rtHz")
+    figure("chop_density_est_nv", floor * 1e9)
+    figure("chop_noise_est_uvrms", floor * math.sqrt(100 - 1) * 1e6)
 
 
 def contributors(gain_1k):

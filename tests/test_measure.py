@@ -251,3 +251,32 @@ def test_positive_feedback_at_low_frequency_fails():
     loop = -two_pole_loop(1000, 1e3, 1e6, frequency)
     with pytest.raises(MeasureError, match="not the return ratio"):
         measure.phase_margin(frequency, loop)
+
+
+def test_chopped_white_density_keeps_its_floor():
+    frequency = np.geomspace(1, 3e6, 200)
+    density = np.full_like(frequency, 40e-9)
+    orders = np.arange(1, 64, 2)
+    kept = np.sum(8 / (math.pi ** 2 * orders ** 2))
+    assert measure.chopped_density(frequency, density, 31.25e3) == pytest.approx(40e-9 * math.sqrt(kept), rel=1e-6)
+
+
+def test_chopped_flicker_moves_to_the_chopper():
+    frequency = np.geomspace(1, 3e6, 400)
+    white = 40e-9 ** 2
+    density = np.sqrt(white * (1 + 10e3 / frequency))
+    expected = math.sqrt(sum(8 / (math.pi ** 2 * n ** 2) * white * (1 + 10e3 / (n * 31.25e3))
+                             for n in range(1, 64, 2)))
+    assert measure.chopped_density(frequency, density, 31.25e3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_chopped_density_needs_its_harmonics():
+    frequency = np.geomspace(1, 1e6, 100)
+    with pytest.raises(MeasureError, match="harmonic"):
+        measure.chopped_density(frequency, np.ones_like(frequency), 31.25e3)
+
+
+def test_hold_folding():
+    assert measure.hold_folding(3e-6, 16e-6, math.pi / 2 * 357e3) == pytest.approx(1.63, abs=0.005)
+    with pytest.raises(MeasureError):
+        measure.hold_folding(20e-6, 16e-6, 1e5)

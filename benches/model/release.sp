@@ -21,15 +21,18 @@ cln outn 0 10p
 * window, so that each cin array samples the input at release, as after an overload that
 * no resettle follows
 xchop vdd 0 inp inn cinp cinn vdd 0 input_chopper
-xcore vdd 0 vinp vinn outp outn outp outn vocm vbn vbp ota_core
-xfeedback vdd 0 cinp cinn vinp vinn outp outn fast_settle vgp vgn vocm feedback_net
+xcore vdd 0 vinp vinn otap otan otap otan vocm vbn vbp ota_core
+xfeedback vdd 0 cinp cinn vinp vinn otap otan fast_settle vgp vgn vocm feedback_net
+xoutput vdd 0 otap otan outp outn vdd 0 output_chopper
 xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
 cw_cinp cinp 0 10f
 cw_cinn cinn 0 10f
 cw_vinp vinp 0 15f
 cw_vinn vinn 0 15f
-cw_outp outp 0 30f
-cw_outn outn 0 30f
+cw_otap otap 0 30f
+cw_otan otan 0 30f
+cw_outp outp 0 20f
+cw_outn outn 0 20f
 cw_vbn vbn 0 20f
 cw_vbp vbp 0 20f
 cw_vgp vgp 0 15f
