@@ -8,14 +8,17 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "settle_ctrl.sv"
+RTL = [ROOT / "rtl" / f"{name}.sv" for name in ("settle_ctrl", "chop_div", "pipvane_ctrl")]
 BENCHES = ROOT / "benches" / "logic"
 
 # bench, figure on its last line, simulation time-out in seconds
 RUNS = [
     ("settle_ctrl_tb", "failures", 900),
     ("settle_ctrl_reset_tb", "unknown_outputs", 60),
+    ("pipvane_ctrl_tb", "failures", 900),
+    ("pipvane_ctrl_reset_tb", "unknown_outputs", 60),
 ]
+FIGURES = ("failures", "unknown_outputs")
 
 COMPILE_TIMEOUT = 120
 
@@ -63,14 +66,15 @@ def show_warnings(text, source):
 
 def compile_bench(iverilog, name, work):
     bench = BENCHES / f"{name}.sv"
-    for source in (bench, RTL):
+    for source in (bench, *RTL):
         if not source.is_file():
             raise BenchError(f"{source} is missing")
     image = work / f"{name}.vvp"
     if image.exists():
         image.unlink()
-    result = run([iverilog, *IVERILOG_FLAGS, "-o", str(image), str(bench), str(RTL)],
-                 COMPILE_TIMEOUT, work, f"iverilog on {name}")
+    # every bench takes all the rtl, and -s keeps the modules it does not use out of the run
+    command = [iverilog, *IVERILOG_FLAGS, "-s", name, "-o", str(image), str(bench), *map(str, RTL)]
+    result = run(command, COMPILE_TIMEOUT, work, f"iverilog on {name}")
     if result.returncode != 0:
         raise BenchError(f"iverilog failed on {name} (exit {result.returncode}):\n"
                          f"{tail(result.stdout + result.stderr)}")
@@ -138,8 +142,8 @@ def main():
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)
 
-    for figure, value in figures:
-        print(f"{figure} = {value}")
+    for figure in FIGURES:
+        print(f"{figure} = {sum(value for key, value in figures if key == figure)}")
 
 
 if __name__ == "__main__":
