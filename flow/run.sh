@@ -7,7 +7,7 @@ fail() {
 }
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-design=$root/flow/settle_ctrl
+design=$root/flow/pipvane_ctrl
 work=${SIGNOFF_DIR:-$root/build/flow}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
@@ -25,9 +25,9 @@ for lib in "$slow_lib" "$fast_lib"; do
 done
 
 # flow through the final report
-logs=$work/logs/sky130hd/settle_ctrl/base
-reports=$work/reports/sky130hd/settle_ctrl/base
-results=$work/results/sky130hd/settle_ctrl/base
+logs=$work/logs/sky130hd/pipvane_ctrl/base
+reports=$work/reports/sky130hd/pipvane_ctrl/base
+results=$work/results/sky130hd/pipvane_ctrl/base
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$design/config.mk" \
     WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" "$logs/6_report.log" \
@@ -74,7 +74,7 @@ violations=$((drc + antenna + slew + cap + fanout + setup + hold))
 cat > "$work/timing.tcl" << 'EOF'
 read_liberty $::env(CORNER_LIB)
 read_verilog $::env(RESULTS)/6_final.v
-link_design settle_ctrl
+link_design pipvane_ctrl
 read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
 

@@ -1,13 +1,13 @@
-SETTLE_CTRL_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
-SETTLE_CTRL_ROOT := $(abspath $(SETTLE_CTRL_DIR)/../..)
+PIPVANE_CTRL_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PIPVANE_CTRL_ROOT := $(abspath $(PIPVANE_CTRL_DIR)/../..)
 SKY130_HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = settle_ctrl
-export DESIGN_NICKNAME = settle_ctrl
+export DESIGN_NAME = pipvane_ctrl
+export DESIGN_NICKNAME = pipvane_ctrl
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(SETTLE_CTRL_ROOT)/rtl/settle_ctrl.sv
-export SDC_FILE = $(SETTLE_CTRL_DIR)/constraint.sdc
+export VERILOG_FILES = $(addprefix $(PIPVANE_CTRL_ROOT)/rtl/,settle_ctrl.sv chop_div.sv pipvane_ctrl.sv)
+export SDC_FILE = $(PIPVANE_CTRL_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # repair at both corners, not only at the platform's typical one

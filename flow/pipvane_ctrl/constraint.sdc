@@ -1,4 +1,4 @@
-current_design settle_ctrl
+current_design pipvane_ctrl
 
 set period 20.0
 set input_max 4.0
@@ -10,9 +10,10 @@ create_clock -name clk -period $period [get_ports clk]
 
 # chip-level launch and capture around the block
 # rst_n is timed like the other inputs, because it is driven from clk at the
-# chip level and its release is synchronised inside
-set inputs [get_ports {rst_n resettle settle_sel[*]}]
-set outputs [get_ports {fast_settle ready}]
+# chip level and its release is synchronised inside. chop_en and chop_sel pass
+# through a synchroniser, but are timed the same way in case clk drives them
+set inputs [get_ports {rst_n resettle settle_sel[*] chop_en chop_sel}]
+set outputs [get_ports {fast_settle ready chop hold acquire}]
 set_input_delay -clock clk -max $input_max $inputs
 set_input_delay -clock clk -min $input_min $inputs
 set_output_delay -clock clk -max $output_max $outputs
