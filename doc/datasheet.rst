@@ -41,7 +41,7 @@ Ports
      - 1.8 V logic
      - high shorts the pseudo-resistors; driven by settle_ctrl through a buffer
 
-settle_ctrl (rtl/settle_ctrl.sv) is synthesisable SystemVerilog clocked by the chip's 1 MHz housekeeping clock.
+The control logic pipvane_ctrl (rtl/pipvane_ctrl.sv) is synthesisable SystemVerilog clocked by the chip's 1 MHz housekeeping clock. It contains the settle sequence settle_ctrl and the chopper divider chop_div.
 
 .. list-table::
    :header-rows: 1
@@ -62,12 +62,27 @@ settle_ctrl (rtl/settle_ctrl.sv) is synthesisable SystemVerilog clocked by the c
    * - settle_sel[1:0]
      - input
      - sampled at the start edge; the window is 64·4^settle_sel cycles
+   * - chop_en
+     - input
+     - taken through a two-flop synchroniser; high selects the chopped mode, and a change restarts the sequence as resettle does
+   * - chop_sel
+     - input
+     - taken through the same synchroniser; low gives f_ch = 1 MHz/32 and high 1 MHz/64, and a change restarts the sequence
    * - fast_settle
      - output
      - high during reset and for the window after each start edge
    * - ready
      - output
      - rises W = 2^12 cycles (4.1 ms at 1 MHz) after fast_settle falls
+   * - chop
+     - output
+     - in the chopped mode toggles every 16 (or 32) cycles from the fall of fast_settle, low otherwise
+   * - hold
+     - output
+     - high for 3 cycles from each toggle of chop, while the output chopper is open
+   * - acquire
+     - output
+     - low from each toggle of chop until 7 cycles after it, high otherwise; marks the SAR's acquisition window
 
 Operating conditions
 --------------------
@@ -260,10 +275,36 @@ The slowest decay over the seven crossings is 2.50 s at ss_hot ("Crossing and mi
 
 The planted fault tests/faults/double_replica_units.patch instantiates each replica twice, which halves the elements' current, and lengthens the decay to 2.58 s at tt, 3.69 s at ss_cold and 3.29 s at ff_hot in a run of the model bench on a patched copy, so the row decay_full_scale fails.
 
-Settle logic
-------------
+Control logic
+-------------
 
-settle_ctrl counts the window and the wait on one 12-bit down-counter. The logic bench (benches/logic.py) runs a self-checking testbench against a reference model in Icarus, covering every settle_sel, a resettle and a reset in each phase, and a reset test that counts unknown outputs. The flow script flow/run.sh takes the block through OpenROAD-flow-scripts on sky130hd and times the routed netlist at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate.
+settle_ctrl counts the window and the wait on one 12-bit down-counter. chop_div counts the chopper's half period on a 5-bit counter, and chop, hold and acquire come straight from flops because they drive analog switches. The divider runs while the synchronised chop_en is high and fast_settle is low. It stops on the edge that raises fast_settle, with chop and hold low and acquire high, and starts afresh when fast_settle falls, so every chopped run begins in the straight phase. A change of chop_en or chop_sel takes effect on the third rising edge after it, where it restarts the sequence exactly as a resettle does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chopped mode at 1 MHz
+     - chop_sel = 0
+     - chop_sel = 1
+   * - f_ch
+     - 31.25 kHz
+     - 15.625 kHz
+   * - first toggle of chop after fast_settle falls
+     - 16 us
+     - 32 us
+   * - hold after each toggle (HOLD_CYCLES)
+     - 3 us
+     - 3 us
+   * - acquire low after each toggle (HOLD_CYCLES + SETTLE_CYCLES)
+     - 7 us
+     - 7 us
+   * - acquisition window in each half period
+     - 9 us
+     - 25 us
+
+Before the first toggle, and outside the chopped mode, hold is low and acquire high.
+
+The logic bench (benches/logic.py) runs two self-checking testbenches against reference models in Icarus and two reset tests that count unknown outputs. The settle_ctrl testbench covers every settle_sel, a resettle and a reset in each phase. The pipvane_ctrl testbench compares every output after each rising and falling edge over 420,000 cycles of random stimulus from a fixed seed, checks the first chopped periods against fixed edge numbers, and fails unless chop_en, chop_sel and resettle have each restarted the sequence in the window, the wait, the ready state, a hold, the settling after a hold and an acquisition window. The flow script flow/run.sh takes pipvane_ctrl through OpenROAD-flow-scripts on sky130hd and times the routed netlist at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate.
 
 .. list-table::
    :header-rows: 1
@@ -273,15 +314,15 @@ settle_ctrl counts the window and the wait on one 12-bit down-counter. The logic
    * - routing, DRC, antenna, slew, capacitance and fanout violations
      - 0
    * - worst setup or hold slack, slow corner (ns)
-     - 0.1715
+     - 0.2776
    * - worst setup or hold slack, fast corner (ns)
-     - 0.1186
+     - 0.1451
    * - logic bench failures against the reference model
      - 0
    * - outputs unknown after reset
      - 0
 
-The worst slack at both corners is a removal check of the synchronised reset at the state registers, which is timed like a hold check against the same edge. The worst setup-type path at the slow corner, to the fast_settle output, has 13.9 ns of slack.
+The worst slack at both corners is a removal check of settle_ctrl's synchronised reset, at a state register at the slow corner and at a counter register at the fast corner, which is timed like a hold check against the same edge. The worst setup-type path at the slow corner, within the settle counter, has 12.5 ns of slack.
 
 In the whole-circuit bench func, settle_ctrl runs in Icarus through d_cosim with settle_sel = 0, its clock kept inside Icarus, and a sky130_fd_sc_hd__buf_2 from the kit drives fast_settle. The gates open at 76.5 us, 64 cycles after the start edge that follows the reset's release at 10 us. In a rerun of signoff's func deck at tt with ngspice's rusage, func took 8.7 s of CPU time against 6.9 s with the bench source that it replaced, because ngspice tightens its truncation error control whenever an XSPICE device is present.
 

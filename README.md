@@ -36,7 +36,7 @@ The settle logic, settle_ctrl, holds fast_settle high for 64·4^settle_sel cycle
 | ibias | input | 1 uA into the pin | from the chip's reference, not counted in the vdd current |
 | fast_settle | input | 1.8 V logic | high shorts the pseudo-resistors |
 
-settle_ctrl has clk (1 MHz), rst_n (asserted asynchronously, released through two flops), resettle, settle_sel[1:0], fast_settle and ready. doc/datasheet.rst gives its timing.
+The control logic, pipvane_ctrl, has the inputs clk (1 MHz), rst_n (asserted asynchronously, released through two flops), resettle, settle_sel[1:0], chop_en and chop_sel, and the outputs fast_settle, ready, chop, hold and acquire. doc/datasheet.rst gives its timing.
 
 ## Blocks
 
@@ -52,9 +52,11 @@ settle_ctrl has clk (1 MHz), rst_n (asserted asynchronously, released through tw
 | Feedback network | circuits/feedback_net.spice | 20 identical 1.25 pF cap_mim_m3_1 units, PMOS and NMOS pseudo-resistor stacks, lvt transmission gates with their series resistors, and the gates' inverter. The PMOS stacks sit in wells of their own on vocm, which supplies the wells' leakage. The NMOS stacks share the substrate, and their replica carries the same body bias |
 | Front end | circuits/pipvane_afe.spice | input_chopper, ota_core, feedback_net and bias_dist |
 | Settle logic | rtl/settle_ctrl.sv | synthesisable SystemVerilog: reset synchroniser, window and wait on one 12-bit down-counter |
+| Chopper divider | rtl/chop_div.sv | chop at 1 MHz/32 or 1 MHz/64, hold and acquire, on one 5-bit counter |
+| Control logic | rtl/pipvane_ctrl.sv | settle_ctrl and chop_div, with the synchroniser of chop_en and chop_sel and the change detector that restarts the sequence |
 | Model | pipvane/model.py | the front end's equations in the differential half circuit, fitted at each corner by pipvane/model_bench.py |
 
-The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device generators, and its layout is described in doc/layout.rst. input_chopper, feedback_net and bias_dist are not drawn yet and are simulated as schematics with estimated wire loads. The chopped mode, power-down and the drawing of the rest of the macro are not built yet, and signoff/pending lists them.
+The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device generators, and its layout is described in doc/layout.rst. input_chopper, feedback_net and bias_dist are not drawn yet and are simulated as schematics with estimated wire loads. The chopped mode has its control logic but not yet its switches and driver, and power-down and the drawing of the rest of the macro are not built yet. signoff/pending lists them.
 
 ## Results
 
@@ -112,7 +114,7 @@ The test command is:
 
     make check
 
-It installs numpy, scipy and pytest from PyPI into build/venv, runs the tests of the measurement and model code, builds the core's layout with `make layout` (into build/layout, from the scripts in layout/) and the Icarus image of settle_ctrl that func runs through d_cosim, runs `signoff run` on every configuration in signoff/, and prints the pending list. Besides the transistor benches, signoff/pipvane.toml runs the model bench at each corner, the logic testbenches in Icarus (benches/logic.py) and the OpenROAD flow of settle_ctrl (flow/run.sh), and plants four faults in copies of the project. signoff/ota_core.toml holds the drawn core alone, and signoff/pipvane.toml the whole front end with the extracted core in place of its schematic. `make sim` runs the whole front end at tt from power-up and prints its function figures. One bench at one corner runs with, for example:
+It installs numpy, scipy and pytest from PyPI into build/venv, runs the tests of the measurement and model code, builds the core's layout with `make layout` (into build/layout, from the scripts in layout/) and the Icarus images of settle_ctrl, which func runs through d_cosim, and of pipvane_ctrl, runs `signoff run` on every configuration in signoff/, and prints the pending list. Besides the transistor benches, signoff/pipvane.toml runs the model bench at each corner, the logic testbenches in Icarus (benches/logic.py) and the OpenROAD flow of pipvane_ctrl (flow/run.sh), and plants four faults in copies of the project. signoff/ota_core.toml holds the drawn core alone, and signoff/pipvane.toml the whole front end with the extracted core in place of its schematic. `make sim` runs the whole front end at tt from power-up and prints its function figures. One bench at one corner runs with, for example:
 
     PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/pipvane.toml noise --corner ss_cold
 
@@ -122,11 +124,11 @@ Two longer runs stay outside CI and their results are recorded in doc/crossings.
 |---|---|
 | circuits/ | one subcircuit a block |
 | layout/ | Magic Tcl scripts of the drawn core: one a piece, draw.tcl for the shared drawing steps, and ota_core.tcl, which places the pieces and wires them on fixed tracks |
-| benches/ | ngspice decks, one a bench, with the model's decks in benches/model/; the logic testbenches in benches/logic/ and their runner benches/logic.py; the d_cosim wrapper of settle_ctrl; and common.toml with the benches and settings that the configurations share |
+| benches/ | ngspice decks, one a bench, with the model's decks in benches/model/; the logic testbenches in benches/logic/ and their runner benches/logic.py; the d_cosim wrappers of settle_ctrl and pipvane_ctrl; and common.toml with the benches and settings that the configurations share |
 | pipvane/measure.py | slew, noise integration, phase margin, sine fit, harmonics, settling time, offset fit and the operating-point check |
 | pipvane/model.py, pipvane/model_bench.py | the behavioural model and its command bench, whose decks are in benches/model/ |
-| rtl/ | settle_ctrl |
-| flow/ | the OpenROAD-flow-scripts configuration of settle_ctrl and the script that runs and times it |
+| rtl/ | settle_ctrl, chop_div and their top pipvane_ctrl |
+| flow/ | the OpenROAD-flow-scripts configuration of pipvane_ctrl and the script that runs and times it |
 | pipvane/post.py | the post scripts of the benches |
 | tests/ | pytest tests of the measurement, model and plotting code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations and the pending list |
