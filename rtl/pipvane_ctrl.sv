@@ -1,4 +1,5 @@
 module pipvane_ctrl #(
+  // equal to settle_ctrl's default, which the model bench reads as W
   parameter int unsigned WAIT_CYCLES   = 1 << 12,
   parameter int unsigned HOLD_CYCLES   = 3,
   parameter int unsigned SETTLE_CYCLES = 4
@@ -24,8 +25,9 @@ module pipvane_ctrl #(
   logic       restart;
   logic       run;
 
-  // these flops take rst_n without a synchroniser. mode_meta samples an asynchronous
-  // input anyway, and run stays low until the window ends, so a release near an edge is harmless
+  // these flops and chop_div take rst_n without a synchroniser. mode_meta samples an
+  // asynchronous input anyway, and run stays low until the window ends, so a release near
+  // an edge is harmless
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode_meta <= 2'b00;
