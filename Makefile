@@ -33,14 +33,10 @@ layout-png: build/layout/ota_core.mag
 	  || { cat gds.err; exit 1; }
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/ota_core.gds doc/ota_core_layout.png
 
-# the Icarus images that the benches run through d_cosim; the wrapper comes first,
+# the Icarus image that the benches run through d_cosim; the wrapper comes first,
 # because the rtl takes its timescale
 COSIM_RTL := rtl/settle_ctrl.sv rtl/chop_div.sv rtl/pipvane_ctrl.sv
-cosim: build/cosim/settle_ctrl_cosim.vvp build/cosim/pipvane_ctrl_cosim.vvp
-
-build/cosim/settle_ctrl_cosim.vvp: benches/settle_ctrl_cosim.sv rtl/settle_ctrl.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+cosim: build/cosim/pipvane_ctrl_cosim.vvp
 
 build/cosim/pipvane_ctrl_cosim.vvp: benches/pipvane_ctrl_cosim.sv $(COSIM_RTL)
 	@mkdir -p $(@D)

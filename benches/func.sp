@@ -8,20 +8,20 @@ vref ref 0 pwl(0 0 10u {vdd})
 iref ref ibias 1u
 vcm vocm 0 pwl(0 0 10u 0.9)
 
-* settle_ctrl in Icarus, settle_sel = 0, reset released at the end of the ramp
+* pipvane_ctrl in Icarus in the normal mode, settle_sel = 0, reset released at the end of the ramp
 * the wrapper's clock rises at n + 0.5 us, so the start edge is at 12.5 us and fast_settle falls 64 cycles later
-* make builds the image from benches/settle_ctrl_cosim.sv
+* make builds the image from benches/pipvane_ctrl_cosim.sv
 .param release = 76.5u
 vrstn reset_level 0 pwl(0 0 10u 0 10.01u 1)
-areset [reset_level 0 0 0] [rst_n resettle settle_sel1 settle_sel0] logic_in
+areset [reset_level 0 0 0 0 0] [rst_n resettle settle_sel1 settle_sel0 chop_en chop_sel] logic_in
 .model logic_in adc_bridge(in_low=0.4 in_high=0.6)
-actrl [rst_n resettle settle_sel1 settle_sel0] [settle_logic ready] settle_ctrl
-.model settle_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/settle_ctrl_cosim.vvp"] delay=0.35n
+actrl [rst_n resettle settle_sel1 settle_sel0 chop_en chop_sel] [settle_logic ready chop_logic hold_logic acquire] pipvane_ctrl
+.model pipvane_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pipvane_ctrl_cosim.vvp"] delay=0.35n
 
 * clock-to-output and edge of the kit's dfstp_1 at tt, into a kit buffer on the supply
 * fast_settle's reset value leaves d_cosim only at the first time step (about 2 ns), later than its 0.35 ns
 * delay allows, so d_cosim can warn once of an impossible delay there
-asettle [settle_logic] [settle_drive] settle_bridge
+asettle [settle_logic chop_logic hold_logic] [settle_drive chop hold] settle_bridge
 .model settle_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 xsettle settle_drive 0 0 vdd vdd fast_settle sky130_fd_sc_hd__buf_2
 
@@ -34,7 +34,7 @@ rsn sn inn 1k
 clp outp 0 10p
 cln outn 0 10p
 
-xdut vdd 0 inp inn outp outn vocm ibias fast_settle 0 0 pipvane_afe
+xdut vdd 0 inp inn outp outn vocm ibias fast_settle chop hold pipvane_afe
 
 .control
 set num_threads=1

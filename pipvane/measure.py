@@ -328,6 +328,38 @@ def falling_edges(time, voltage, level):
             for i in falls]
 
 
+def window_ends(time, acquire, start, stop=None):
+    """Ends of the acquisition windows (falls of acquire) between start and stop."""
+    time = np.asarray(time, float)
+    acquire = np.asarray(acquire, float)
+    level = 0.5 * (np.max(acquire) + np.min(acquire))
+    if np.max(acquire) - np.min(acquire) < 0.5:
+        raise MeasureError("acquire never toggles, so the chopper did not run")
+    stop = time[-1] if stop is None else stop
+    return [edge for edge in falling_edges(time, acquire, level) if start <= edge <= stop]
+
+
+def sample_before(time, voltage, instants, lead=20e-9):
+    """The waveform `lead` seconds before each instant, as a SAR that stops acquiring there reads it."""
+    time = np.asarray(time, float)
+    instants = np.asarray(instants, float) - lead
+    if len(instants) == 0 or instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError("a sampling instant lies outside the waveform")
+    return np.interp(instants, time, np.asarray(voltage, float))
+
+
+def span_mean(time, voltage, start, stop):
+    """Mean of a waveform from start to stop, by the trapezoid rule on its own points."""
+    time = np.asarray(time, float)
+    voltage = np.asarray(voltage, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"span {start:.4g} to {stop:.4g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, voltage)], voltage[inside], [np.interp(stop, time, voltage)]])
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
 def harmonics(time, voltage, frequency, start, periods=4, orders=range(2, 8)):
     """Fundamental amplitude and the level of each harmonic in dB below it.
 

@@ -266,9 +266,70 @@ def release():
     print(f"drift just after release: {drift * 1e3:.4g} mV/s")
 
 
+# the chopped mode: the pins are read where a SAR would, at the end of each acquisition window
+CHOP_SETTLE = 2 / CHOP_HZ     # after release, before the first window read
+CHOP_COLUMNS = 7              # source, outp, outn, acquire, fast_settle, vinp, vinn
+
+
+def chopped_record(end):
+    """The chopped run's waveforms, checked to start at its operating point, and the release instant."""
+    op = operating_point()
+    time, columns = measure.read_wave(run_file("chop.txt"), CHOP_COLUMNS, end=end)
+    source, outp, outn, acquire, fast_settle, vinp, vinn = columns
+    transient_start(outp, outn, op)
+    falls = measure.falling_edges(time, fast_settle, 0.5 * np.max(fast_settle))
+    if not falls:
+        raise MeasureError("fast_settle never fell, so the chopper did not start")
+    release = falls[0]
+    print(f"release at {release * 1e6:.2f} us; ota inputs' common mode {np.mean((vinp + vinn)[-50:]) / 2:.4f} V at the end")
+    return time, source, outp - outn, acquire, release
+
+
+def both_phases(ends):
+    """An even number of window ends, so that both chopper phases weigh alike."""
+    if len(ends) < 4:
+        raise MeasureError(f"only {len(ends)} acquisition windows after settling")
+    return ends[len(ends) % 2:]
+
+
+def chop_gain():
+    time, source, vod, acquire, release = chopped_record(350e-6)
+    ends = both_phases(measure.window_ends(time, acquire, release + CHOP_SETTLE))
+    samples = measure.sample_before(time, vod, ends)
+    inputs = measure.sample_before(time, source, ends)
+    print(f"{len(ends)} windows; the two phases read {np.mean(samples[0::2]):.6f} and {np.mean(samples[1::2]):.6f} V")
+    figure("gain", float(np.mean(samples) / np.mean(inputs)))
+
+
+def chop_sine():
+    time, source, vod, acquire, release = chopped_record(10.3e-3)
+    start = release + 0.25e-3
+    ends = both_phases(measure.window_ends(time, acquire, start, start + 10e-3))
+    samples = measure.sample_before(time, vod, ends)
+    inputs = measure.sample_before(time, source, ends)
+    output, *_ = measure.fit_sine(ends, samples, 100, periods=1)
+    drive, *_ = measure.fit_sine(ends, inputs, 100, periods=1)
+    print(f"{len(ends)} windows; output {output:.5f} V and source {drive:.5f} V peak")
+    figure("gain_100", output / drive)
+
+
+def chop_offset():
+    time, source, vod, acquire, release = chopped_record(610e-6)
+    ends = measure.window_ends(time, acquire, release + CHOP_SETTLE)
+    if len(ends) < 33:
+        raise MeasureError(f"only {len(ends)} chopper edges after settling, 33 are needed for 16 periods")
+    start, stop = ends[0], ends[32]
+    offset = measure.span_mean(time, vod, start, stop)
+    inside = (time >= start) & (time <= stop)
+    # referred by the nominal gain, which the chopped gain rows hold within 2%
+    figure("offset_uv", offset / 4 * 1e6)
+    figure("ripple_mv", float(np.ptp(vod[inside])) * 1e3)
+
+
 BENCHES = {"ac": ac, "loop_dm": loop_dm, "loop_cm": loop_cm, "noise": noise,
            "slew": slew, "func": func, "swing": swing, "thd": thd, "rejection": rejection,
-           "release": release, "iq": iq}
+           "release": release, "iq": iq, "chop_gain": chop_gain, "chop_sine": chop_sine,
+           "chop_offset": chop_offset}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
