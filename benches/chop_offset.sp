@@ -37,7 +37,7 @@ set strict_errorhandling
 * every solve starts with gmin stepping, so the transient's own solve repeats the one
 * checked here. with the gates closed the ota inputs sit at the outputs' common mode
 option rshunt=1e16 noopiter
-save v(outp) v(outn) v(sp) v(sn) v(xdut.vinp) v(xdut.vinn) v(fast_settle) v(acquire)
+save v(outp) v(outn) v(sp) v(sn) v(inp) v(inn) v(xdut.vinp) v(xdut.vinn) v(fast_settle) v(acquire)
 foreach factor 3 2 5 4 1.5 10
   option gminfactor=$factor
   op
@@ -50,8 +50,8 @@ foreach factor 3 2 5 4 1.5 10
 end
 print out_cm out_dm in_cm > op.txt
 * two periods to settle after release, then 16 whole periods
-tran 50n 610u 0 200n
+tran 50n 620u 0 200n
 let source = v(sp) - v(sn)
-wrdata chop.txt source v(outp) v(outn) v(acquire) v(fast_settle) v(xdut.vinp) v(xdut.vinn)
+wrdata chop.txt source v(outp) v(outn) v(acquire) v(fast_settle) v(xdut.vinp) v(xdut.vinn) v(sp) v(inp) v(sn) v(inn)
 .endc
 .end

@@ -268,21 +268,22 @@ def release():
 
 # the chopped mode: the pins are read where a SAR would, at the end of each acquisition window
 CHOP_SETTLE = 2 / CHOP_HZ     # after release, before the first window read
-CHOP_COLUMNS = 7              # source, outp, outn, acquire, fast_settle, vinp, vinn
+SOURCE_OHM = 1e3              # each pin is driven through 1 kohm
+CHOP_COLUMNS = 11             # source, outp, outn, acquire, fast_settle, vinp, vinn, sp, inp, sn, inn
 
 
 def chopped_record(end):
     """The chopped run's waveforms, checked to start at its operating point, and the release instant."""
     op = operating_point()
     time, columns = measure.read_wave(run_file("chop.txt"), CHOP_COLUMNS, end=end)
-    source, outp, outn, acquire, fast_settle, vinp, vinn = columns
+    source, outp, outn, acquire, fast_settle, vinp, vinn, *pins = columns
     transient_start(outp, outn, op)
     falls = measure.falling_edges(time, fast_settle, 0.5 * np.max(fast_settle))
     if not falls:
         raise MeasureError("fast_settle never fell, so the chopper did not start")
     release = falls[0]
     print(f"release at {release * 1e6:.2f} us; ota inputs' common mode {np.mean((vinp + vinn)[-50:]) / 2:.4f} V at the end")
-    return time, source, outp - outn, acquire, release
+    return time, source, outp - outn, acquire, release, pins
 
 
 def both_phases(ends):
@@ -293,18 +294,25 @@ def both_phases(ends):
 
 
 def chop_gain():
-    time, source, vod, acquire, release = chopped_record(350e-6)
+    time, source, vod, acquire, release, (sp, inp, sn, inn) = chopped_record(350e-6)
     ends = both_phases(measure.window_ends(time, acquire, release + CHOP_SETTLE))
     samples = measure.sample_before(time, vod, ends)
     inputs = measure.sample_before(time, source, ends)
     print(f"{len(ends)} windows; the two phases read {np.mean(samples[0::2]):.6f} and {np.mean(samples[1::2]):.6f} V")
     figure("gain", float(np.mean(samples) / np.mean(inputs)))
 
+    # the input chopper charges each cin array to the input's reverse at every edge, so the
+    # pins draw a current set by f_ch and cin, averaged over whole periods through the 1 kohm sources
+    current = ((sp - inp) - (sn - inn)) / 2 / SOURCE_OHM
+    mean_current = measure.span_mean(time, current, ends[0], ends[-1])
+    mean_voltage = measure.span_mean(time, inp - inn, ends[0], ends[-1])
+    figure("rin_mohm", mean_voltage / mean_current / 1e6)
+
 
 def chop_sine():
-    time, source, vod, acquire, release = chopped_record(10.3e-3)
+    time, source, vod, acquire, release, _ = chopped_record(10.3e-3)
     start = release + 0.25e-3
-    ends = both_phases(measure.window_ends(time, acquire, start, start + 10e-3))
+    ends = both_phases(measure.window_ends(time, acquire, start, start + 10e-3 + 0.5 / CHOP_HZ))
     samples = measure.sample_before(time, vod, ends)
     inputs = measure.sample_before(time, source, ends)
     output, *_ = measure.fit_sine(ends, samples, 100, periods=1)
@@ -314,7 +322,7 @@ def chop_sine():
 
 
 def chop_offset():
-    time, source, vod, acquire, release = chopped_record(610e-6)
+    time, source, vod, acquire, release, _ = chopped_record(620e-6)
     ends = measure.window_ends(time, acquire, release + CHOP_SETTLE)
     if len(ends) < 33:
         raise MeasureError(f"only {len(ends)} chopper edges after settling, 33 are needed for 16 periods")
