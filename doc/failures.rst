@@ -183,3 +183,17 @@ Model sweeps stalled by the replica nodes
 In the first CI run with the planted replica fault, the model bench at tt ran past its 10 minutes, because nearly every point of the OTA's DC sweeps fell back to gmin stepping (over 700 times in the input sweep alone, against 172 in the whole OTA deck without the fault). The sweeps of model/ota.sp carry bias_dist for vbn and vbp, and with it the replica nodes vgp and vgn, which settle at a few nA through up to 400 units and which the OTA never uses. The fault was not caught, because its row had no value at tt.
 
 Fix: model/ota.sp holds vgp and vgn at 0.3 and 1.3 V. A scratch rerun of that deck's input sweep took 131 s with 156 gmin steps, and the model bench on the patched copy then finished at every corner, with decay_full_scale at 2.58 s (tt), 3.69 s (ss_cold) and 3.29 s (ff_hot).
+
+Common-mode loop margin in the hold
+-----------------------------------
+
+With the output chopper open for the hold after each chopper edge, the OTA outputs carry only the feedback network, and loop_cm with the hold pin high gave 33.1, 33.6 and 32.4 degrees at tt, ss_cold and ff_hot (crossover 1.04 to 1.19 MHz), against the 50 degrees of pm_cm_hold. The differential loop kept 60 degrees there.
+
+Fix: three of the feedback network's 1.25 pF MIM units on each OTA output, inside the output chopper. In scratch runs of loop_cm at tt, 1, 2, 3 and 5 pF a side gave 43.0, 50.4, 56.2 and 64.3 degrees, and the 3.75 pF of three units gives 58.6 to 59.7 degrees at the three corners (crossover 534 to 590 kHz). They add to the normal mode's load: at ss_cold slew fell from 0.879 to 0.689 V/us and f_high from 350 to 247 kHz, against 0.5 V/us and 40 kHz, and pm_settle at ff_hot from 53.6 to 52.0 degrees.
+
+The chopped benches and d_cosim
+-------------------------------
+
+The chopped benches first ran pipvane_ctrl in Icarus through d_cosim, as func does. An operating point before the transient leaves the Icarus simulation spent ("This VVP simulation has already run and can not be reused"), so the benches started from a supply ramp with uic instead. Then ngspice rejected time steps just after the logic's edges at the end of each hold, and each rejection asked the Icarus simulation to step back in time ("time reversal in Icarus Shim VPI", 10 times in a run at tt with a 200 ns step limit), which voids the run. With a 500 ns step limit the same happened, and with 100 ns it did not in one run, which is no guarantee over the mismatch samples.
+
+Fix: the chopped benches drive chop, hold, acquire and fast_settle from sources with the logic's timing at 1 MHz/32, and start from the checked operating point like the other transient benches. func still runs the logic through d_cosim in the normal mode, where its outputs change only at the release and no step rejection follows.
