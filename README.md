@@ -114,7 +114,7 @@ The test command is:
 
     make check
 
-It installs numpy, scipy and pytest from PyPI into build/venv, runs the tests of the measurement and model code, builds the core's layout with `make layout` (into build/layout, from the scripts in layout/) and the Icarus images of settle_ctrl, which func runs through d_cosim, and of pipvane_ctrl, runs `signoff run` on every configuration in signoff/, and prints the pending list. Besides the transistor benches, signoff/pipvane.toml runs the model bench at each corner, the logic testbenches in Icarus (benches/logic.py) and the OpenROAD flow of pipvane_ctrl (flow/run.sh), and plants four faults in copies of the project. signoff/ota_core.toml holds the drawn core alone, and signoff/pipvane.toml the whole front end with the extracted core in place of its schematic. `make sim` runs the whole front end at tt from power-up and prints its function figures. One bench at one corner runs with, for example:
+It installs numpy, scipy and pytest from PyPI into build/venv, runs the tests of the measurement and model code, builds the core's layout with `make layout` (into build/layout, from the scripts in layout/) and the Icarus image of pipvane_ctrl, which func and cosim run through d_cosim, runs `signoff run` on every configuration in signoff/, and prints the pending list. Besides the transistor benches, signoff/pipvane.toml runs the model bench at each corner, the logic testbenches in Icarus (benches/logic.py) and the OpenROAD flow of pipvane_ctrl (flow/run.sh), and plants four faults in copies of the project. The command bench cosim (benches/cosim.py) runs pipvane_ctrl alone in ngspice through d_cosim while chop_en, chop_sel and resettle move, and counts the edges of its outputs that miss the timing rules by more than 0.1 us as cosim_failures. signoff/ota_core.toml holds the drawn core alone, and signoff/pipvane.toml the whole front end with the extracted core in place of its schematic. `make sim` runs the whole front end at tt from power-up and prints its function figures. One bench at one corner runs with, for example:
 
     PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/pipvane.toml noise --corner ss_cold
 
@@ -124,7 +124,7 @@ Two longer runs stay outside CI and their results are recorded in doc/crossings.
 |---|---|
 | circuits/ | one subcircuit a block |
 | layout/ | Magic Tcl scripts of the drawn core: one a piece, draw.tcl for the shared drawing steps, and ota_core.tcl, which places the pieces and wires them on fixed tracks |
-| benches/ | ngspice decks, one a bench, with the model's decks in benches/model/; the logic testbenches in benches/logic/ and their runner benches/logic.py; the d_cosim wrappers of settle_ctrl and pipvane_ctrl; and common.toml with the benches and settings that the configurations share |
+| benches/ | ngspice decks, one a bench, with the model's decks in benches/model/; the logic testbenches and the d_cosim deck of pipvane_ctrl alone in benches/logic/, with their runners benches/logic.py and benches/cosim.py; the d_cosim wrapper of pipvane_ctrl; and common.toml with the benches and settings that the configurations share |
 | pipvane/measure.py | slew, noise integration, phase margin, sine fit, harmonics, settling time, offset fit and the operating-point check |
 | pipvane/model.py, pipvane/model_bench.py | the behavioural model and its command bench, whose decks are in benches/model/ |
 | rtl/ | settle_ctrl, chop_div and their top pipvane_ctrl |
