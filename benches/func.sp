@@ -1,4 +1,4 @@
-pipvane whole circuit from power-up, fast_settle from settle_ctrl
+pipvane whole circuit from power-up, fast_settle from pipvane_ctrl
 .include ../circuits/pipvane_afe.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
