@@ -12,6 +12,9 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 BODY_TC1 = -1.47e-3
 BODY_TC2 = 2.7e-6
+VOCM = 0.9
+CHOP_HZ = 1e6 / 32
+HOLD = 3e-6
 
 
 # curves from dc sweeps
@@ -48,6 +51,58 @@ def read_sweep(path, signals):
     return measure.read_wave(path, signals, axis="sweep")
 
 
+class Plane:
+    """An element's current against the voltage across it and its OTA input's level."""
+
+    def __init__(self, across, level, current, name):
+        across = np.asarray(across, float)
+        level = np.asarray(level, float)
+        current = np.asarray(current, float)
+        if across.ndim != 1 or level.ndim != 1 or current.shape != (len(level), len(across)):
+            raise MeasureError(f"{name}: the currents do not fill the grid of voltages and levels")
+        if len(across) < 8 or len(level) < 4:
+            raise MeasureError(f"{name}: a plane needs at least 8 voltages and 4 levels")
+        if not all(np.all(np.isfinite(values)) for values in (across, level, current)):
+            raise MeasureError(f"{name}: a value is not finite")
+        if np.any(np.diff(across) <= 0) or np.any(np.diff(level) <= 0):
+            raise MeasureError(f"{name}: the voltages or the levels do not increase")
+        self.name = name
+        self.across = across
+        self.level = level
+        self.current = current
+        self.spline = interpolate.RectBivariateSpline(level, across, current, kx=3, ky=3)
+
+    def __call__(self, across, level):
+        across, level = np.broadcast_arrays(np.asarray(across, float), np.asarray(level, float))
+        for values, grid, what in ((across, self.across, "voltage"), (level, self.level, "level")):
+            if np.any(values < grid[0] - 1e-12) or np.any(values > grid[-1] + 1e-12):
+                raise MeasureError(f"{self.name}: a {what} lies outside {grid[0]:.4g} to {grid[-1]:.4g} V")
+        return self.spline(level, across, grid=False)
+
+
+def read_plane(path, name="element plane"):
+    """The element's sweeps at each level, as wrdata appends them: level, across and current."""
+    table = measure.read_columns(path, 6)
+    sweep, level, across, current = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    if not (np.allclose(table[:, 2], sweep) and np.allclose(table[:, 4], sweep)):
+        raise MeasureError(f"{path}: a signal has its own sweep axis")
+    if not np.allclose(across, sweep, rtol=0, atol=1e-6):
+        raise MeasureError(f"{path}: the swept source is not the voltage across the element")
+
+    # a new level starts wherever the sweep turns back
+    blocks = np.split(np.arange(len(sweep)), np.nonzero(np.diff(sweep) < 0)[0] + 1)
+    points = len(blocks[0])
+    for number, block in enumerate(blocks, 1):
+        if len(block) != points:
+            raise MeasureError(f"{path}: level {number} has {len(block)} points against {points}, so the run is truncated")
+        if not np.allclose(sweep[block], sweep[blocks[0]], rtol=0, atol=1e-9):
+            raise MeasureError(f"{path}: level {number} was swept over other voltages")
+        if np.ptp(level[block]) > 1e-6:
+            raise MeasureError(f"{path}: the input level moves within level {number}")
+    levels = np.array([level[block[0]] for block in blocks])
+    return Plane(sweep[blocks[0]], levels, current.reshape(len(blocks), points), name)
+
+
 # res_xhigh_po body
 
 def sense_scale(temperature):
@@ -58,6 +113,57 @@ def sense_scale(temperature):
     """
     delta = temperature - 25.0
     return 1 + BODY_TC1 * delta + BODY_TC2 * delta ** 2
+
+
+# chopped mode, by linear superposition over the odd harmonics of the chopper
+
+def odd_harmonics(chop_hz, highest):
+    """Odd harmonic orders of chop_hz up to highest, with the weight 8/(pi n)^2 of each in a square wave's power."""
+    orders = np.arange(1, int(highest / chop_hz) + 1, 2)
+    if len(orders) < 8:
+        raise MeasureError(f"fewer than 8 odd harmonics of {chop_hz:.4g} Hz lie below {highest:.4g} Hz")
+    return orders, 8 / (math.pi * orders) ** 2
+
+
+def chopped_gain(transfer, chop_hz, highest, lead=None):
+    """Response of a linear transfer to a square wave of unit amplitude, read just before each edge.
+
+    Each phase is read and referred by its own sign, and the two are averaged. The last
+    harmonic's real part is taken out as a step of its own, because the direct feedthrough
+    makes a jump at each edge that the sum cannot resolve. The sum is read `lead` before the
+    edge (five periods of its last harmonic unless given) for the same reason.
+    """
+    orders, _ = odd_harmonics(chop_hz, highest)
+    response = np.asarray(transfer(orders * chop_hz), complex)
+    through = float(response[-1].real)
+    if lead is None:
+        lead = 5 / (orders[-1] * chop_hz)
+    half = 0.5 / chop_hz
+    omega = 2 * math.pi * chop_hz
+    readings = []
+    for end, sign in ((half, 1.0), (2 * half, -1.0)):
+        time = end - lead
+        rest = np.sum(4 / (math.pi * orders) * ((response - through) * np.exp(1j * orders * omega * time)).imag)
+        readings.append(sign * (sign * through + rest))
+    return float(np.mean(readings))
+
+
+def chopped_power(density, chop_hz, highest):
+    """Baseband power density (V^2/Hz) that the chopper brings down from the odd harmonics of chop_hz."""
+    orders, weights = odd_harmonics(chop_hz, highest)
+    values = np.asarray(density(orders * chop_hz), float)
+    if values.shape != orders.shape or np.any(values < 0) or not np.all(np.isfinite(values)):
+        raise MeasureError("the density at the chopper's harmonics is negative or not finite")
+    return float(np.sum(weights * values ** 2))
+
+
+def hold_folding(hold, half_period, bandwidth):
+    """Power factor of the noise that the hold samples: the whole output noise, over bandwidth (Hz), held hold of half_period."""
+    return 1 + 2 * hold ** 2 * bandwidth / half_period
+
+
+class NoBalance(MeasureError):
+    pass
 
 
 # the front end
@@ -108,6 +214,7 @@ class FrontEnd:
     pseudo_r: Curve             # element current into the OTA input against the voltage across it
     ota_noise: tuple            # white density (V^2/Hz), flicker coefficient, flicker exponent
     temperature: float          # C
+    element_plane: Plane = None # the same element against its voltage and its OTA input's level
 
     # capacitances of the large-signal equations
     @property
@@ -184,6 +291,19 @@ class FrontEnd:
         frequency = np.geomspace(low, high, points)
         return measure.band_rms(frequency, self.noise_density(frequency), low, high)
 
+    def chop_noise(self, chop_hz=CHOP_HZ, hold=HOLD, low=1.0, high=100.0):
+        """Estimate of the chopped mode's input-referred noise (Vrms) from low to high, with its density and the hold's folding.
+
+        The normal mode's density at the chopper's odd harmonics comes down flat, and the hold
+        adds the samples of the whole output noise out to pi/2 f_high. Harmonics above the
+        admittances' sweep are left out, which drops about 0.1% of the weight at 31.25 kHz.
+        """
+        power = chopped_power(self.noise_density, chop_hz, self.admittances.frequency[-1])
+        _, f_high = self.corners()
+        folding = hold_folding(hold, 0.5 / chop_hz, math.pi / 2 * f_high)
+        density = math.sqrt(power * folding)
+        return density * math.sqrt(high - low), density, folding
+
     def corners(self):
         """Both -3 dB corners of the closed-loop gain."""
         frequency = np.geomspace(self.admittances.frequency[0], self.admittances.frequency[-1], 2000)
@@ -199,6 +319,89 @@ class FrontEnd:
         current = min(abs(float(curve(sign * kick))) for curve in self.pin_curves for sign in (1, -1))
         effective = self.c_output + self.cf * (self.c_input - self.cf) / self.c_input
         return current / effective
+
+    # chopped mode
+    # the choppers reverse the network's input and output together, so each element sees its
+    # output's square wave of +-amplitude about output_cm while its OTA input holds a level
+
+    def chop_gain(self, chop_hz=CHOP_HZ):
+        """Gain of the chopped mode for a dc input, the pins read at the end of each phase.
+
+        The hold's charge sharing and the pins' droop are left out: the output chopper keeps
+        the pins off the OTA until its nodes have settled, and the pins are read at its end.
+        """
+        return chopped_gain(self.gain, chop_hz, self.admittances.frequency[-1])
+
+    def plane(self):
+        if self.element_plane is None:
+            raise MeasureError("the model has no element plane for the chopped mode")
+        return self.element_plane
+
+    def chop_current(self, level, amplitude, output_cm=VOCM):
+        """Element current into the OTA input (A), averaged over a chopper period."""
+        plane = self.plane()
+        level = np.asarray(level, float)
+        return 0.5 * (plane(output_cm + amplitude - level, level) + plane(output_cm - amplitude - level, level))
+
+    def chop_balance(self, input_dm, output_cm=VOCM, start=None, step=1e-3):
+        """OTA input level (V) at which the averaged element current is zero, for a dc differential input (V).
+
+        The inputs drift from start (output_cm unless given) with the current's sign, so the
+        balance is the first zero met that way.
+        """
+        plane = self.plane()
+        low, high = float(plane.level[0]), float(plane.level[-1])
+        start = output_cm if start is None else start
+        if not low <= start <= high:
+            raise MeasureError(f"the start level {start:.4g} V lies outside the plane's {low:.2f} to {high:.2f} V")
+        amplitude = input_dm / 2 * self.cin / self.cf
+        current = float(self.chop_current(start, amplitude, output_cm))
+        if current == 0:
+            return start
+        grid = np.linspace(low, high, int(round((high - low) / step)) + 1)
+        ahead = grid[grid > start] if current > 0 else grid[grid < start][::-1]
+        points = np.concatenate([[start], ahead])
+        values = self.chop_current(points, amplitude, output_cm)
+        changes = np.nonzero(np.sign(values[1:]) != np.sign(current))[0]
+        if len(changes) == 0:
+            edge = high if current > 0 else low
+            raise NoBalance(f"no balance of the elements from {start:.4g} V to {edge:.2f} V "
+                            f"at {input_dm * 1e3:.1f} mV of chopped input")
+        index = changes[0] + 1
+        return optimize.brentq(lambda level: float(self.chop_current(level, amplitude, output_cm)),
+                               min(points[index - 1], points[index]), max(points[index - 1], points[index]),
+                               xtol=1e-7)
+
+    def chop_full_scale(self, output_cm=VOCM, window=(0.85, 0.95), limit=0.2, step=1e-3, start=None):
+        """Largest dc differential input (V, up to limit) for which every smaller one balances within window."""
+        plane = self.plane()
+        widest = limit / 2 * self.cin / self.cf + max(abs(output_cm - plane.level[0]), abs(output_cm - plane.level[-1]))
+        if widest > min(-plane.across[0], plane.across[-1]):
+            raise MeasureError(f"the element plane does not reach {widest:.3g} V across, which {limit:.3g} V of input needs")
+
+        def inside(input_dm):
+            try:
+                level = self.chop_balance(input_dm, output_cm, start)
+            except NoBalance:
+                return False
+            return window[0] <= level <= window[1]
+
+        if not inside(0.0):
+            raise MeasureError(f"the elements do not balance within {window[0]:.3g} to {window[1]:.3g} V "
+                               "even without an input")
+        passed = 0.0
+        for value in np.arange(1, int(round(limit / step)) + 1) * step:
+            if not inside(value):
+                failed = value
+                while failed - passed > 1e-6:
+                    middle = (passed + failed) / 2
+                    if inside(middle):
+                        passed = middle
+                    else:
+                        failed = middle
+                return passed
+            passed = value
+        return limit
 
     # large signal
 

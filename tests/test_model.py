@@ -6,7 +6,8 @@ import pytest
 
 from pipvane import measure
 from pipvane.measure import MeasureError
-from pipvane.model import Admittances, Curve, FrontEnd, fit_noise, read_sweep, sense_scale
+from pipvane.model import (Admittances, Curve, FrontEnd, Plane, chopped_gain, chopped_power, fit_noise,
+                           hold_folding, odd_harmonics, read_plane, read_sweep, sense_scale)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -220,3 +221,152 @@ def test_curve_refuses_a_value_outside_its_sweep():
     curve = Curve(np.linspace(-1, 1, 21), np.linspace(-1, 1, 21), "short sweep")
     with pytest.raises(MeasureError):
         curve(1.2)
+
+
+# chopped mode
+
+SHARPNESS = 0.01
+LEVEL_SCALE = 0.02
+
+
+def element(across, level, ratio=1.0, spread=0.0):
+    """A synthetic element: each direction saturates at a current set by the level, e-fold in 20 mV.
+
+    The reverse direction is ratio times stronger, and spread more so per volt across it.
+    """
+    forward = 3e-12 * np.exp(-(level - 0.9) / LEVEL_SCALE)
+    reverse = ratio * 3e-12 * np.exp((level - 0.9) / LEVEL_SCALE) * np.exp(-spread * across)
+    on = (1 + np.tanh(across / SHARPNESS)) / 2
+    return forward * on - reverse * (1 - on)
+
+
+def synthetic_plane(**shape):
+    across = np.linspace(-0.7, 0.7, 701)
+    level = np.linspace(0.8, 1.0, 41)
+    return Plane(across, level, element(across[None, :], level[:, None], **shape), "synthetic plane")
+
+
+def write_plane(path, across, level, current, points=None):
+    """The plane as the feedback bench's wrdata leaves it, optionally cut after `points` rows."""
+    rows = []
+    for index, value in enumerate(level):
+        for voltage, amps in zip(across, current[index]):
+            rows.append(f"{voltage:.9e} {value:.9e} {voltage:.9e} {voltage:.9e} {voltage:.9e} {amps:.9e}")
+    path.write_text("\n".join(rows[:points]) + "\n")
+
+
+def test_plane_reads_back_what_the_bench_wrote(tmp_path):
+    across = np.linspace(-0.7, 0.7, 29)
+    level = np.linspace(0.8, 1.0, 11)
+    current = element(across[None, :], level[:, None])
+    write_plane(tmp_path / "plane.txt", across, level, current)
+    plane = read_plane(str(tmp_path / "plane.txt"))
+    assert plane.level == pytest.approx(level)
+    assert plane(0.35, 0.9) == pytest.approx(element(0.35, 0.9), rel=1e-6)
+
+
+def test_plane_refuses_a_truncated_level(tmp_path):
+    across = np.linspace(-0.7, 0.7, 29)
+    level = np.linspace(0.8, 1.0, 11)
+    write_plane(tmp_path / "plane.txt", across, level, element(across[None, :], level[:, None]), points=29 * 10 + 12)
+    with pytest.raises(MeasureError, match="truncated"):
+        read_plane(str(tmp_path / "plane.txt"))
+
+
+def test_plane_refuses_a_garbled_file():
+    with pytest.raises(MeasureError, match=":6:"):
+        read_plane(os.path.join(CASES, "garbled_plane.txt"))
+
+
+def test_plane_refuses_a_row_cut_short():
+    with pytest.raises(MeasureError, match="columns"):
+        read_plane(os.path.join(CASES, "short_plane.txt"))
+
+
+def test_plane_refuses_a_level_outside_its_sweep():
+    plane = synthetic_plane()
+    with pytest.raises(MeasureError, match="level"):
+        plane(0.3, 1.05)
+
+
+def test_chop_balance_finds_the_known_root():
+    # far from zero across, the balance is forward = ratio * reverse, at 0.9 - 10 mV ln(ratio)
+    model = front_end()
+    model.element_plane = synthetic_plane(ratio=2.0)
+    level = model.chop_balance(0.15)
+    assert level == pytest.approx(0.9 - LEVEL_SCALE / 2 * math.log(2.0), abs=1e-4)
+    assert float(model.chop_current(level, 0.3)) == pytest.approx(0.0, abs=1e-16)
+
+
+def test_chop_balance_without_a_root_fails():
+    model = front_end()
+    model.element_plane = synthetic_plane(ratio=1e6)
+    with pytest.raises(MeasureError, match="no balance"):
+        model.chop_balance(0.15)
+
+
+def test_chop_balance_needs_its_plane():
+    with pytest.raises(MeasureError, match="no element plane"):
+        front_end().chop_balance(0.15)
+
+
+def test_chop_full_scale_where_the_balance_leaves_the_window():
+    # with the reverse current growing e-fold every 1/spread volts, the balance lies at
+    # 0.9 - spread a / (2 / scale + spread) for a of each output, and a = 2 vd reaches 0.85 V at 0.12 V
+    spread = 0.05 * (2 / LEVEL_SCALE) / (0.24 - 0.05)
+    model = front_end()
+    model.element_plane = synthetic_plane(spread=spread)
+    assert model.chop_balance(0.12) == pytest.approx(0.85, abs=2e-4)
+    assert model.chop_full_scale() == pytest.approx(0.12, abs=5e-4)
+
+
+def test_chop_full_scale_stops_at_its_limit():
+    model = front_end()
+    model.element_plane = synthetic_plane()
+    assert model.chop_full_scale(limit=0.2) == 0.2
+
+
+@pytest.mark.parametrize("through", [0.0, -0.15])
+def test_chopped_gain_of_a_single_pole(through):
+    gain, pole = 4.0, 50e3
+    chop = 31.25e3
+    half = 0.5 / chop
+    tau = 1 / (2 * math.pi * pole)
+    lead = 0.5e-6
+    value = chopped_gain(lambda f: gain / (1 + 1j * f / pole) + through, chop, 10e6, lead=lead)
+    # the periodic steady state of a first-order lag, lead before the edge
+    time = half - lead
+    expected = gain * (1 - 2 * math.exp(-time / tau) / (1 + math.exp(-half / tau))) + through
+    assert value == pytest.approx(expected, rel=5e-4)
+
+
+def test_chopped_gain_of_the_front_end_is_its_settled_gain():
+    model = front_end(gm=1e-3, conductance=1e-9)
+    assert model.chop_gain() == pytest.approx(abs(model.gain(1e3)[0]), rel=2e-3)
+
+
+def test_chopper_weights_sum_to_one():
+    _, weights = odd_harmonics(1.0, 2e6)
+    assert np.sum(weights) == pytest.approx(1.0, abs=1e-6)
+    white = 40e-9
+    assert chopped_power(lambda f: np.full(f.shape, white), 31.25e3, 1e10) == pytest.approx(white ** 2, rel=1e-5)
+
+
+def test_hold_folding_of_the_design_review():
+    # 3 us of hold in each 16 us half period, with the whole output noise out to pi/2 357 kHz
+    assert hold_folding(3e-6, 16e-6, math.pi / 2 * 357e3) == pytest.approx(1.63, abs=0.005)
+
+
+def test_chop_noise_of_a_white_density_is_white_times_folding():
+    # a 20 Gohm element across each cf gives the response its high-pass corner
+    model = front_end(gm=1e-4, conductance=1e-9)
+    for name in ("self_input", "feedback", "self_output"):
+        setattr(model.admittances, name, getattr(model.admittances, name) + 1 / 20e9)
+    white = 40e-9
+    model.noise_density = lambda frequency: np.full(np.shape(frequency), white)
+    total, density, folding = model.chop_noise()
+    _, f_high = model.corners()
+    assert folding == pytest.approx(1 + 2 * 3e-6 ** 2 * math.pi / 2 * f_high / 16e-6)
+    # harmonics above the admittances' 10 MHz carry 0.13% of the weight
+    assert density == pytest.approx(white * math.sqrt(folding), rel=1e-3)
+    assert total == pytest.approx(density * math.sqrt(99.0))
