@@ -7,7 +7,7 @@ import numpy as np
 
 from pipvane import measure, post
 from pipvane.measure import MeasureError, figure
-from pipvane.model import Admittances, Curve, FrontEnd, fit_noise, read_sweep, sense_scale
+from pipvane.model import Admittances, Curve, FrontEnd, fit_noise, read_plane, read_sweep, sense_scale
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "circuits", "pipvane_afe.spice")
@@ -18,6 +18,11 @@ INPUT_PEAK = 0.15           # full-scale differential input peak, V
 RELEASE = 250e-6            # the release bench opens the gates at the sine's peak
 RESIDUE = 0.02 * FULL_SCALE # the release bench's limit on the offset that a release at zero leaves, V
 DECAY_SPAN = 5.0            # span of the full-scale decay record, s
+CHOP_INPUT = 0.15           # chopped full scale, differential input, V
+CHOP_WINDOW = (0.85, 0.95)  # the OTA inputs' balance that chop_cm allows, V
+DRIFT_RELEASE = 20e-6       # the drift bench opens the gates here
+DRIFT_FIT = 0.5e-3          # and fits the drift from here, once the elements' inner nodes have settled
+DRIFT_END = 2.0e-3
 RUN_SECONDS = 600
 
 
@@ -79,6 +84,33 @@ def transistor_release(folder):
     return measure.offset_at(time, outp - outn, 1e3, RELEASE + 50e-6, time[-1], RELEASE)
 
 
+def transistor_chop_drift(folder, out_cm):
+    """Slope (V/s) and mean level (V) of the OTA inputs' common mode under the chopped drive.
+
+    The common mode is averaged over each whole chopper period, from one rise of the phase to
+    the next, so that what is left of the edges' charge does not enter the fit.
+    """
+    time, (vinp, vinn, phase) = measure.read_wave(os.path.join(folder, "chop_drift.txt"), 3, end=DRIFT_END)
+    common = (vinp + vinn) / 2
+    settled = common[time <= DRIFT_RELEASE]
+    if len(settled) == 0 or abs(settled[-1] - out_cm) > 5e-3:
+        raise MeasureError(f"the OTA inputs are not at the output common mode of {out_cm:.4g} V when the gates open")
+    if np.ptp(phase) < 1.5:
+        raise MeasureError("the chopper phase does not swing between -1 and +1")
+
+    rises = np.array([time[index] for index in np.nonzero((phase[:-1] <= 0) & (phase[1:] > 0))[0]])
+    rises = rises[rises >= DRIFT_FIT]
+    if len(rises) < 9:
+        raise MeasureError(f"{max(len(rises) - 1, 0)} whole chopper periods after {DRIFT_FIT:.3g} s, fewer than 8")
+    centres, means = [], []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        keep = (time >= start) & (time <= stop)
+        centres.append((start + stop) / 2)
+        means.append(np.trapezoid(common[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+    slope, _ = np.polyfit(np.array(centres) - centres[0], means, 1)
+    return float(slope), float(np.mean(means))
+
+
 # figures against the transistors
 
 def gain_error_pct(gain_1k, ideal=4.0):
@@ -113,6 +145,12 @@ def drift_figures(drift_model, drift_transistor):
     figure("offset_drift_v_per_s", drift_model)
     figure("transistor_offset_drift_v_per_s", drift_transistor)
     figure("drift_err_pct", error_pct(drift_model, drift_transistor))
+
+
+def chop_drift_figures(drift_model, drift_transistor):
+    figure("chop_drift_model_v_per_s", drift_model)
+    figure("chop_drift_transistor_v_per_s", drift_transistor)
+    figure("chop_drift_err_pct", error_pct(drift_model, drift_transistor))
 
 
 # the fit
@@ -152,7 +190,8 @@ def curves(ota, feedback, scale):
     output_curve = Curve(sweep / 2, out, "ota output sweep")
     _, (across, current) = read_sweep(os.path.join(feedback, "pseudo_r_sweep.txt"), 2)
     pseudo_r = Curve(across, current, "pseudo-resistor sweep")
-    return gm_curve, pins, output_curve, pseudo_r
+    plane = read_plane(os.path.join(feedback, "pseudo_r_plane.txt"), "pseudo-resistor plane")
+    return gm_curve, pins, output_curve, pseudo_r, plane
 
 
 def wait_cycles():
@@ -186,14 +225,15 @@ def main():
     scale = sense_scale(temperature)
     print(f"sense resistor body at {temperature:g} C: {scale:.4f} of its simulated value")
     grid = admittances(ota, feedback, scale)
-    gm_curve, pins, output_curve, pseudo_r = curves(ota, feedback, scale)
+    gm_curve, pins, output_curve, pseudo_r, plane = curves(ota, feedback, scale)
     noise_frequency_ota, ota_density = measure.read_columns(os.path.join(ota, "ota_noise.txt"), 2).T
     white, flicker, exponent = fit_noise(noise_frequency_ota, ota_density)
     print(f"ota noise fit: white {math.sqrt(white) * 1e9:.2f} nV/rtHz, "
           f"flicker corner {(flicker / white) ** (1 / exponent):.0f} Hz, exponent {exponent:.3f}")
 
     model = FrontEnd(admittances=grid, load=10e-12, gm_curve=gm_curve, pin_curves=pins, output_curve=output_curve,
-                     pseudo_r=pseudo_r, ota_noise=(white, flicker, exponent), temperature=temperature)
+                     pseudo_r=pseudo_r, ota_noise=(white, flicker, exponent), temperature=temperature,
+                     element_plane=plane)
     print(f"cin {model.cin * 1e12:.3f} pF, cf {model.cf * 1e12:.3f} pF, input total {model.c_input * 1e12:.3f} pF, "
           f"output {model.c_output * 1e12:.3f} pF, beta {model.beta():.4f}, "
           f"A(1 kHz) {abs(model.open_loop(1e3)[0]):.0f}, pseudo-resistor {1 / pseudo_r.slope(0.0) / 1e9:.2f} Gohm")
@@ -234,6 +274,31 @@ def main():
     residue = model.offset_decay(RESIDUE, FULL_SCALE, wait)
     figure("wait_s", wait)
     figure("offset_ready_pct", abs(float(residue.y[0][-1])) / FULL_SCALE * 100)
+
+    # chopped mode: the inputs' balance from the element plane, with the drift from the closed
+    # loop's common mode, and the gain and noise from the linear model
+    output_cm = op["out_cm"]
+    balance = model.chop_balance(CHOP_INPUT, output_cm, start=op["in_cm"])
+    figure("chop_cm_v", balance)
+    figure("chop_full_scale_mv", model.chop_full_scale(output_cm, CHOP_WINDOW, start=op["in_cm"]) * 1e3)
+    figure("chop_gain", model.chop_gain())
+    chop_noise, density, folding = model.chop_noise()
+    print(f"chopped noise estimate: {density * 1e9:.1f} nV/rtHz from 1 to 100 Hz, "
+          f"of which the hold's folding is {folding:.3f} in power")
+    figure("chop_noise_est_uvrms", chop_noise * 1e6)
+    figure("noise_1_100_uvrms", model.integrated_noise(1.0, 100.0) * 1e6)
+
+    # the drift's start against the feedback network alone, driven as the OTA would hold it.
+    # the model divides the averaged current by the network's own capacitance on the OTA
+    # input from its ac run, because the bench has no OTA
+    drift_levels = dict(levels, input_dm=CHOP_INPUT)
+    drift_folder = simulate("model/chop_drift.sp", os.path.join(folder, "chop_drift"), cells, drift_levels)
+    drift_transistor, level = transistor_chop_drift(drift_folder, output_cm)
+    capacitance = model.admittances.capacitance("self_input")
+    current = float(model.chop_current(level, 2 * CHOP_INPUT, output_cm))
+    print(f"chopped drift at {level:.4f} V: averaged element current {current * 1e12:.3f} pA "
+          f"on {capacitance * 1e12:.3f} pF")
+    chop_drift_figures(current / capacitance, drift_transistor)
 
 
 if __name__ == "__main__":

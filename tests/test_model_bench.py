@@ -113,3 +113,60 @@ def test_noise_error_refuses_a_missing_figure(model_value, transistor_value):
 def test_percent_error_refuses_a_missing_figure(model_value, transistor_value):
     with pytest.raises(MeasureError):
         model_bench.error_pct(model_value, transistor_value)
+
+
+def chopper_phase(time):
+    """The drift bench's phase: zero until 25 us, then +1 and -1 for 16 us each."""
+    after = time - 25e-6
+    phase = np.where(np.floor(after / 16e-6) % 2 == 0, 1.0, -1.0)
+    return np.where(time < 25e-6, 0.0, phase)
+
+
+def write_chop_drift(folder, slope=-0.28, stop=2.0e-3, start_cm=0.9076, ripple=2e-4, phase_swing=True):
+    time = np.linspace(0, stop, int(round(stop / 0.1e-6)) + 1)
+    phase = chopper_phase(time) if phase_swing else np.zeros_like(time)
+    common = start_cm + slope * np.clip(time - model_bench.DRIFT_RELEASE, 0, None)
+    columns = [common + ripple * phase, common - ripple * phase + 1e-4 * phase, phase]
+    rows = [" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)]
+    (folder / "chop_drift.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_chop_drift_slope_and_level(tmp_path):
+    write_chop_drift(tmp_path)
+    slope, level = model_bench.transistor_chop_drift(str(tmp_path), 0.9076)
+    assert slope == pytest.approx(-0.28, rel=1e-3)
+    middle = (model_bench.DRIFT_FIT + model_bench.DRIFT_END) / 2 - model_bench.DRIFT_RELEASE
+    assert level == pytest.approx(0.9076 - 0.28 * middle, abs=2e-5)
+
+
+def test_truncated_chop_drift_run_fails(tmp_path):
+    write_chop_drift(tmp_path, stop=1.5e-3)
+    with pytest.raises(MeasureError, match="truncated"):
+        model_bench.transistor_chop_drift(str(tmp_path), 0.9076)
+
+
+def test_chop_drift_from_another_level_fails(tmp_path):
+    write_chop_drift(tmp_path, start_cm=0.93)
+    with pytest.raises(MeasureError, match="output common mode"):
+        model_bench.transistor_chop_drift(str(tmp_path), 0.9076)
+
+
+def test_chop_drift_without_the_chopper_fails(tmp_path):
+    write_chop_drift(tmp_path, phase_swing=False)
+    with pytest.raises(MeasureError, match="phase"):
+        model_bench.transistor_chop_drift(str(tmp_path), 0.9076)
+
+
+def test_missing_chop_drift_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        model_bench.transistor_chop_drift(str(tmp_path), 0.9076)
+
+
+def test_model_bench_chop_drift_figure_lines(capsys):
+    model_bench.chop_drift_figures(-0.015, -0.3)
+    lines = printed(capsys)
+    assert lines["chop_drift_model_v_per_s"] == pytest.approx(-0.015)
+    assert lines["chop_drift_transistor_v_per_s"] == pytest.approx(-0.3)
+    assert lines["chop_drift_err_pct"] == pytest.approx(95.0)
+    with pytest.raises(MeasureError):
+        model_bench.chop_drift_figures(-0.015, 0.0)
