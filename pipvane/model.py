@@ -291,19 +291,6 @@ class FrontEnd:
         frequency = np.geomspace(low, high, points)
         return measure.band_rms(frequency, self.noise_density(frequency), low, high)
 
-    def chop_noise(self, chop_hz=CHOP_HZ, hold=HOLD, low=1.0, high=100.0):
-        """Estimate of the chopped mode's input-referred noise (Vrms) from low to high, with its density and the hold's folding.
-
-        The normal mode's density at the chopper's odd harmonics comes down flat, and the hold
-        adds the samples of the whole output noise out to pi/2 f_high. Harmonics above the
-        admittances' sweep are left out, which drops about 0.1% of the weight at 31.25 kHz.
-        """
-        power = chopped_power(self.noise_density, chop_hz, self.admittances.frequency[-1])
-        _, f_high = self.corners()
-        folding = hold_folding(hold, 0.5 / chop_hz, math.pi / 2 * f_high)
-        density = math.sqrt(power * folding)
-        return density * math.sqrt(high - low), density, folding
-
     def corners(self):
         """Both -3 dB corners of the closed-loop gain."""
         frequency = np.geomspace(self.admittances.frequency[0], self.admittances.frequency[-1], 2000)
@@ -332,13 +319,31 @@ class FrontEnd:
         """
         return chopped_gain(self.gain, chop_hz, self.admittances.frequency[-1])
 
+    def chop_noise(self, chop_hz=CHOP_HZ, hold=HOLD, low=1.0, high=100.0):
+        """Estimate of the chopped mode's input-referred noise (Vrms) from low to high, with its density and the hold's folding.
+
+        The normal mode's density at the chopper's odd harmonics comes down flat, and the hold
+        adds the samples of the whole output noise out to pi/2 f_high. Harmonics above the
+        admittances' sweep are left out, which drops about 0.1% of the weight at 31.25 kHz.
+        """
+        power = chopped_power(self.noise_density, chop_hz, self.admittances.frequency[-1])
+        _, f_high = self.corners()
+        folding = hold_folding(hold, 0.5 / chop_hz, math.pi / 2 * f_high)
+        density = math.sqrt(power * folding)
+        return density * math.sqrt(high - low), density, folding
+
     def plane(self):
         if self.element_plane is None:
             raise MeasureError("the model has no element plane for the chopped mode")
         return self.element_plane
 
     def chop_current(self, level, amplitude, output_cm=VOCM):
-        """Element current into the OTA input (A), averaged over a chopper period."""
+        """Element current into the OTA input (A), averaged over a chopper period.
+
+        Each phase takes the element's dc current. The stacks' inner nodes cannot follow a
+        31.25 kHz square wave, and the drift bench on transistors shows a drift many times
+        larger than this average gives, so the balance is an optimistic figure.
+        """
         plane = self.plane()
         level = np.asarray(level, float)
         return 0.5 * (plane(output_cm + amplitude - level, level) + plane(output_cm - amplitude - level, level))

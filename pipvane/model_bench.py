@@ -21,7 +21,7 @@ DECAY_SPAN = 5.0            # span of the full-scale decay record, s
 CHOP_INPUT = 0.15           # chopped full scale, differential input, V
 CHOP_WINDOW = (0.85, 0.95)  # the OTA inputs' balance that chop_cm allows, V
 DRIFT_RELEASE = 20e-6       # the drift bench opens the gates here
-DRIFT_FIT = 0.5e-3          # and fits the drift from here, once the elements' inner nodes have settled
+DRIFT_FIT = 0.5e-3          # and fits the drift from here, past the first periods, whose slope still moves
 DRIFT_END = 2.0e-3
 RUN_SECONDS = 600
 
@@ -284,7 +284,7 @@ def main():
     figure("chop_gain", model.chop_gain())
     chop_noise, density, folding = model.chop_noise()
     print(f"chopped noise estimate: {density * 1e9:.1f} nV/rtHz from 1 to 100 Hz, "
-          f"of which the hold's folding is {folding:.3f} in power")
+          f"with the hold's folding of {folding:.3f} in power")
     figure("chop_noise_est_uvrms", chop_noise * 1e6)
     figure("noise_1_100_uvrms", model.integrated_noise(1.0, 100.0) * 1e6)
 
