@@ -15,9 +15,9 @@ vchop chop 0 pulse(0 {vdd} 36u 1n 1n 16u 32u)
 vhold hold 0 pulse(0 {vdd} 36u 1n 1n 3u 16u)
 vacquire acquire 0 pulse({vdd} 0 36u 1n 1n 7u 16u)
 
-* 75 mV differential, half the chopped full scale
-vsp sp 0 0.9375
-vsn sn 0 0.8625
+* 12.5 mV differential, half the chopped full scale of 25 mV
+vsp sp 0 0.90625
+vsn sn 0 0.89375
 rsp sp inp 1k
 rsn sn inn 1k
 clp outp 0 10p

@@ -15,9 +15,9 @@ vchop chop 0 pulse(0 {vdd} 36u 1n 1n 16u 32u)
 vhold hold 0 pulse(0 {vdd} 36u 1n 1n 3u 16u)
 vacquire acquire 0 pulse({vdd} 0 36u 1n 1n 7u 16u)
 
-* 100 Hz, 0.3 Vpp differential, the chopped full scale, from the release
-vsp sp 0 sin(0.9 0.075 100 20u)
-vsn sn 0 sin(0.9 -0.075 100 20u)
+* 100 Hz, 25 mV differential peak, the chopped full scale, from the release
+vsp sp 0 sin(0.9 0.0125 100 20u)
+vsn sn 0 sin(0.9 -0.0125 100 20u)
 rsp sp inp 1k
 rsn sn inn 1k
 clp outp 0 10p

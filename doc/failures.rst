@@ -197,3 +197,16 @@ The chopped benches and d_cosim
 The chopped benches first ran pipvane_ctrl in Icarus through d_cosim, as func does. An operating point before the transient leaves the Icarus simulation spent ("This VVP simulation has already run and can not be reused"), so the benches started from a supply ramp with uic instead. Then ngspice rejected time steps just after the logic's edges at the end of each hold, and each rejection asked the Icarus simulation to step back in time ("time reversal in Icarus Shim VPI", 10 times in a run at tt with a 200 ns step limit), which voids the run. With a 500 ns step limit the same happened, and with 100 ns it did not in one run, which is no guarantee over the mismatch samples.
 
 Fix: the chopped benches drive chop, hold, acquire and fast_settle from sources with the logic's timing at 1 MHz/32, and start from the checked operating point like the other transient benches. func still runs the logic through d_cosim in the normal mode, where its outputs change only at the release and no step rejection follows.
+
+Chopped full scale set by the elements' rectification
+-----------------------------------------------------
+
+The first model of the chopped mode took each element's dc current against the voltage across it and its OTA input's level, averaged over the two phases, and put the inputs' balance at 0.898 to 0.905 V at the three corners with ±150 mV of chopped input. A transistor transient of feedback_net and bias_dist under the same drive (benches/model/chop_drift.sp) drifted 6 to 20 times faster, down at 0.23 to 0.32 V/s. The stacks' inner nodes cannot follow 31.25 kHz: the output-side NMOS stack rectifies the square wave, its middle node settles near the low level (0.69 V at ±0.3 V a side), and the input-side PMOS stack then draws current out of the input in both phases. Scratch runs with the inputs held put the balance near 0.78 V at tt.
+
+Three attempts followed:
+
+- A second element a side with the stacks in the other order, whose middle node rectifies towards the high level and pushes current in. In scratch runs with four-unit stacks the pair balanced near 0.92 V at ±150 mV at tt, ss_cold and ff_hot. Stacks of l=40 have no model bin in the kit (lmax is 20 um), so each became eight units of l=20. The second element puts NMOS diffusion on the OTA input, which leaks to the substrate at 85 C: pseudo_r read -4.1 to -5.0 pA with 0 to ±10 mV across at ff_hot and ss_hot, enough to pull an input held by about 20 Gohm some 100 mV down, and the ac deck found no balanced operating point at tt, ss_cold or ff_hot. It was taken out.
+- A low-pass between each OTA output and its element, so that the element sees the output's mean and not its square wave. Keeping the triangle that is left within ±10 mV needs a time constant near 250 us, for example 100 Mohm and 2.5 pF, and 100 Mohm of res_xhigh_po is about 17,500 um of strip. This was worked by hand and not simulated.
+- A smaller chopped full scale with the element as it is. The model now takes the element's current from transient runs of feedback_net under the chopped drive with its inputs held (benches/model/chop_element.sp), and the inputs' balance from it. In the model bench at tt the balance is 0.877 V at ±25 mV, and it leaves the 0.85 to 0.95 V window at ±44.8 mV.
+
+The chopped full scale is ±25 mV, where chop_cm holds with margin, and the rows chop_gain and chop_gain_100 run at half of it and at it. The ±150 mV that the plan aimed at is not reached.

@@ -1,4 +1,5 @@
 import math
+import os
 from dataclasses import dataclass
 
 import numpy as np
@@ -51,56 +52,69 @@ def read_sweep(path, signals):
     return measure.read_wave(path, signals, axis="sweep")
 
 
-class Plane:
-    """An element's current against the voltage across it and its OTA input's level."""
+class ChopTable:
+    """Element current into an OTA input (A), averaged over whole chopper periods, against the
+    input's level and the dc differential input that the chopper squares.
 
-    def __init__(self, across, level, current, name):
-        across = np.asarray(across, float)
+    The stacks' inner nodes cannot follow 31.25 kHz, so the current comes from transient runs
+    of the feedback network under the chopped drive, not from its dc curve.
+    """
+
+    def __init__(self, level, drive, current, name):
         level = np.asarray(level, float)
+        drive = np.asarray(drive, float)
         current = np.asarray(current, float)
-        if across.ndim != 1 or level.ndim != 1 or current.shape != (len(level), len(across)):
-            raise MeasureError(f"{name}: the currents do not fill the grid of voltages and levels")
-        if len(across) < 8 or len(level) < 4:
-            raise MeasureError(f"{name}: a plane needs at least 8 voltages and 4 levels")
-        if not all(np.all(np.isfinite(values)) for values in (across, level, current)):
+        if level.ndim != 1 or drive.ndim != 1 or current.shape != (len(level), len(drive)):
+            raise MeasureError(f"{name}: the currents do not fill the grid of levels and inputs")
+        if len(level) < 4 or len(drive) < 2:
+            raise MeasureError(f"{name}: a table needs at least 4 levels and 2 inputs")
+        if not all(np.all(np.isfinite(values)) for values in (level, drive, current)):
             raise MeasureError(f"{name}: a value is not finite")
-        if np.any(np.diff(across) <= 0) or np.any(np.diff(level) <= 0):
-            raise MeasureError(f"{name}: the voltages or the levels do not increase")
+        if np.any(np.diff(level) <= 0) or np.any(np.diff(drive) <= 0):
+            raise MeasureError(f"{name}: the levels or the inputs do not increase")
         self.name = name
-        self.across = across
         self.level = level
+        self.drive = drive
         self.current = current
-        self.spline = interpolate.RectBivariateSpline(level, across, current, kx=3, ky=3)
+        self.spline = interpolate.RectBivariateSpline(level, drive, current, kx=3, ky=1)
 
-    def __call__(self, across, level):
-        across, level = np.broadcast_arrays(np.asarray(across, float), np.asarray(level, float))
-        for values, grid, what in ((across, self.across, "voltage"), (level, self.level, "level")):
+    def __call__(self, level, drive):
+        level, drive = np.broadcast_arrays(np.asarray(level, float), np.asarray(drive, float))
+        for values, grid, what in ((level, self.level, "level"), (drive, self.drive, "input")):
             if np.any(values < grid[0] - 1e-12) or np.any(values > grid[-1] + 1e-12):
-                raise MeasureError(f"{self.name}: a {what} lies outside {grid[0]:.4g} to {grid[-1]:.4g} V")
-        return self.spline(level, across, grid=False)
+                raise MeasureError(f"{self.name}: an {what} lies outside {grid[0]:.4g} to {grid[-1]:.4g} V")
+        return self.spline(level, drive, grid=False)
 
 
-def read_plane(path, name="element plane"):
-    """The element's sweeps at each level, as wrdata appends them: level, across and current."""
-    table = measure.read_columns(path, 6)
-    sweep, level, across, current = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
-    if not (np.allclose(table[:, 2], sweep) and np.allclose(table[:, 4], sweep)):
-        raise MeasureError(f"{path}: a signal has its own sweep axis")
-    if not np.allclose(across, sweep, rtol=0, atol=1e-6):
-        raise MeasureError(f"{path}: the swept source is not the voltage across the element")
-
-    # a new level starts wherever the sweep turns back
-    blocks = np.split(np.arange(len(sweep)), np.nonzero(np.diff(sweep) < 0)[0] + 1)
-    points = len(blocks[0])
-    for number, block in enumerate(blocks, 1):
-        if len(block) != points:
-            raise MeasureError(f"{path}: level {number} has {len(block)} points against {points}, so the run is truncated")
-        if not np.allclose(sweep[block], sweep[blocks[0]], rtol=0, atol=1e-9):
-            raise MeasureError(f"{path}: level {number} was swept over other voltages")
-        if np.ptp(level[block]) > 1e-6:
-            raise MeasureError(f"{path}: the input level moves within level {number}")
-    levels = np.array([level[block[0]] for block in blocks])
-    return Plane(sweep[blocks[0]], levels, current.reshape(len(blocks), points), name)
+def read_chop_table(path, name="chopped element table"):
+    """The bench's lines 'element DRIVE LEVEL CURRENT', one for each run, on a full grid."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                if fields[0] != "element" or len(fields) != 4:
+                    raise ValueError
+                rows.append([float(field) for field in fields[1:]])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not an element line: {line.strip()[:60]}")
+    if not rows:
+        raise MeasureError(f"{path}: no element lines")
+    table = np.array(rows)
+    drive = np.unique(table[:, 0])
+    level = np.unique(table[:, 1])
+    if len(table) != len(drive) * len(level):
+        raise MeasureError(f"{path}: {len(table)} runs for {len(level)} levels and {len(drive)} inputs, so the run is truncated")
+    current = np.full((len(level), len(drive)), np.nan)
+    for value, where, amount in table:
+        current[np.searchsorted(level, where), np.searchsorted(drive, value)] = amount
+    if np.any(np.isnan(current)):
+        raise MeasureError(f"{path}: a level and input pair is missing")
+    return ChopTable(level, drive, current, name)
 
 
 # res_xhigh_po body
@@ -214,7 +228,7 @@ class FrontEnd:
     pseudo_r: Curve             # element current into the OTA input against the voltage across it
     ota_noise: tuple            # white density (V^2/Hz), flicker coefficient, flicker exponent
     temperature: float          # C
-    element_plane: Plane = None # the same element against its voltage and its OTA input's level
+    chop_table: ChopTable = None # element current under the chopped drive against level and input
 
     # capacitances of the large-signal equations
     @property
@@ -332,70 +346,57 @@ class FrontEnd:
         density = math.sqrt(power * folding)
         return density * math.sqrt(high - low), density, folding
 
-    def plane(self):
-        if self.element_plane is None:
-            raise MeasureError("the model has no element plane for the chopped mode")
-        return self.element_plane
+    def table(self):
+        if self.chop_table is None:
+            raise MeasureError("the model has no chopped element table")
+        return self.chop_table
 
-    def chop_current(self, level, amplitude, output_cm=VOCM):
-        """Element current into the OTA input (A), averaged over a chopper period.
+    def chop_current(self, level, input_dm):
+        """Element current into the OTA input (A) under a chopped dc input, at that input's level."""
+        return self.table()(level, input_dm)
 
-        Each phase takes the element's dc current. The stacks' inner nodes cannot follow a
-        31.25 kHz square wave, and the drift bench on transistors shows a drift many times
-        larger than this average gives, so the balance is an optimistic figure.
+    def chop_balance(self, input_dm, start, step=1e-3):
+        """OTA input level (V) at which the chopped element current is zero, for a dc differential input (V).
+
+        The inputs drift from start with the current's sign, so the balance is the first zero met that way.
         """
-        plane = self.plane()
-        level = np.asarray(level, float)
-        return 0.5 * (plane(output_cm + amplitude - level, level) + plane(output_cm - amplitude - level, level))
-
-    def chop_balance(self, input_dm, output_cm=VOCM, start=None, step=1e-3):
-        """OTA input level (V) at which the averaged element current is zero, for a dc differential input (V).
-
-        The inputs drift from start (output_cm unless given) with the current's sign, so the
-        balance is the first zero met that way.
-        """
-        plane = self.plane()
-        low, high = float(plane.level[0]), float(plane.level[-1])
-        start = output_cm if start is None else start
+        table = self.table()
+        low, high = float(table.level[0]), float(table.level[-1])
         if not low <= start <= high:
-            raise MeasureError(f"the start level {start:.4g} V lies outside the plane's {low:.2f} to {high:.2f} V")
-        amplitude = input_dm / 2 * self.cin / self.cf
-        current = float(self.chop_current(start, amplitude, output_cm))
+            raise MeasureError(f"the start level {start:.4g} V lies outside the table's {low:.3f} to {high:.3f} V")
+        current = float(self.chop_current(start, input_dm))
         if current == 0:
             return start
         grid = np.linspace(low, high, int(round((high - low) / step)) + 1)
         ahead = grid[grid > start] if current > 0 else grid[grid < start][::-1]
         points = np.concatenate([[start], ahead])
-        values = self.chop_current(points, amplitude, output_cm)
+        values = self.chop_current(points, input_dm)
         changes = np.nonzero(np.sign(values[1:]) != np.sign(current))[0]
         if len(changes) == 0:
             edge = high if current > 0 else low
-            raise NoBalance(f"no balance of the elements from {start:.4g} V to {edge:.2f} V "
+            raise NoBalance(f"no balance of the elements from {start:.4g} V to {edge:.3f} V "
                             f"at {input_dm * 1e3:.1f} mV of chopped input")
         index = changes[0] + 1
-        return optimize.brentq(lambda level: float(self.chop_current(level, amplitude, output_cm)),
+        return optimize.brentq(lambda level: float(self.chop_current(level, input_dm)),
                                min(points[index - 1], points[index]), max(points[index - 1], points[index]),
                                xtol=1e-7)
 
-    def chop_full_scale(self, output_cm=VOCM, window=(0.85, 0.95), limit=0.2, step=1e-3, start=None):
-        """Largest dc differential input (V, up to limit) for which every smaller one balances within window."""
-        plane = self.plane()
-        widest = limit / 2 * self.cin / self.cf + max(abs(output_cm - plane.level[0]), abs(output_cm - plane.level[-1]))
-        if widest > min(-plane.across[0], plane.across[-1]):
-            raise MeasureError(f"the element plane does not reach {widest:.3g} V across, which {limit:.3g} V of input needs")
+    def chop_full_scale(self, start, window=(0.85, 0.95), step=0.5e-3):
+        """Largest dc differential input (V) within the table for which every smaller one balances within window."""
+        table = self.table()
 
         def inside(input_dm):
             try:
-                level = self.chop_balance(input_dm, output_cm, start)
+                level = self.chop_balance(input_dm, start)
             except NoBalance:
                 return False
             return window[0] <= level <= window[1]
 
-        if not inside(0.0):
+        passed = float(table.drive[0])
+        if not inside(passed):
             raise MeasureError(f"the elements do not balance within {window[0]:.3g} to {window[1]:.3g} V "
-                               "even without an input")
-        passed = 0.0
-        for value in np.arange(1, int(round(limit / step)) + 1) * step:
+                               f"even at {passed * 1e3:.1f} mV of chopped input")
+        for value in np.arange(passed + step, table.drive[-1] + 1e-12, step):
             if not inside(value):
                 failed = value
                 while failed - passed > 1e-6:
@@ -405,8 +406,8 @@ class FrontEnd:
                     else:
                         failed = middle
                 return passed
-            passed = value
-        return limit
+            passed = float(value)
+        return passed
 
     # large signal
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from pipvane import measure, post
 from pipvane.measure import MeasureError, figure
-from pipvane.model import Admittances, Curve, FrontEnd, fit_noise, read_plane, read_sweep, sense_scale
+from pipvane.model import Admittances, Curve, FrontEnd, fit_noise, read_chop_table, read_sweep, sense_scale
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "circuits", "pipvane_afe.spice")
@@ -18,7 +18,7 @@ INPUT_PEAK = 0.15           # full-scale differential input peak, V
 RELEASE = 250e-6            # the release bench opens the gates at the sine's peak
 RESIDUE = 0.02 * FULL_SCALE # the release bench's limit on the offset that a release at zero leaves, V
 DECAY_SPAN = 5.0            # span of the full-scale decay record, s
-CHOP_INPUT = 0.15           # chopped full scale, differential input, V
+CHOP_INPUT = 0.025          # chopped full scale, differential input, V
 CHOP_WINDOW = (0.85, 0.95)  # the OTA inputs' balance that chop_cm allows, V
 DRIFT_RELEASE = 20e-6       # the drift bench opens the gates here
 DRIFT_FIT = 0.5e-3          # and fits the drift from here, past the first periods, whose slope still moves
@@ -190,8 +190,7 @@ def curves(ota, feedback, scale):
     output_curve = Curve(sweep / 2, out, "ota output sweep")
     _, (across, current) = read_sweep(os.path.join(feedback, "pseudo_r_sweep.txt"), 2)
     pseudo_r = Curve(across, current, "pseudo-resistor sweep")
-    plane = read_plane(os.path.join(feedback, "pseudo_r_plane.txt"), "pseudo-resistor plane")
-    return gm_curve, pins, output_curve, pseudo_r, plane
+    return gm_curve, pins, output_curve, pseudo_r
 
 
 def wait_cycles():
@@ -225,7 +224,13 @@ def main():
     scale = sense_scale(temperature)
     print(f"sense resistor body at {temperature:g} C: {scale:.4f} of its simulated value")
     grid = admittances(ota, feedback, scale)
-    gm_curve, pins, output_curve, pseudo_r, plane = curves(ota, feedback, scale)
+    gm_curve, pins, output_curve, pseudo_r = curves(ota, feedback, scale)
+    # the chopped bench appends a line for each run, so an old table must not survive
+    stale = os.path.join(folder, "chop_element", "chop_element.txt")
+    if os.path.exists(stale):
+        os.remove(stale)
+    element = simulate("model/chop_element.sp", os.path.join(folder, "chop_element"), cells, levels)
+    table = read_chop_table(os.path.join(element, "chop_element.txt"))
     noise_frequency_ota, ota_density = measure.read_columns(os.path.join(ota, "ota_noise.txt"), 2).T
     white, flicker, exponent = fit_noise(noise_frequency_ota, ota_density)
     print(f"ota noise fit: white {math.sqrt(white) * 1e9:.2f} nV/rtHz, "
@@ -233,7 +238,7 @@ def main():
 
     model = FrontEnd(admittances=grid, load=10e-12, gm_curve=gm_curve, pin_curves=pins, output_curve=output_curve,
                      pseudo_r=pseudo_r, ota_noise=(white, flicker, exponent), temperature=temperature,
-                     element_plane=plane)
+                     chop_table=table)
     print(f"cin {model.cin * 1e12:.3f} pF, cf {model.cf * 1e12:.3f} pF, input total {model.c_input * 1e12:.3f} pF, "
           f"output {model.c_output * 1e12:.3f} pF, beta {model.beta():.4f}, "
           f"A(1 kHz) {abs(model.open_loop(1e3)[0]):.0f}, pseudo-resistor {1 / pseudo_r.slope(0.0) / 1e9:.2f} Gohm")
@@ -275,12 +280,11 @@ def main():
     figure("wait_s", wait)
     figure("offset_ready_pct", abs(float(residue.y[0][-1])) / FULL_SCALE * 100)
 
-    # chopped mode: the inputs' balance from the element plane, with the drift from the closed
-    # loop's common mode, and the gain and noise from the linear model
+    # chopped mode: the inputs' balance under the chopped drive, from the closed loop's
+    # common mode, and the gain and noise from the linear model
     output_cm = op["out_cm"]
-    balance = model.chop_balance(CHOP_INPUT, output_cm, start=op["in_cm"])
-    figure("chop_cm_v", balance)
-    figure("chop_full_scale_mv", model.chop_full_scale(output_cm, CHOP_WINDOW, start=op["in_cm"]) * 1e3)
+    figure("chop_cm_v", model.chop_balance(CHOP_INPUT, start=op["in_cm"]))
+    figure("chop_full_scale_mv", model.chop_full_scale(start=op["in_cm"], window=CHOP_WINDOW) * 1e3)
     figure("chop_gain", model.chop_gain())
     chop_noise, density, folding = model.chop_noise()
     print(f"chopped noise estimate: {density * 1e9:.1f} nV/rtHz from 1 to 100 Hz, "
@@ -295,7 +299,7 @@ def main():
     drift_folder = simulate("model/chop_drift.sp", os.path.join(folder, "chop_drift"), cells, drift_levels)
     drift_transistor, level = transistor_chop_drift(drift_folder, output_cm)
     capacitance = model.admittances.capacitance("self_input")
-    current = float(model.chop_current(level, 2 * CHOP_INPUT, output_cm))
+    current = float(model.chop_current(level, CHOP_INPUT))
     print(f"chopped drift at {level:.4f} V: averaged element current {current * 1e12:.3f} pA "
           f"on {capacitance * 1e12:.3f} pF")
     chop_drift_figures(current / capacitance, drift_transistor)

@@ -6,8 +6,8 @@ import pytest
 
 from pipvane import measure
 from pipvane.measure import MeasureError
-from pipvane.model import (Admittances, Curve, FrontEnd, Plane, chopped_gain, chopped_power, fit_noise,
-                           hold_folding, odd_harmonics, read_plane, read_sweep, sense_scale)
+from pipvane.model import (Admittances, ChopTable, Curve, FrontEnd, chopped_gain, chopped_power, fit_noise,
+                           hold_folding, odd_harmonics, read_chop_table, read_sweep, sense_scale)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -225,105 +225,97 @@ def test_curve_refuses_a_value_outside_its_sweep():
 
 # chopped mode
 
-SHARPNESS = 0.01
 LEVEL_SCALE = 0.02
 
 
-def element(across, level, ratio=1.0, spread=0.0):
-    """A synthetic element: each direction saturates at a current set by the level, e-fold in 20 mV.
+def element(level, drive, shift=1.0):
+    """A synthetic chopped element: it pushes current in below its balance and draws it out above.
 
-    The reverse direction is ratio times stronger, and spread more so per volt across it.
+    The balance lies at 0.9 - shift * drive, and the current grows e-fold every 20 mV from it.
     """
-    forward = 3e-12 * np.exp(-(level - 0.9) / LEVEL_SCALE)
-    reverse = ratio * 3e-12 * np.exp((level - 0.9) / LEVEL_SCALE) * np.exp(-spread * across)
-    on = (1 + np.tanh(across / SHARPNESS)) / 2
-    return forward * on - reverse * (1 - on)
+    balance = 0.9 - shift * drive
+    return 1e-12 * np.sinh(-(level - balance) / LEVEL_SCALE)
 
 
-def synthetic_plane(**shape):
-    across = np.linspace(-0.7, 0.7, 701)
-    level = np.linspace(0.8, 1.0, 41)
-    return Plane(across, level, element(across[None, :], level[:, None], **shape), "synthetic plane")
+def synthetic_table(**shape):
+    level = np.linspace(0.8, 0.95, 16)
+    drive = np.linspace(0.01, 0.08, 8)
+    return ChopTable(level, drive, element(level[:, None], drive[None, :], **shape), "synthetic table")
 
 
-def write_plane(path, across, level, current, points=None):
-    """The plane as the feedback bench's wrdata leaves it, optionally cut after `points` rows."""
-    rows = []
-    for index, value in enumerate(level):
-        for voltage, amps in zip(across, current[index]):
-            rows.append(f"{voltage:.9e} {value:.9e} {voltage:.9e} {voltage:.9e} {voltage:.9e} {amps:.9e}")
-    path.write_text("\n".join(rows[:points]) + "\n")
+def write_table(path, level, drive, current, runs=None):
+    """The table as the chopped bench's echo lines leave it, optionally cut after `runs` lines."""
+    rows = [f"element {value:g} {where:g} {current[index, column]:.6E}"
+            for column, value in enumerate(drive) for index, where in enumerate(level)]
+    path.write_text("\n".join(rows[:runs]) + "\n")
 
 
-def test_plane_reads_back_what_the_bench_wrote(tmp_path):
-    across = np.linspace(-0.7, 0.7, 29)
-    level = np.linspace(0.8, 1.0, 11)
-    current = element(across[None, :], level[:, None])
-    write_plane(tmp_path / "plane.txt", across, level, current)
-    plane = read_plane(str(tmp_path / "plane.txt"))
-    assert plane.level == pytest.approx(level)
-    assert plane(0.35, 0.9) == pytest.approx(element(0.35, 0.9), rel=1e-6)
+def test_table_reads_back_what_the_bench_wrote(tmp_path):
+    level = np.array([0.81, 0.84, 0.87, 0.90, 0.93])
+    drive = np.array([0.0125, 0.025, 0.0375, 0.05])
+    current = element(level[:, None], drive[None, :])
+    write_table(tmp_path / "table.txt", level, drive, current)
+    table = read_chop_table(str(tmp_path / "table.txt"))
+    assert table.level == pytest.approx(level)
+    assert table.drive == pytest.approx(drive)
+    assert table(0.87, 0.025) == pytest.approx(element(0.87, 0.025), rel=1e-6)
 
 
-def test_plane_refuses_a_truncated_level(tmp_path):
-    across = np.linspace(-0.7, 0.7, 29)
-    level = np.linspace(0.8, 1.0, 11)
-    write_plane(tmp_path / "plane.txt", across, level, element(across[None, :], level[:, None]), points=29 * 10 + 12)
+def test_table_refuses_a_truncated_run(tmp_path):
+    level = np.array([0.81, 0.84, 0.87, 0.90, 0.93])
+    drive = np.array([0.0125, 0.025, 0.0375, 0.05])
+    write_table(tmp_path / "table.txt", level, drive, element(level[:, None], drive[None, :]), runs=17)
     with pytest.raises(MeasureError, match="truncated"):
-        read_plane(str(tmp_path / "plane.txt"))
+        read_chop_table(str(tmp_path / "table.txt"))
 
 
-def test_plane_refuses_a_garbled_file():
-    with pytest.raises(MeasureError, match=":6:"):
-        read_plane(os.path.join(CASES, "garbled_plane.txt"))
+def test_table_refuses_a_garbled_file():
+    with pytest.raises(MeasureError, match=":3:"):
+        read_chop_table(os.path.join(CASES, "garbled_chop_table.txt"))
 
 
-def test_plane_refuses_a_row_cut_short():
-    with pytest.raises(MeasureError, match="columns"):
-        read_plane(os.path.join(CASES, "short_plane.txt"))
+def test_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_chop_table(str(tmp_path / "none.txt"))
 
 
-def test_plane_refuses_a_level_outside_its_sweep():
-    plane = synthetic_plane()
+def test_table_refuses_a_level_outside_its_grid():
+    table = synthetic_table()
     with pytest.raises(MeasureError, match="level"):
-        plane(0.3, 1.05)
+        table(1.0, 0.03)
 
 
 def test_chop_balance_finds_the_known_root():
-    # far from zero across, the balance is forward = ratio * reverse, at 0.9 - 10 mV ln(ratio)
     model = front_end()
-    model.element_plane = synthetic_plane(ratio=2.0)
-    level = model.chop_balance(0.15)
-    assert level == pytest.approx(0.9 - LEVEL_SCALE / 2 * math.log(2.0), abs=1e-4)
-    assert float(model.chop_current(level, 0.3)) == pytest.approx(0.0, abs=1e-16)
+    model.chop_table = synthetic_table()
+    level = model.chop_balance(0.03, start=0.905)
+    assert level == pytest.approx(0.87, abs=2e-4)
+    assert float(model.chop_current(level, 0.03)) == pytest.approx(0.0, abs=1e-15)
 
 
 def test_chop_balance_without_a_root_fails():
     model = front_end()
-    model.element_plane = synthetic_plane(ratio=1e6)
+    model.chop_table = synthetic_table(shift=3.0)
     with pytest.raises(MeasureError, match="no balance"):
-        model.chop_balance(0.15)
+        model.chop_balance(0.08, start=0.905)
 
 
-def test_chop_balance_needs_its_plane():
-    with pytest.raises(MeasureError, match="no element plane"):
-        front_end().chop_balance(0.15)
+def test_chop_balance_needs_its_table():
+    with pytest.raises(MeasureError, match="no chopped element table"):
+        front_end().chop_balance(0.03, start=0.9)
 
 
 def test_chop_full_scale_where_the_balance_leaves_the_window():
-    # with the reverse current growing e-fold every 1/spread volts, the balance lies at
-    # 0.9 - spread a / (2 / scale + spread) for a of each output, and a = 2 vd reaches 0.85 V at 0.12 V
-    spread = 0.05 * (2 / LEVEL_SCALE) / (0.24 - 0.05)
+    # the balance reaches 0.85 V at 0.05 V of input
     model = front_end()
-    model.element_plane = synthetic_plane(spread=spread)
-    assert model.chop_balance(0.12) == pytest.approx(0.85, abs=2e-4)
-    assert model.chop_full_scale() == pytest.approx(0.12, abs=5e-4)
+    model.chop_table = synthetic_table()
+    assert model.chop_full_scale(start=0.905) == pytest.approx(0.05, abs=5e-4)
 
 
-def test_chop_full_scale_stops_at_its_limit():
+def test_chop_full_scale_stops_at_the_table():
     model = front_end()
-    model.element_plane = synthetic_plane()
-    assert model.chop_full_scale(limit=0.2) == 0.2
+    model.chop_table = synthetic_table(shift=0.5)
+    assert model.chop_full_scale(start=0.905) == pytest.approx(0.08)
 
 
 @pytest.mark.parametrize("through", [0.0, -0.15])

@@ -38,23 +38,5 @@ alter @vinp[acmag] = 0
 alter @voutn[acmag] = 1
 ac dec 20 0.1 10meg
 wrdata feedback_ac_output.txt i(vvinp) i(voutn)
-
-* the element against the voltage across it at each ota input level from 0.80 to 1.00 v.
-* vhold follows vinp, so the swept source is the voltage across the element. the levels are
-* listed before the loop, because each dc run makes a plot of its own. above 0.95 v the
-* current grows steeply with the level, so the steps halve there. about one point in eight
-* falls back to gmin stepping, so the plane takes about 2 minutes at tt
-compose coarse start=0.8 stop=0.94 lin=15
-compose fine start=0.95 stop=1.0 lin=11
-foreach level $&coarse $&fine
-  alter vvinp dc = $level
-  alter vhold dc = $level
-  dc voutn -0.7 0.7 0.01
-  let input_level = v(vinp)
-  let across = v(outn) - v(vinp)
-  wrdata pseudo_r_plane.txt input_level across i(vvinp)
-  set appendwrite
-end
-unset appendwrite
 .endc
 .end
