@@ -193,6 +193,20 @@ def curves(ota, feedback, scale):
     return gm_curve, pins, output_curve, pseudo_r
 
 
+def output_load(folder):
+    """Capacitance (F) that each OTA output drives through the output chopper at 10 kHz: the
+    hold capacitors, the switches and the 10 pF load. The switches' kohm in series with the
+    load puts a zero above 10 MHz, which the model leaves out."""
+    frequency, (current,) = measure.read_complex(os.path.join(folder, "output_ac.txt"), 1)
+    if not frequency[0] <= 10e3 <= frequency[-1]:
+        raise MeasureError("the output chopper's ac run does not reach 10 kHz")
+    susceptance = np.interp(math.log(10e3), np.log(frequency), np.abs(current.imag))
+    load = susceptance / (2 * math.pi * 10e3)
+    if not 5e-12 < load < 50e-12:
+        raise MeasureError(f"the output chopper's load of {load * 1e12:.3g} pF is not a 10 pF load")
+    return float(load)
+
+
 def wait_cycles():
     """W of the RTL, read from its parameter."""
     if not os.path.isfile(RTL):
@@ -236,7 +250,9 @@ def main():
     print(f"ota noise fit: white {math.sqrt(white) * 1e9:.2f} nV/rtHz, "
           f"flicker corner {(flicker / white) ** (1 / exponent):.0f} Hz, exponent {exponent:.3f}")
 
-    model = FrontEnd(admittances=grid, load=10e-12, gm_curve=gm_curve, pin_curves=pins, output_curve=output_curve,
+    load = output_load(simulate("model/output.sp", os.path.join(folder, "output"), cells, levels))
+    print(f"each ota output drives {load * 1e12:.3f} pF through the output chopper")
+    model = FrontEnd(admittances=grid, load=load, gm_curve=gm_curve, pin_curves=pins, output_curve=output_curve,
                      pseudo_r=pseudo_r, ota_noise=(white, flicker, exponent), temperature=temperature,
                      chop_table=table)
     print(f"cin {model.cin * 1e12:.3f} pF, cf {model.cf * 1e12:.3f} pF, input total {model.c_input * 1e12:.3f} pF, "

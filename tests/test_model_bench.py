@@ -170,3 +170,21 @@ def test_model_bench_chop_drift_figure_lines(capsys):
     assert lines["chop_drift_err_pct"] == pytest.approx(95.0)
     with pytest.raises(MeasureError):
         model_bench.chop_drift_figures(-0.015, 0.0)
+
+
+def write_output_ac(folder, capacitance):
+    frequency = np.geomspace(1e3, 1e5, 21)
+    current = -2j * np.pi * frequency * capacitance
+    rows = [f"{f:.6e} {c.real:.6e} {c.imag:.6e}" for f, c in zip(frequency, current)]
+    (folder / "output_ac.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_output_load_reads_the_capacitance(tmp_path):
+    write_output_ac(tmp_path, 13.9e-12)
+    assert model_bench.output_load(str(tmp_path)) == pytest.approx(13.9e-12, rel=1e-3)
+
+
+def test_output_load_refuses_a_load_far_from_10_pf(tmp_path):
+    write_output_ac(tmp_path, 1e-9)
+    with pytest.raises(MeasureError, match="not a 10 pF load"):
+        model_bench.output_load(str(tmp_path))
