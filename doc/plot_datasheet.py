@@ -23,6 +23,7 @@ THD_PERIODS = 64
 THD_ORDERS = range(2, 8)
 SPECTRUM_TOP = 10e3
 NOISE_BAND = (100.0, 20e3)
+CHOP_HZ = post.CHOP_HZ
 
 
 # reading
@@ -91,6 +92,34 @@ def input_noise(run, corner):
         raise MeasureError(f"{path}: a density is not positive")
     spans(path, frequency, *NOISE_BAND, "Hz")
     return frequency, density / gain_1k
+
+
+def printed_figure(path, name):
+    """The one value that a post script printed as 'name = number' among its other lines."""
+    with open(path) as handle:
+        found = [line.split("=", 1)[1].strip() for line in handle if line.split("=", 1)[0].strip() == name]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} lines give {name}, expected one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} is not a number: {found[0][:40]}")
+
+
+def noise_modes(run, corner="tt"):
+    """The normal mode's input-referred density at tt from the wide sweep, referred by the 100 Hz
+    gain as the 1 to 100 Hz figure is, and the chopped mode's estimated floor from the same run."""
+    path = corner_file(run, "noise", corner, "gain_wide.txt")
+    frequency, (gain,) = guarded(measure.read_complex, path, 1)
+    gain_100 = post.at_frequency(frequency, gain, 100)
+    path = corner_file(run, "noise", corner, "onoise_wide.txt")
+    spectrum = guarded(measure.read_columns, path, 2)
+    spans(path, spectrum[:, 0], 1, 1e6, "Hz")
+    path = corner_file(run, "noise", corner, "post.log")
+    floor = guarded(printed_figure, path, "chop_density_est_nv")
+    if not floor > 0:
+        raise MeasureError(f"{path}: the chopped floor is not positive")
+    return spectrum[:, 0], spectrum[:, 1] / gain_100, floor * 1e-9
 
 
 def step(run, corner):
@@ -169,6 +198,7 @@ def load(run):
     return {
         "closed_loop": {corner: closed_loop(run, corner) for corner in CORNERS},
         "noise": {corner: input_noise(run, corner) for corner in CORNERS},
+        "modes": noise_modes(run),
         "step": {corner: step(run, corner) for corner in ("tt", "ss_cold")},
         "ota": {corner: ota_sweeps(run, corner) for corner in present},
         "thd": {corner: thd_spectrum(run, corner) for corner in ("tt", "ff_hot")},
@@ -220,6 +250,23 @@ def draw_noise(data):
     axes.set_title("Input-referred noise density, output noise over the 1 kHz gain")
     axes.yaxis.set_major_formatter("{x:g}")
     axes.yaxis.set_minor_formatter(lambda value, _: f"{value:g}" if f"{value:g}"[0] in "25" else "")
+    grid(axes)
+    axes.legend()
+    return fig
+
+
+def draw_modes(data):
+    frequency, density, floor = data
+    fig, axes = figure()
+    axes.axvspan(1, 100, color="0.9", label="1 to 100 Hz")
+    axes.loglog(frequency, density * 1e9, color="black", linewidth=1, label="normal mode")
+    axes.loglog([1, CHOP_HZ / 2], [floor * 1e9] * 2, color="tab:blue", linewidth=1, linestyle="--",
+                label="chopped mode, estimate")
+    axes.set_xlim(1, 100e3)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    axes.set_title("Noise density at tt in both modes, output noise over the 100 Hz gain")
+    axes.yaxis.set_major_formatter("{x:g}")
     grid(axes)
     axes.legend()
     return fig
@@ -300,6 +347,7 @@ def main(run, out):
     drawings = {
         "closed_loop.png": draw_closed_loop(data["closed_loop"]),
         "noise_density.png": draw_noise(data["noise"]),
+        "noise_modes.png": draw_modes(data["modes"]),
         "slew_step.png": draw_step(data["step"]),
         "output_stage.png": draw_output_stage(data["ota"]),
         "thd_spectrum.png": draw_thd(data["thd"]),

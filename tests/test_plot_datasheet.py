@@ -36,6 +36,10 @@ def write_run(folder, thd_corners=("tt", "ff_hot")):
         write_table(folder / "spec/noise" / corner / "gain.txt", [frequency, np.full(47, 4.0), np.zeros(47)])
         frequency = np.geomspace(100, 25e3, 96)
         write_table(folder / "spec/noise" / corner / "onoise.txt", [frequency, 4 * 20e-9 * np.sqrt(1 + 1e3 / frequency)])
+        frequency = np.geomspace(1, 3e6, 131)
+        write_table(folder / "spec/noise" / corner / "gain_wide.txt", [frequency, np.full(131, 4.0), np.zeros(131)])
+        write_table(folder / "spec/noise" / corner / "onoise_wide.txt", [frequency, 4 * 20e-9 * np.sqrt(1 + 1e3 / frequency)])
+        (folder / "spec/noise" / corner / "post.log").write_text("vn_uvrms = 10.3\nchopped mode, estimate: floor 54.0 nV/rtHz\nchop_density_est_nv = 54.0\n")
 
         time = np.linspace(0, 60e-6, 6001)
         outp = 0.9 + 0.3 * ((time > 5e-6) & (time < 30e-6))
