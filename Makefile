@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test layout layout-png cosim check pending crossings mismatch datasheet clean
+.PHONY: all sim test layout layout-png cosim check pending crossings crossing-tables mismatch datasheet clean
 
 all: check
 
@@ -80,6 +80,10 @@ crossings: $(VENV)/.stamp layout cosim
 	  grep -h "^$$bench $$corner:\|^row .*missed" build/crossings/$$bench.$$corner.log || failed=1; \
 	  grep -q "^row .*missed\|^row .*not measured" build/crossings/$$bench.$$corner.log && failed=1; \
 	done; done; exit $$failed
+
+# the tables of doc/crossings.rst, from the logs that make crossings leaves
+crossing-tables: $(VENV)/.stamp
+	$(VENV)/bin/python doc/crossing_tables.py build/crossings doc
 
 # small-signal benches over 16 fixed mismatch seeds at three corners, outside CI; results in doc/crossings.rst
 MISMATCH_BENCHES := ac loop_dm loop_cm noise rejection

@@ -17,7 +17,7 @@ TABLES = {
     ],
     "operating": [
         ("ac", "out_cm_v", "output cm (V)", "{:.4f}"),
-        ("ac", "in_cm_v", "OTA input cm (V)", "{:.4f}"),
+        ("ac", "vin_cm_v", "OTA input cm (V)", "{:.4f}"),
         ("func", "gain", "function gain (V/V)", "{:.4f}"),
         ("func", "t_settle_us", "startup (us)", "{:.1f}"),
         ("func", "vin_cm_release_v", "input cm at release (V)", "{:.4f}"),
@@ -34,12 +34,17 @@ TABLES = {
     ],
     "blocks": [
         ("pseudo_r", "r_pr_gohm", "R_pr (Gohm)", "{:.1f}"),
+        ("pseudo_r", "i_plus_pa", "element at +0.3 V (pA)", "{:.2f}"),
+        ("pseudo_r", "i_minus_pa", "element at -0.3 V (pA)", "{:.2f}"),
         ("gate", "r_gate_kohm", "R_TG (kohm)", "{:.0f}"),
+        ("bias", "unit_n_ua", "vbn unit (uA)", "{:.3f}"),
+        ("bias", "unit_p_ua", "vbp unit (uA)", "{:.3f}"),
     ],
     "rails": [
-        ("rail_high", "gain", "gain from vdd (V/V)", "{:.4f}"),
-        ("rail_high", "t_settle_us", "startup from vdd (us)", "{:.1f}"),
-        ("resettle", "gain", "gain after resettle (V/V)", "{:.4f}"),
+        ("rail_high", "rail_cm_v", "output cm after the rail (V)", "{:.4f}"),
+        ("resettle", "resettle_vin_cm_v", "input cm at release (V)", "{:.4f}"),
+        ("resettle", "resettle_cm_v", "output cm after resettle (V)", "{:.4f}"),
+        ("resettle", "resettle_offset_mv", "offset after resettle (mV)", "{:.3f}"),
     ],
     "model": [
         ("model", "thd_db", "model THD (dB)", "{:.1f}"),

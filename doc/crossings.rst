@@ -28,8 +28,7 @@ Whole circuit
 
 ac and thd start from an operating point and from a power-up respectively, and func is the whole-circuit bench of the main configuration, from every node at 0 V. The crossing configuration holds the gain at 1 kHz within 1% of 4 (3.96 to 4.04 V/V), tighter than the specification's 2%.
 
-.. list-table::
-   :header-rows: 1
+.. include:: crossings_gain.rst
 
 The lowest THD margin is at ff, 1.62 V, 85 C, where the PMOS devices on each output keep 0.42 V at the 1.2 V peak.
 
@@ -38,24 +37,21 @@ Operating point and release at zero
 
 ac prints the outputs' and the OTA inputs' common mode at its operating point. The pseudo-resistor wells sit on vocm, so the OTA inputs stay within 11 mV of the outputs at 85 C. swing holds 1.2 Vpp at the outputs at 200 Hz, where the elements see their largest excursion. release opens the gates at a full-scale input peak with both input chopper pairs conducting through the window, and fits the differential offset just after release (one sample a corner here; the main configuration holds 16 mismatch samples at tt, ss_cold and ff_hot).
 
-.. list-table::
-   :header-rows: 1
+.. include:: crossings_operating.rst
 
 Stability and large signals
 ---------------------------
 
 loop_dm opens the differential loop at the OTA inputs, with fast_settle low (pm_dm) and high (pm_settle). loop_cm opens the common-mode loop at the OTA outputs. slew steps the output by 1.2 V differential through a 100 ns input edge, and the tail settling time is how long the WTA tail nodes take to return within 2 mV of their final level after each edge.
 
-.. list-table::
-   :header-rows: 1
+.. include:: crossings_stability.rst
 
 Blocks
 ------
 
 bias loads the vbn and vbp lines of bias_dist with the core's unit devices after a power-up. pseudo_r sweeps the far end of one pseudo-resistor with its OTA end held at 0.9 V and its gates biased by bias_dist. gate measures one fast-settle path, its transmission gate and 300 kohm in series, with 1 mV across it, from 0 to 1.0 V, with the pins joined through the input chopper as in the window.
 
-.. list-table::
-   :header-rows: 1
+.. include:: crossings_blocks.rst
 
 R_pr stays inside its 6.4 to 100 Gohm window. R_TG at its worst, 421 kohm at ss_cold, gives R_TG (Cin + Cf + Cp) of about 6 us with Cp = 2 pF, against 13 us.
 
@@ -64,18 +60,23 @@ Rails, release and resettle
 
 rail_high pushes both outputs above vdd with 300 uA for 20 us, with fast_settle high, and reads the output common mode 230 to 280 us after release. resettle powers up, releases, drives a 1.2 V differential overload (four times full scale) from 120 to 280 us, and asserts fast_settle again from 300 to 364 us from a bench source with 10 ns edges. It reads the OTA inputs' common mode when the gates open, and the outputs' common mode and differential offset 86 to 136 us later. func releases at 76.5 us from settle_ctrl.
 
-.. list-table::
-   :header-rows: 1
+.. include:: crossings_rails.rst
 
 Model
 -----
 
 The model bench runs at every crossing in ``make crossings``. The THD columns compare the model's record of 64 periods with the transistor bench thd of the same run. The offset and drift columns compare the model with the transistor bench model/release.sp, which holds the input chopper's crossed pair off through the window so that a full-scale offset is sampled. The decay is the model's time for that offset to fall to 2% of the 0.6 V full scale with the 1 kHz, 0.3 Vpp input present, and the residue at ready is what the model leaves of a 12 mV offset, the largest that release at zero may leave, after settle_ctrl's wait of 2^12 cycles.
 
-.. list-table::
-   :header-rows: 1
+.. include:: crossings_model.rst
 
 The slowest decay of a full-scale sampled offset is 2.50 s at ss_hot, against the 3 s of the row decay_full_scale. The model's noise lies within 0.35 dB of the transistors' at every crossing. The model's THD is the higher of the two at every crossing, by 0.7 dB at ff_hot_low and 1.0 dB at ss_hot, the two worst crossings, and by up to 14.8 dB at ff_hot, where the transistors reach -95 dB.
+
+Chopped mode
+------------
+
+chop_gain, chop_sine and chop_offset run the chopped mode with the logic's timing at 1 MHz/32 from bench sources, from the operating point with the gates closed. chop_gain drives 12.5 mV DC, half the chopped full scale, and reads the pins at the last instant of each acquisition window. chop_sine drives a 100 Hz sine at the chopped full scale of 25 mV and fits one period of those readings. chop_offset holds both inputs at 0.9 V and averages the pins over 16 whole chopper periods (one sample a corner here; the main configuration holds 16 mismatch samples at tt, ss_cold and ff_hot). The noise estimate and the model's balance of the OTA inputs come from the noise and model benches of the same run.
+
+.. include:: crossings_chopped.rst
 
 Mismatch
 --------
