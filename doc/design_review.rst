@@ -174,7 +174,7 @@ A second review of the plan found these cases for the drawn core, the settle log
 Plan for the modes
 ------------------
 
-A third review read the plan for the chopped mode, release at zero, power-down and the drawing of the whole macro. The first group (DR15 to DR18) was worked by hand and checked in short scratch runs with ideal switches around the schematic core. The plan was then revised and read once more (DR19 to DR23). Where the last column names a row of the chopped mode or of power-down, that row comes with the mode and stands in signoff/pending until then.
+A third review read the plan for the chopped mode, release at zero, power-down and the drawing of the whole macro. The first group (DR15 to DR18) was worked by hand and checked in short scratch runs with ideal switches around the schematic core. The plan was then revised and read once more (DR19 to DR23). The chopped mode is built, and its rows stand in signoff/pipvane.toml. Where the last column names a row of power-down, that row comes with that mode and stands in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -189,12 +189,12 @@ A third review read the plan for the chopped mode, release at zero, power-down a
      - Chopped mode with a full-scale DC input of 0.15 V differential. At release each Cin holds the chopped input, so the OTA side carries 0.6 V of differential state. Each pseudo-resistor sees a square wave of ±0.3 V and saturates both ways, and the state falls only from 0.54 to 0.28 V between 0.1 and 5 s.
      - serious
      - Release at zero. The input chopper's straight and crossed pairs both conduct while fast_settle is high, so both Cin arrays sit at the mid-point of the pins and no differential charge is sampled. The normal mode uses the same switches.
-     - release (row release_offset, 16 mismatch samples at every corner, transistors); chop_cm comes with the chopped mode
+     - release (row release_offset, 16 mismatch samples at every corner, transistors); chop_gain, chop_gain_100 and chop_offset, which start from a release at zero in the chopped mode; chop_cm (model)
    * - DR16
      - Chopped mode, 50 mV DC input, 31.25 kHz. Cf sits on the OTA side of the output chopper, so at each edge about 3.4 pF of OTA node shares charge with the load, and the gain averaged over whole periods is 3.895 against 3.92.
      - serious
      - The output chopper stays open for about 3 us after each edge, so the pins hold on their loads while the OTA settles. 1 MHz/16 is not offered.
-     - chop_gain, chop_gain_100 and pm_hold, which come with the chopped mode
+     - chop_gain and chop_gain_100 (transistors, the pins read at the end of each acquisition window after the 3 us hold), pm_hold
    * - DR17
      - Power-down with chop_en left high. The chopper driver keeps switching 0.2 to 0.4 pF, 11 to 22 nA at 31.25 kHz against 20 nA. The vbn pull-down sits behind the 400 kohm filter, so the 1 uA reference keeps flowing to vss. At ff and 100 C the kit's cells leak about 12 to 14 nA each.
      - moderate
@@ -208,13 +208,13 @@ A third review read the plan for the chopped mode, release at zero, power-down a
    * - DR19
      - A chopped full scale of ±25 mV, set from a model that takes each element's current as a function of the voltage across it alone. Each saturated direction is limited by one stack whose gate drive is the OTA input's level against vgp or vgn, so the ratio of the two directions moves e-fold in about 20 mV of that level, and the balance lies near 0.89 V even at the normal full scale.
      - serious
-     - The model takes each element's current against both the voltage across it and the OTA input's level, chop_cm is solved with it, and the chopped full scale is the largest input that meets chop_cm, aimed at the normal ±150 mV.
-     - chop_cm at every corner and crossing, which comes with the chopped mode
+     - The model takes each element's current against both the voltage across it and the OTA input's level, chop_cm is solved with it, and the chopped full scale is the largest input that meets chop_cm, aimed at the normal ±150 mV. A transistor transient of the feedback network then showed that the stacks' inner nodes cannot follow f_ch, so the elements rectify the square wave and the balance falls far below the dc model's (design failures, "Chopped full scale set by the elements' rectification"). The model now takes the elements' current from transient runs under the chopped drive, and the chopped full scale is ±25 mV.
+     - chop_cm and chop_full_scale at every corner and crossing (model), chop_drift (model against a transistor transient of the network)
    * - DR20
      - The common-mode loop while the output chopper holds. loop_cm with 0.3 pF a side in place of 10 pF gave 38.7 degrees at tt (crossover 1.07 MHz) in a scratch run, against 74.4 degrees loaded.
      - serious
-     - Both loops are compensated for the hold state.
-     - pm_hold and pm_cm_hold at every corner, which come with the chopped mode
+     - Both loops are compensated for the hold state, with three 1.25 pF MIM units on each OTA output inside the output chopper.
+     - pm_hold and pm_cm_hold at every corner and crossing (loop_dm and loop_cm with the hold pin high)
    * - DR21
      - Release at zero leaves only charge injection, switch mismatch and the OTA's offset. offset_ready then reads about 0% with or without the planted replica fault, so the fault goes uncaught, and offset_start divides two numbers near 10 uV. An overload without a resettle still leaves charge on Cf, which leaves only through the saturated elements.
      - serious
@@ -224,9 +224,9 @@ A third review read the plan for the chopped mode, release at zero, power-down a
      - A SAR whose acquisition falls in a hold takes an undriven pin, and one that ends just after the hold loses the OTA's settling. An unsynchronised SAR with 1 us acquisition meets this in about 40% of samples.
      - moderate
      - The logic brings out a signal that marks the acquisition window, the datasheet states it, and the gain rows read the pins at its last instant.
-     - chop_gain and chop_gain_100, read at that instant, which come with the chopped mode
+     - acquire from pipvane_ctrl (logic_bench, logic_cosim); chop_gain and chop_gain_100, read 20 ns before each window's end
    * - DR23
      - The hold samples the whole output noise out to π/2·f_high for 3 us in 16, which folds it into the band by 1.63 in power, so the chopped floor is about 57 nV/rtHz and not 46.
      - moderate
      - The chopped noise estimate adds the hold's folding, from f_high.
-     - chop_noise, an estimate from .noise, which comes with the chopped mode
+     - chop_noise, an estimate from the noise bench's .noise run, at tt and printed at every corner
