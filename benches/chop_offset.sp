@@ -51,6 +51,8 @@ end
 print out_cm out_dm in_cm > op.txt
 * two periods to settle after release, then 16 whole periods
 tran 50n 620u 0 200n
+* the edges put time steps closer than the default 10 digits can tell apart
+set numdgt=15
 let source = v(sp) - v(sn)
 wrdata chop.txt source v(outp) v(outn) v(acquire) v(fast_settle) v(xdut.vinp) v(xdut.vinn) v(sp) v(inp) v(sn) v(inn)
 .endc

@@ -51,6 +51,8 @@ end
 print out_cm out_dm in_cm > op.txt
 * one whole period read from 0.25 ms after release
 tran 50n 10.3m 0 200n
+* the edges put time steps closer than the default 10 digits can tell apart
+set numdgt=15
 let source = v(sp) - v(sn)
 wrdata chop.txt source v(outp) v(outn) v(acquire) v(fast_settle) v(xdut.vinp) v(xdut.vinn) v(sp) v(inp) v(sn) v(inn)
 .endc
