@@ -1,0 +1,69 @@
+.. written by doc/crossing_tables.py from make crossings
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - pm_dm (deg)
+     - pm_settle (deg)
+     - pm_hold (deg)
+     - pm_cm (deg)
+     - pm_cm_hold (deg)
+     - slew (V/us)
+     - tail settling (us)
+   * - tt
+     - 85.0
+     - 57.8
+     - 74.5
+     - 78.1
+     - 59.7
+     - 0.940
+     - 1.93
+   * - ss_cold
+     - 87.1
+     - 66.3
+     - 79.0
+     - 77.3
+     - 58.7
+     - 0.689
+     - 2.21
+   * - ff_hot
+     - 84.1
+     - 52.0
+     - 71.4
+     - 82.0
+     - 58.6
+     - 0.863
+     - 1.96
+   * - ss_hot
+     - 85.7
+     - 60.9
+     - 77.0
+     - 77.7
+     - 61.0
+     - 0.745
+     - 2.81
+   * - ff_hot_low
+     - 84.8
+     - 51.9
+     - 72.4
+     - 75.0
+     - 55.2
+     - 0.736
+     - 2.26
+   * - ss_cold_lowpass
+     - 87.1
+     - 59.7
+     - 76.1
+     - 76.1
+     - 56.1
+     - 0.732
+     - 1.97
+   * - ff_hot_highpass
+     - 84.3
+     - 59.9
+     - 74.7
+     - 82.6
+     - 61.4
+     - 0.800
+     - 2.19
