@@ -1,7 +1,7 @@
 Crossing and mismatch runs
 ==========================
 
-The crossings of the specification's ranges are run outside CI by ``make crossings``, which runs every block's shortest bench from crossings/pipvane_crossings.toml at seven corners. The corners ss_cold_lowpass and ff_hot_highpass set each process against the opposite passives. The OTA core is simulated as its extracted layout, and input_chopper, feedback_net and bias_dist as schematics with estimated wire loads. The figures below are from that command on 2026-12-25, after the last change to the circuits and the benches. Its first pass stopped on slew and swing at ss_cold with a false operating point, and those two benches were run again at all seven corners with the operating-point check that they now carry. Every row of the crossing configuration was then met at every corner.
+The crossings of the specification's ranges are run outside CI by ``make crossings``, which runs every block's shortest bench from crossings/pipvane_crossings.toml at seven corners. The corners ss_cold_lowpass and ff_hot_highpass set each process against the opposite passives. The OTA core is simulated as its extracted layout, and input_chopper, feedback_net and bias_dist as schematics with estimated wire loads. The figures below are from that command on 2026-12-25, with the output chopper, chop_drive and the hold capacitors in the circuit, and the tables are written from its logs by doc/crossing_tables.py (``make crossing-tables``). In that run chop_sine at tt stopped because two time points of its record printed alike at ngspice's default 10 digits. The chopped decks now write 15 digits, and chop_sine was run again at tt. Every row of the crossing configuration was met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +69,7 @@ The model bench runs at every crossing in ``make crossings``. The THD columns co
 
 .. include:: crossings_model.rst
 
-The slowest decay of a full-scale sampled offset is 2.50 s at ss_hot, against the 3 s of the row decay_full_scale. The model's noise lies within 0.35 dB of the transistors' at every crossing. The model's THD is the higher of the two at every crossing, by 0.7 dB at ff_hot_low and 1.0 dB at ss_hot, the two worst crossings, and by up to 14.8 dB at ff_hot, where the transistors reach -95 dB.
+The slowest decay of a full-scale sampled offset is 2.50 s at ss_hot, against the 3 s of the row decay_full_scale. The model's noise lies within 0.35 dB of the transistors' at every crossing. The model's THD is the higher of the two at every crossing, by 0.6 dB at ff_hot_low and 0.9 dB at ss_hot, the two worst crossings, and by up to 14.5 dB at ff_hot, where the transistors reach -94.8 dB.
 
 Chopped mode
 ------------
@@ -77,6 +77,8 @@ Chopped mode
 chop_gain, chop_sine and chop_offset run the chopped mode with the logic's timing at 1 MHz/32 from bench sources, from the operating point with the gates closed. chop_gain drives 12.5 mV DC, half the chopped full scale, and reads the pins at the last instant of each acquisition window. chop_sine drives a 100 Hz sine at the chopped full scale of 25 mV and fits one period of those readings. chop_offset holds both inputs at 0.9 V and averages the pins over 16 whole chopper periods (one sample a corner here; the main configuration holds 16 mismatch samples at tt, ss_cold and ff_hot). The noise estimate and the model's balance of the OTA inputs come from the noise and model benches of the same run.
 
 .. include:: crossings_chopped.rst
+
+The chopped gain lies between 3.975 and 3.982 V/V at every crossing, both at DC and at 100 Hz. Without mismatch the chopped offset is under 0.005 uV, which is the simulation's resolution rather than a figure of the circuit, and the ripple under 6 uV. The noise estimate from 1 to 100 Hz is 0.47 to 0.61 uVrms against 9.4 to 13.0 uVrms in the normal mode over the same band. The model puts the OTA inputs' balance at the chopped full scale of 25 mV between 0.877 and 0.885 V, and the largest chopped input that keeps it within 0.85 to 0.95 V is 44.8 mV at tt, the lowest of the seven, and 75 mV or more, the end of the model's table, at four of them. The model's start of the drift lies within 4.3 to 14.4% of the transistor transient's.
 
 Mismatch
 --------

@@ -39,7 +39,15 @@ Ports
    * - fast_settle
      - input
      - 1.8 V logic
-     - high shorts the pseudo-resistors; driven by settle_ctrl through a buffer
+     - high shorts the pseudo-resistors; driven by pipvane_ctrl through a buffer
+   * - chop
+     - input
+     - 1.8 V logic
+     - from pipvane_ctrl; low is the straight phase of both choppers, high the crossed one, and it stays low in the normal mode
+   * - hold
+     - input
+     - 1.8 V logic
+     - from pipvane_ctrl; high opens the output chopper for 3 us after each chopper edge, and the pins hold on their loads
 
 The control logic pipvane_ctrl (rtl/pipvane_ctrl.sv) is synthesisable SystemVerilog clocked by the chip's 1 MHz housekeeping clock. It contains the settle sequence settle_ctrl and the chopper divider chop_div.
 
@@ -274,6 +282,30 @@ An overload that no resettle follows can still leave charge on Cf, up to the off
 The slowest decay over the seven crossings is 2.50 s at ss_hot ("Crossing and mismatch runs", section Model), against the 3 s of the row decay_full_scale.
 
 The planted fault tests/faults/double_replica_units.patch instantiates each replica twice, which halves the elements' current, and lengthens the decay to 2.58 s at tt, 3.69 s at ss_cold and 3.29 s at ff_hot in a run of the model bench on a patched copy, so the row decay_full_scale fails.
+
+Chopped mode
+------------
+
+For sensors below 100 Hz the front end has a chopped mode. A chopper at the inputs (input_chopper, between the pins and the Cin arrays) and one at the outputs (output_chopper, between the OTA outputs, where Cf, the CMFB taps and the pseudo-resistors join, and the pins with their loads) reverse the signal together at f_ch = 1 MHz/32 (31.25 kHz), or 1 MHz/64 with chop_sel high. Everything between them, the OTA with its flicker noise and the pseudo-resistors with their noise and their high-pass corner, then works at f_ch, so the mode passes DC with the gain Cin/Cf and its noise from 1 to 100 Hz is the normal mode's floor at f_ch and its odd harmonics. pipvane_ctrl makes chop, hold and acquire from the 1 MHz clock while chop_en is high, and chop_drive, built from the kit's sky130_fd_sc_hd cells on vdd, turns chop into non-overlapping phases for the input chopper and opens the output chopper for the hold. In the normal mode chop and hold are low, both choppers are straight and static, and every row of the normal mode holds with them in the path.
+
+Both input pairs conduct while fast_settle is high in either mode, so a mode change, which restarts the settle sequence, releases at zero as a resettle does. The chopper starts in the straight phase when fast_settle falls, and ready rises after the same wait W.
+
+Output hold
+~~~~~~~~~~~
+
+Cf sits on the OTA side of the output chopper, so at each edge the OTA's own nodes must swing from one phase's level to the other's. The output chopper stays open for 3 clock cycles (3 us) after each edge, the pins hold on their 10 pF loads, and the OTA settles with only the network as its load. Both loops are compensated for that state by three 1.25 pF MIM units on each OTA output inside output_chopper. loop_dm and loop_cm open the loops with the hold pin high, and the rows pm_hold and pm_cm_hold give their margins. The hold capacitors add to the normal mode's load, which sets the slew and the upper corner given above.
+
+The SAR must acquire only while acquire is high, from 7 cycles after each edge to the next edge: 9 us of each 16 us half period at 1 MHz/32 and 25 us of each 32 us at 1 MHz/64. The gain rows read the pins at the last instant of each window (20 ns before the edge) and average the two phases.
+
+Full scale
+~~~~~~~~~~
+
+Each pseudo-resistor sees its OTA output's square wave of ±2 vd (vd the differential input) while its OTA input holds, and its two stacks' inner nodes cannot follow f_ch. The output-side NMOS stack rectifies the square wave, its middle node settles towards the low level, and the element draws current out of its OTA input in both phases. The OTA inputs' common mode therefore drifts down, over tens of seconds, to where that current vanishes. The model takes the elements' current from transient runs of feedback_net under the chopped drive with its inputs held (benches/model/chop_element.sp), at OTA input levels from 0.81 to 0.93 V and inputs from 12.5 to 75 mV, and solves for that balance. A transistor transient of the network with its inputs free (benches/model/chop_drift.sp) checks the drift's start against it (row chop_drift). The chopped full scale is ±25 mV differential, where the balance stays within 0.85 to 0.95 V with margin at every corner and crossing, and the mode's rows run at it and at half of it. The normal mode's ±150 mV is not reached in the chopped mode ("Design failures", section "Chopped full scale set by the elements' rectification").
+
+Figures
+~~~~~~~
+
+NOISE_AND_FIGURES
 
 Control logic
 -------------

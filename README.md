@@ -2,7 +2,7 @@
 
 Pipvane is a low-noise, fully differential analog front end on SKY130 for an industrial vibration-monitoring chip. It has a closed-loop gain of 4 V/V from (inp - inn) to (outp - outn), drives a 10 pF SAR sampling capacitor on each output, and runs from 1.62 to 1.98 V over -40 to 85 C.
 
-The amplifier is capacitively coupled. Each input drives Cin = 10 pF onto an OTA input and Cf = 2.5 pF closes the loop from the opposite output, so the mid-band gain is Cin/Cf. A gate-biased pseudo-resistor across each Cf holds the OTA inputs at the output common mode of 0.9 V. An lvt transmission gate in series with 300 kohm, driven by fast_settle, shorts it at power-up and after an overload. An input chopper of lvt transmission gates sits between the pins and the Cin arrays. Its straight pair always conducts in this mode, and its crossed pair joins it while fast_settle is high, so both arrays sit at the mid-point of the pins and the release samples no differential charge (release at zero).
+The amplifier is capacitively coupled. Each input drives Cin = 10 pF onto an OTA input and Cf = 2.5 pF closes the loop from the opposite output, so the mid-band gain is Cin/Cf. A gate-biased pseudo-resistor across each Cf holds the OTA inputs at the output common mode of 0.9 V. An lvt transmission gate in series with 300 kohm, driven by fast_settle, shorts it at power-up and after an overload. An input chopper of lvt transmission gates sits between the pins and the Cin arrays, and an output chopper between the OTA outputs and the pins. In the normal mode both are straight and static, and the input chopper's crossed pair joins its straight pair while fast_settle is high, so both arrays sit at the mid-point of the pins and the release samples no differential charge (release at zero). In the chopped mode, for sensors below 100 Hz, both choppers reverse the signal at 31.25 kHz, which moves the OTA's flicker noise and the pseudo-resistors' noise out of the band and passes DC. The output chopper opens for 3 us after each edge while the OTA settles, and the control logic marks where the SAR may acquire.
 
 The OTA is a single-stage class-AB transconductor. An NMOS pair and a pfet_01v8_lvt pair share the inputs, and both stay on at 0.9 V, so their transconductances add. A winner-take-all (WTA) circuit drives the common source of each pair, so the pair current stays at about 2 uA a side for a common-mode input and grows exponentially for a large differential one. Mirrors of ratio 1.5 take the pair currents to the outputs, and an NMOS cascode on each output, shared with the CMFB's sink units, raises the DC gain. A continuous-time CMFB senses the outputs through 30 Mohm res_xhigh_po resistors and steers both the source and the sink half of each output. Its error pair has a WTA tail of its own, so it can pull the outputs back from either rail.
 
@@ -23,7 +23,7 @@ The OTA is a single-stage class-AB transconductor. An NMOS pair and a pfet_01v8_
 
 The feedback of outp returns to vinn and that of outn to vinp. One of each pair is drawn.
 
-The settle logic, settle_ctrl, holds fast_settle high for 64·4^settle_sel cycles of the 1 MHz housekeeping clock after reset or a resettle, then keeps ready low for 2^12 cycles (4.1 ms). A release at zero leaves under 2% of full scale, so the wait only covers the pseudo-resistors' gate bias, which settles within 1.7 ms of a power-up at ss_cold. An offset sampled at a full-scale input peak, which an overload without a resettle can leave, still decays through the pseudo-resistors, and the behavioural model gives that decay from their measured I-V curve.
+The control logic, pipvane_ctrl, holds fast_settle high for 64·4^settle_sel cycles of the 1 MHz housekeeping clock after reset or a resettle, then keeps ready low for 2^12 cycles (4.1 ms). A release at zero leaves under 2% of full scale, so the wait only covers the pseudo-resistors' gate bias, which settles within 1.7 ms of a power-up at ss_cold. An offset sampled at a full-scale input peak, which an overload without a resettle can leave, still decays through the pseudo-resistors, and the behavioural model gives that decay from their measured I-V curve.
 
 ## Ports
 
@@ -35,6 +35,8 @@ The settle logic, settle_ctrl, holds fast_settle high for 64·4^settle_sel cycle
 | vocm | input | 0.9 V | output common-mode reference, draws under 1 nA |
 | ibias | input | 1 uA into the pin | from the chip's reference, not counted in the vdd current |
 | fast_settle | input | 1.8 V logic | high shorts the pseudo-resistors |
+| chop | input | 1.8 V logic | chopper phase from pipvane_ctrl, low in the normal mode |
+| hold | input | 1.8 V logic | high opens the output chopper, from pipvane_ctrl |
 
 The control logic, pipvane_ctrl, has the inputs clk (1 MHz), rst_n (asserted asynchronously, released through two flops), resettle, settle_sel[1:0], chop_en and chop_sel, and the outputs fast_settle, ready, chop, hold and acquire. doc/datasheet.rst gives its timing.
 
@@ -50,13 +52,15 @@ The control logic, pipvane_ctrl, has the inputs clk (1 MHz), rst_n (asserted asy
 | OTA core | circuits/ota_core.spice | the four blocks above; drawn in layout/ |
 | Bias distribution | circuits/bias_dist.spice | NMOS diode on ibias, vbn and vbp lines for 0.5 uA units, replicas for the pseudo-resistor gates (40 NMOS and 160 PMOS units, typed out in circuits/pr_replicas.spice by circuits/pr_replicas.py) |
 | Feedback network | circuits/feedback_net.spice | 20 identical 1.25 pF cap_mim_m3_1 units, PMOS and NMOS pseudo-resistor stacks, lvt transmission gates with their series resistors, and the gates' inverter. The PMOS stacks sit in wells of their own on vocm, which supplies the wells' leakage. The NMOS stacks share the substrate, and their replica carries the same body bias |
-| Front end | circuits/pipvane_afe.spice | input_chopper, ota_core, feedback_net and bias_dist |
+| Output chopper | circuits/output_chopper.spice | straight and crossed pairs of lvt transmission gates (nfet 10/0.15, pfet 20/0.35) between the OTA outputs and the pins, three 1.25 pF MIM hold capacitors on each OTA output, and the gate inverters |
+| Chopper driver | circuits/chop_drive.spice | sky130_fd_sc_hd cells on vdd: non-overlapping phases for the input chopper, both pairs while fast_settle is high, and the output chopper's gates opened through the hold |
+| Front end | circuits/pipvane_afe.spice | input_chopper, ota_core, feedback_net, output_chopper, chop_drive and bias_dist |
 | Settle logic | rtl/settle_ctrl.sv | synthesisable SystemVerilog: reset synchroniser, window and wait on one 12-bit down-counter |
 | Chopper divider | rtl/chop_div.sv | chop at 1 MHz/32 or 1 MHz/64, hold and acquire, on one 5-bit counter |
 | Control logic | rtl/pipvane_ctrl.sv | settle_ctrl and chop_div, with the synchroniser of chop_en and chop_sel and the change detector that restarts the sequence |
 | Model | pipvane/model.py | the front end's equations in the differential half circuit, fitted at each corner by pipvane/model_bench.py |
 
-The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device generators, and its layout is described in doc/layout.rst. input_chopper, feedback_net and bias_dist are not drawn yet and are simulated as schematics with estimated wire loads. The chopped mode has its control logic but not yet its switches and driver, and power-down and the drawing of the rest of the macro are not built yet. signoff/pending lists them.
+The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device generators, and its layout is described in doc/layout.rst. input_chopper, output_chopper, chop_drive, feedback_net and bias_dist are not drawn yet and are simulated as schematics with estimated wire loads. Power-down and the drawing of the rest of the macro are not built yet, and signoff/pending lists them.
 
 ## Results
 
