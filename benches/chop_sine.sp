@@ -50,7 +50,7 @@ foreach factor 3 2 5 4 1.5 10
 end
 print out_cm out_dm in_cm > op.txt
 * one whole period read from 0.25 ms after release
-tran 50n 10.3m 0 200n
+tran 50n 10.3m 0 1u
 * the edges put time steps closer than the default 10 digits can tell apart
 set numdgt=15
 let source = v(sp) - v(sn)

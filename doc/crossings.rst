@@ -78,7 +78,7 @@ chop_gain, chop_sine and chop_offset run the chopped mode with the logic's timin
 
 .. include:: crossings_chopped.rst
 
-The chopped gain lies between 3.975 and 3.982 V/V at every crossing, both at DC and at 100 Hz. Without mismatch the chopped offset is under 0.005 uV, which is the simulation's resolution rather than a figure of the circuit, and the ripple under 6 uV. The noise estimate from 1 to 100 Hz is 0.47 to 0.61 uVrms against 9.4 to 13.0 uVrms in the normal mode over the same band. The model puts the OTA inputs' balance at the chopped full scale of 25 mV between 0.877 and 0.885 V, and the largest chopped input that keeps it within 0.85 to 0.95 V is 44.8 mV at tt, the lowest of the seven, and 75 mV or more, the end of the model's table, at four of them. The model's start of the drift lies within 4.3 to 14.4% of the transistor transient's.
+The chopped gain lies between 3.975 and 3.982 V/V at every crossing, both at DC and at 100 Hz. Without mismatch the chopped offset is under 0.005 uV, which is the simulation's resolution rather than a figure of the circuit, and the ripple under 6 uV. The noise estimate from 1 to 100 Hz is 0.47 to 0.61 uVrms against 9.4 to 13.0 uVrms in the normal mode over the same band. The model puts the OTA inputs' balance at the chopped full scale of 25 mV between 0.877 and 0.885 V, and the largest chopped input that keeps it within 0.85 to 0.95 V is 44.8 mV at tt, the lowest of the seven, and 75 mV or more, the end of the model's table in that run, at four of them. The model's table has since been cut to inputs of 12.5, 25 and 50 mV to save time in CI, which moves the interpolated full scale at tt to 46.7 mV in a rerun of the model bench. The model's start of the drift lies within 4.3 to 14.4% of the transistor transient's.
 
 Mismatch
 --------

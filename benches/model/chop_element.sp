@@ -32,7 +32,7 @@ set num_threads=1
 * is averaged over the 9 whole periods after that
 option abstol=1e-16 chgtol=1e-20 reltol=1e-4 vntol=1e-8
 save i(vvinp) i(vvinn)
-foreach drive 0.0125 0.025 0.0375 0.05 0.075
+foreach drive 0.0125 0.025 0.05
   alterparam input_dm = $drive
   reset
   foreach level 0.81 0.84 0.87 0.90 0.93
