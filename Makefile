@@ -81,9 +81,10 @@ crossings: $(VENV)/.stamp layout cosim
 	  grep -q "^row .*missed\|^row .*not measured" build/crossings/$$bench.$$corner.log && failed=1; \
 	done; done; exit $$failed
 
-# the tables of doc/crossings.rst, from the logs that make crossings leaves
+# the tables of doc/crossings.rst, from the logs that make crossings and make mismatch leave
 crossing-tables: $(VENV)/.stamp
-	$(VENV)/bin/python doc/crossing_tables.py build/crossings doc
+	$(VENV)/bin/python doc/crossing_tables.py crossings build/crossings doc
+	$(VENV)/bin/python doc/crossing_tables.py mismatch build/mismatch doc
 
 # small-signal benches over 16 fixed mismatch seeds at three corners, outside CI; results in doc/crossings.rst
 MISMATCH_BENCHES := ac loop_dm loop_cm noise rejection

@@ -112,21 +112,114 @@ def table(folder, columns):
     return "\n".join(lines) + "\n"
 
 
+# the mismatch run's figures: (bench, figure, heading, scale, format), each over 16 samples a corner
+MISMATCH_CORNERS = ["tt", "ss_cold", "ff_hot"]
+SAMPLES = 16
+REJECTION = [("rejection", "cmrr_db", "CMRR"), ("rejection", "psrr_db", "PSRR")]
+SPREAD = [
+    ("ac", "gain_1k", "gain at 1 kHz (V/V)", 1, "{:.4f}"),
+    ("ac", "f_low_hz", "lower corner (Hz)", 1, "{:.2f}"),
+    ("ac", "f_high_hz", "upper corner (kHz)", 1e-3, "{:.0f}"),
+    ("ac", "out_cm_v", "output common mode at the operating point (V)", 1, "{:.3f}"),
+    ("loop_dm", "pm_deg", "pm_dm (deg)", 1, "{:.1f}"),
+    ("loop_dm", "pm_settle_deg", "pm_settle (deg)", 1, "{:.1f}"),
+    ("loop_dm", "pm_hold_deg", "pm_hold (deg)", 1, "{:.1f}"),
+    ("loop_cm", "pm_deg", "pm_cm (deg)", 1, "{:.1f}"),
+    ("loop_cm", "pm_hold_deg", "pm_cm_hold (deg)", 1, "{:.1f}"),
+    ("noise", "vn_uvrms", "noise (uVrms)", 1, "{:.2f}"),
+]
+
+
+def sample_figures(folder, bench, corner, sample):
+    """The 'name = number' lines of one mismatch sample's deck and post logs."""
+    run = os.path.join(folder, bench, "spec", bench, f"{corner}_sample_{sample}")
+    values = {}
+    for log in ("run.log", "post.log"):
+        path = os.path.join(run, log)
+        if not os.path.isfile(path):
+            continue
+        with open(path) as handle:
+            for line in handle:
+                match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+                if match:
+                    try:
+                        values[match.group(1)] = float(match.group(2))
+                    except ValueError:
+                        pass
+    if not values:
+        raise TableError(f"{run}: no figures")
+    return values
+
+
+def samples(folder, bench, name, corner):
+    found = []
+    for sample in range(1, SAMPLES + 1):
+        values = sample_figures(folder, bench, corner, sample)
+        if name not in values:
+            raise TableError(f"{bench} at {corner}, sample {sample}, printed no {name}")
+        found.append(values[name])
+    return found
+
+
+def statistics(values):
+    mean = sum(values) / len(values)
+    sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+    return mean, sigma
+
+
+def mismatch_tables(folder):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
+    for _, _, label in REJECTION:
+        lines += [f"     - {label} mean (dB)", f"     - {label} sigma (dB)", f"     - {label} worst (dB)"]
+    for corner in MISMATCH_CORNERS:
+        lines.append(f"   * - {corner}")
+        for bench, name, _ in REJECTION:
+            values = samples(folder, bench, name, corner)
+            mean, sigma = statistics(values)
+            lines += [f"     - {mean:.1f}", f"     - {sigma:.1f}", f"     - {min(values):.1f}"]
+    rejection = "\n".join(lines) + "\n"
+
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Corner", "     - Mean",
+             "     - Sigma", "     - Least", "     - Greatest"]
+    ranges = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Least", "     - Greatest"]
+    for bench, name, heading, scale, form in SPREAD + [("rejection", "cmrr_db", "CMRR at 1 kHz (dB)", 1, "{:.1f}"),
+                                                        ("rejection", "psrr_db", "PSRR at 1 kHz (dB)", 1, "{:.1f}")]:
+        every = []
+        for corner in MISMATCH_CORNERS:
+            values = [value * scale for value in samples(folder, bench, name, corner)]
+            every += values
+            if bench == "rejection":
+                continue
+            mean, sigma = statistics(values)
+            lines += [f"   * - {heading}", f"     - {corner}"] + [f"     - {form.format(value)}" for value in
+                                                              (mean, sigma, min(values), max(values))]
+        ranges += [f"   * - {heading}", f"     - {form.format(min(every))}", f"     - {form.format(max(every))}"]
+    return {"mismatch_rejection": rejection, "mismatch_figures": "\n".join(lines) + "\n",
+            "mismatch_ranges": "\n".join(ranges) + "\n"}
+
+
+def write(output, texts, source):
+    for name, text in texts.items():
+        path = os.path.join(output, f"{name}.rst")
+        with open(path, "w") as handle:
+            handle.write(f".. written by doc/crossing_tables.py from {source}\n\n{text}")
+        print(f"wrote {path}")
+
+
 def main():
-    if len(sys.argv) != 3:
-        print("usage: crossing_tables.py CROSSINGS_FOLDER OUTPUT_FOLDER", file=sys.stderr)
+    if len(sys.argv) != 4 or sys.argv[1] not in ("crossings", "mismatch"):
+        print("usage: crossing_tables.py crossings|mismatch RUN_FOLDER OUTPUT_FOLDER", file=sys.stderr)
         sys.exit(2)
-    folder, output = sys.argv[1:]
+    kind, folder, output = sys.argv[1:]
     try:
-        texts = {name: table(folder, columns) for name, columns in TABLES.items()}
+        if kind == "crossings":
+            texts = {f"crossings_{name}": table(folder, columns) for name, columns in TABLES.items()}
+        else:
+            texts = mismatch_tables(folder)
     except TableError as error:
         print(f"crossing_tables: {error}", file=sys.stderr)
         sys.exit(1)
-    for name, text in texts.items():
-        path = os.path.join(output, f"crossings_{name}.rst")
-        with open(path, "w") as handle:
-            handle.write(f".. written by doc/crossing_tables.py from make crossings\n\n{text}")
-        print(f"wrote {path}")
+    write(output, texts, f"make {kind}")
 
 
 if __name__ == "__main__":

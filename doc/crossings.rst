@@ -1,7 +1,7 @@
 Crossing and mismatch runs
 ==========================
 
-The crossings of the specification's ranges are run outside CI by ``make crossings``, which runs every block's shortest bench from crossings/pipvane_crossings.toml at seven corners. The corners ss_cold_lowpass and ff_hot_highpass set each process against the opposite passives. The OTA core is simulated as its extracted layout, and input_chopper, feedback_net and bias_dist as schematics with estimated wire loads. The figures below are from that command on 2026-12-25, with the output chopper, chop_drive and the hold capacitors in the circuit, and the tables are written from its logs by doc/crossing_tables.py (``make crossing-tables``). In that run chop_sine at tt stopped because two time points of its record printed alike at ngspice's default 10 digits. The chopped decks now write 15 digits, and chop_sine was run again at tt. Every row of the crossing configuration was met at every corner.
+The crossings of the specification's ranges are run outside CI by ``make crossings``, which runs every block's shortest bench from crossings/pipvane_crossings.toml at seven corners. The corners ss_cold_lowpass and ff_hot_highpass set each process against the opposite passives. The OTA core is simulated as its extracted layout, and input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics with estimated wire loads. The figures below are from that command on 2026-12-25, with the output chopper, chop_drive and the hold capacitors in the circuit, and the tables are written from its logs by doc/crossing_tables.py (``make crossing-tables``). In that run chop_sine at tt stopped because two time points of its record printed alike at ngspice's default 10 digits. The chopped decks now write 15 digits, and chop_sine was run again at tt. Every row of the crossing configuration was met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ The chopped gain lies between 3.975 and 3.982 V/V at every crossing, both at DC 
 Mismatch
 --------
 
-``make mismatch`` runs ac, loop_dm, loop_cm, noise and rejection at tt, ss_cold and ff_hot over 16 fixed mismatch seeds, with the extracted core and input_chopper, feedback_net and bias_dist as schematics, so signoff labels its figures schematic ones. rejection drives the inputs differentially, then in common mode, then the supply, and prints CMRR and PSRR at 1 kHz. The figures below are from that command on 2026-12-25, over the 16 samples at each corner. Every run found the balanced operating point by gmin stepping, and none fell back to a transient. In its first pass one noise run (ss_cold, seed 16) latched at the first three gmin step factors and failed its operating-point check. The benches then gained three more factors, the fourth of which (4) finds that seed's balanced point, and the noise bench was run again at all three corners.
+``make mismatch`` runs ac, loop_dm, loop_cm, noise and rejection at tt, ss_cold and ff_hot over 16 fixed mismatch seeds, with the extracted core and input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics, so signoff labels its figures schematic ones. rejection drives the inputs differentially, then in common mode, then the supply, and prints CMRR and PSRR at 1 kHz. The figures below are from that command on 2026-12-25, over the 16 samples at each corner. Every run found the balanced operating point by gmin stepping, and none fell back to a transient. In its first pass one noise run (ss_cold, seed 16) latched at the first three gmin step factors and failed its operating-point check. The benches then gained three more factors, the fourth of which (4) finds that seed's balanced point, and the noise bench was run again at all three corners.
 
 .. list-table::
    :header-rows: 1

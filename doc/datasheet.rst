@@ -1,9 +1,9 @@
 Pipvane front end
 =================
 
-Pipvane is a fully differential, capacitively coupled amplifier on SKY130 with a closed-loop gain of 4 V/V from (inp - inn) to (outp - outn). It drives the 10 pF sampling capacitor of a SAR converter on each output and integrates 9.5 to 10.8 uVrms of input-referred noise from 100 Hz to 20 kHz on 24 uA from a 1.8 V supply. Each input drives Cin = 10 pF onto an OTA input, and Cf = 2.5 pF closes the loop from the opposite output. A gate-biased pseudo-resistor across each Cf sets the OTA inputs to the output common mode, and an lvt transmission gate in series with 300 kohm, driven by fast_settle, shorts it at power-up and after an overload. An input chopper of lvt transmission gates lies between the pins and the Cin arrays. In this mode its straight pair always conducts, and its crossed pair joins it while fast_settle is high.
+Pipvane is a fully differential, capacitively coupled amplifier on SKY130 with a closed-loop gain of 4 V/V from (inp - inn) to (outp - outn). It drives the 10 pF sampling capacitor of a SAR converter on each output and integrates 9.5 to 10.8 uVrms of input-referred noise from 100 Hz to 20 kHz on 24 uA from a 1.8 V supply. Each input drives Cin = 10 pF onto an OTA input, and Cf = 2.5 pF closes the loop from the opposite output. A gate-biased pseudo-resistor across each Cf sets the OTA inputs to the output common mode, and an lvt transmission gate in series with 300 kohm, driven by fast_settle, shorts it at power-up and after an overload. An input chopper of lvt transmission gates lies between the pins and the Cin arrays, and an output chopper between the OTA outputs and the pins. In the normal mode both are static and straight, and the input chopper's crossed pair joins its straight pair while fast_settle is high. In the chopped mode, for sensors below 100 Hz, both reverse the signal at 31.25 kHz (section Chopped mode).
 
-The OTA is a single-stage class-AB transconductor. An NMOS pair and a pfet_01v8_lvt pair share the inputs and both stay on at 0.9 V, so their transconductances add. A winner-take-all (WTA) circuit drives the common source of each pair, so the pair current stays at about 2 uA a side at balance and grows exponentially with a large differential input. A continuous-time CMFB senses the outputs through 30 Mohm res_xhigh_po resistors and steers both the source and the sink half of each output. The settle logic, settle_ctrl, sequences fast_settle and raises ready a short wait after the gates open.
+The OTA is a single-stage class-AB transconductor. An NMOS pair and a pfet_01v8_lvt pair share the inputs and both stay on at 0.9 V, so their transconductances add. A winner-take-all (WTA) circuit drives the common source of each pair, so the pair current stays at about 2 uA a side at balance and grows exponentially with a large differential input. A continuous-time CMFB senses the outputs through 30 Mohm res_xhigh_po resistors and steers both the source and the sink half of each output. The control logic, pipvane_ctrl, sequences fast_settle, raises ready a short wait after the gates open, and in the chopped mode makes the chopper phase, the output hold and the SAR's acquisition window.
 
 Ports
 -----
@@ -119,7 +119,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and cap
 Performance
 -----------
 
-The table gives every row of the specification and of the project at each corner, from ``.ci/run`` (``make check``) on a clean clone of the project on 2026-12-25, which ran ``signoff run signoff/pipvane.toml`` and ``signoff run signoff/ota_core.toml`` and ended SIGNOFF PASS on both. doc/datasheet_table.py wrote the table from that run, and doc/plot_datasheet.py drew the plots below from it. The logic and flow rows are printed under tt, because their benches run once. A transistor figure comes from the OTA core as its extracted layout (capacitance only) with input_chopper, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, which signoff prints as "met on the schematic". loop_tail builds its own stage from the schematic blocks. Model figures come from pipvane/model.py fitted at that corner. A vocm or release_offset cell gives mean - 3 sigma to mean + 3 sigma of 16 mismatch samples. Rows marked stretch gate nothing.
+The table gives every row of the specification and of the project at each corner, from ``.ci/run`` (``make check``) on a clean clone of the project on 2026-12-25, which ran ``signoff run signoff/pipvane.toml`` and ``signoff run signoff/ota_core.toml`` and ended SIGNOFF PASS on both. doc/datasheet_table.py wrote the table from that run, and doc/plot_datasheet.py drew the plots below from it. The logic and flow rows are printed under tt, because their benches run once. A transistor figure comes from the OTA core as its extracted layout (capacitance only) with input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, which signoff prints as "met on the schematic". loop_tail builds its own stage from the schematic blocks. Model figures come from pipvane/model.py fitted at that corner. A vocm or release_offset cell gives mean - 3 sigma to mean + 3 sigma of 16 mismatch samples. Rows marked stretch gate nothing.
 
 .. include:: datasheet_rows.rst
 
@@ -128,7 +128,7 @@ Frequency response
 
 .. image:: closed_loop.png
 
-The lower -3 dB corner is set by the pseudo-resistors and Cf, and the upper one by the OTA's transconductance, the feedback factor of 0.16 and the 13 pF that each output drives in effect. Both corners hold at every corner and crossing.
+The lower -3 dB corner is set by the pseudo-resistors and Cf, and the upper one by the OTA's transconductance, the feedback factor of 0.16 and the 16 pF that each OTA output drives in effect, the 10 pF load and the output chopper's 3.75 pF of hold capacitance among them. Both corners hold at every corner and crossing.
 
 .. list-table::
    :header-rows: 1
@@ -139,27 +139,27 @@ The lower -3 dB corner is set by the pseudo-resistors and Cf, and the upper one 
      - source
    * - tt
      - 5.03
-     - 357
+     - 258
      - ac, extracted core
    * - ss_cold
      - 4.08
-     - 350
+     - 247
      - ac, extracted core
    * - ff_hot
      - 4.19
-     - 360
+     - 265
      - ac, extracted core
    * - tt
      - 5.03
-     - 367
+     - 264
      - model
    * - ss_cold
      - 4.07
-     - 365
+     - 258
      - model
    * - ff_hot
      - 4.18
-     - 369
+     - 271
      - model
 
 Noise
@@ -174,7 +174,7 @@ Large signals
 
 .. image:: slew_step.png
 
-The slew bench steps the differential output by 1.2 V through a 100 ns input edge. The falling edges are the slow ones, because each output sinks about a fifth of the current that it can source (the curves below), and the slowest is outp falling at ss_cold, at 0.88 V/us.
+The slew bench steps the differential output by 1.2 V through a 100 ns input edge. The falling edges are the slow ones, because each output sinks about a fifth of the current that it can source (the curves below), and the slowest is outp falling at ss_cold, at 0.69 V/us. The output chopper's hold capacitors, which the chopped mode needs, take it down from 0.88 V/us.
 
 .. image:: output_stage.png
 
@@ -183,7 +183,7 @@ The output stage's static curves come from the model's DC sweeps of the OTA core
 Model
 -----
 
-pipvane/model.py describes the front end by its equations in the differential half circuit. Its command bench (pipvane/model_bench.py) simulates ota_core, input_chopper, feedback_net and bias_dist at the run's corner: DC sweeps and AC runs of the core with its outputs held, a .noise run of the core, a DC sweep and AC runs of the feedback network with its ports held, the noise bench on the whole front end, and the bench model/release.sp, which holds the input chopper's crossed pair off through the window so that a full-scale offset is sampled. From these it takes the OTA's transconductance and output admittance, the input and feedback capacitances, the output stage's static curves, the pseudo-resistor's I-V curve and the OTA's white and flicker noise. ngspice drops the temperature coefficient of res_xhigh_po's body, so the model divides the sense resistors' simulated conductance by R(T)/R(25 C) = 1 + tc1 (T - 25) + tc2 (T - 25)^2, where tc1 = -1.47e-3 and tc2 = 2.7e-6 are the kit's values for the body instance and T is in C. From the model's equations this factor is 0.922 at ff_hot (85 C) and 1.107 at ss_cold (-40 C).
+pipvane/model.py describes the front end by its equations in the differential half circuit. Its command bench (pipvane/model_bench.py) simulates ota_core, input_chopper, output_chopper, chop_drive, feedback_net and bias_dist at the run's corner: DC sweeps and AC runs of the core with its outputs held, a .noise run of the core, a DC sweep and AC runs of the feedback network with its ports held, an AC run of the output chopper with its 10 pF loads, the noise bench on the whole front end, the bench model/release.sp, which holds the input chopper's crossed pair off through the window so that a full-scale offset is sampled, and two transient benches of the feedback network under the chopped drive (section Chopped mode). From these it takes the OTA's transconductance and output admittance, the input and feedback capacitances, the load that each OTA output drives (13.9 pF at tt), the output stage's static curves, the pseudo-resistor's I-V curve, the elements' current under the chopped drive and the OTA's white and flicker noise. For the chopped mode it gives the gain read at the end of each phase, from a Fourier sum of its closed-loop response over f_ch's odd harmonics, the noise estimate from its own density, and the OTA inputs' balance. ngspice drops the temperature coefficient of res_xhigh_po's body, so the model divides the sense resistors' simulated conductance by R(T)/R(25 C) = 1 + tc1 (T - 25) + tc2 (T - 25)^2, where tc1 = -1.47e-3 and tc2 = 2.7e-6 are the kit's values for the body instance and T is in C. From the model's equations this factor is 0.922 at ff_hot (85 C) and 1.107 at ss_cold (-40 C).
 
 THD is taken from a record of 64 periods at 1 kHz and 1.2 Vpp differential output, solved in time through the static curves and the pseudo-resistor's curve, with harmonics 2 to 7 in a Hann window.
 
@@ -200,38 +200,38 @@ The model is compared with the transistors at each corner below. Its figures are
      - ff_hot
    * - gain at 1 kHz, model / transistors (V/V)
      - 3.9930 / 3.9932
-     - 3.9882 / 3.9879
+     - 3.9882 / 3.9878
      - 3.9893 / 3.9900
    * - noise, model / transistors (uVrms)
      - 10.20 / 10.34
-     - 9.29 / 9.54
-     - 10.80 / 10.80
+     - 9.29 / 9.53
+     - 10.80 / 10.79
    * - noise error of the model (dB)
      - 0.12
      - 0.23
      - 0.01
    * - THD at 1.2 Vpp, model / transistors (dB)
-     - -79.9 / -89.0
-     - -80.7 / -84.0
-     - -80.4 / -95.2
+     - -79.9 / -88.7
+     - -80.7 / -83.2
+     - -80.4 / -94.8
    * - THD difference, model less transistors (dB)
-     - 9.1
-     - 3.3
-     - 14.8
+     - 8.8
+     - 2.5
+     - 14.5
    * - slew, model / transistors (V/us)
-     - 1.44 / 1.16
-     - 0.87 / 0.88
-     - 1.06 / 1.07
+     - 1.11 / 0.94
+     - 0.66 / 0.69
+     - 0.84 / 0.86
    * - offset when the gates open at a full-scale peak with the crossed pair held off, model / transistors (V)
      - -0.597 / -0.597
      - -0.595 / -0.595
      - -0.596 / -0.597
    * - drift just after that release, model / transistors (V/s)
      - 2.41 / 2.34
-     - 1.81 / 1.76
+     - 1.81 / 1.75
      - 2.37 / 2.41
 
-The model takes each output's DC current at the full input kick of 96 mV, so it reads high where the transient never reaches that current, by 24% at tt. It agrees within 2% at ss_cold and ff_hot. The model's THD is the higher of the two at every corner, by up to 14.8 dB at ff_hot, so it is the pessimistic figure. At the two worst crossings it lies within 1 dB of the transistors'.
+The model takes each output's DC current at the full input kick of 96 mV, so it reads high where the transient never reaches that current, by 18% at tt. It agrees within 5% at ss_cold and ff_hot. The model's THD is the higher of the two at every corner, by up to 14.5 dB at ff_hot, so it is the pessimistic figure. At the two worst crossings it lies within 1 dB of the transistors'.
 
 Settling after a resettle
 -------------------------
@@ -246,9 +246,9 @@ While fast_settle is high both pairs of the input chopper conduct, so both Cin a
      - ss_cold
      - ff_hot
    * - offset just after release, mean - 3 sigma to mean + 3 sigma (mV)
-     - -2.33 to 2.12
-     - -3.77 to 3.82
-     - -2.25 to 2.13
+     - -2.66 to 2.50
+     - -4.55 to 4.88
+     - -2.73 to 2.65
 
 That residue is under 2% of the 0.6 V full scale (12 mV) when the gates open, so ready waits for no decay. settle_ctrl waits W = 2^12 cycles (4.1 ms at 1 MHz), which covers the pseudo-resistors' gate bias after a power-up: in a scratch transient of bias_dist from a supply ramp, vgp settles within 5 mV in 1.65 ms at ss_cold, 1.17 ms at tt and 0.85 ms at ff_hot, so the wait leaves more than twice that. ready therefore rises 64 + 4096 cycles (4.16 ms) after the start edge at settle_sel = 0 and 8.19 ms after it at settle_sel = 3. The model's row offset_ready starts its decay from 12 mV, the largest residue that the row release_offset admits, and leaves 1.98% of full scale at every corner when ready rises, because 4.1 ms is short against the small-signal time constant R_pr·Cf of 32 to 39 ms.
 
@@ -272,7 +272,7 @@ An overload that no resettle follows can still leave charge on Cf, up to the off
      - -0.596 / -0.597
    * - drift just after release, model / transistors (V/s)
      - 2.41 / 2.34
-     - 1.81 / 1.76
+     - 1.81 / 1.75
      - 2.37 / 2.41
    * - time for the offset to fall to 2% of full scale (s)
      - 1.28
@@ -300,12 +300,75 @@ The SAR must acquire only while acquire is high, from 7 cycles after each edge t
 Full scale
 ~~~~~~~~~~
 
-Each pseudo-resistor sees its OTA output's square wave of ±2 vd (vd the differential input) while its OTA input holds, and its two stacks' inner nodes cannot follow f_ch. The output-side NMOS stack rectifies the square wave, its middle node settles towards the low level, and the element draws current out of its OTA input in both phases. The OTA inputs' common mode therefore drifts down, over tens of seconds, to where that current vanishes. The model takes the elements' current from transient runs of feedback_net under the chopped drive with its inputs held (benches/model/chop_element.sp), at OTA input levels from 0.81 to 0.93 V and inputs from 12.5 to 75 mV, and solves for that balance. A transistor transient of the network with its inputs free (benches/model/chop_drift.sp) checks the drift's start against it (row chop_drift). The chopped full scale is ±25 mV differential, where the balance stays within 0.85 to 0.95 V with margin at every corner and crossing, and the mode's rows run at it and at half of it. The normal mode's ±150 mV is not reached in the chopped mode ("Design failures", section "Chopped full scale set by the elements' rectification").
+Each pseudo-resistor sees its OTA output's square wave of ±2 vd (vd the differential input) while its OTA input holds, and its two stacks' inner nodes cannot follow f_ch. The output-side NMOS stack rectifies the square wave, its middle node settles towards the low level, and the element draws current out of its OTA input in both phases. The OTA inputs' common mode therefore drifts down, over tens of seconds, to where that current vanishes. The model takes the elements' current from transient runs of feedback_net under the chopped drive with its inputs held (benches/model/chop_element.sp), at OTA input levels from 0.81 to 0.93 V and inputs of 12.5, 25 and 50 mV, and solves for that balance. A transistor transient of the network with its inputs free (benches/model/chop_drift.sp) checks the drift's start against it (row chop_drift). The chopped full scale is ±25 mV differential, where the balance stays within 0.85 to 0.95 V with margin at every corner and crossing, and the mode's rows run at it and at half of it. The normal mode's ±150 mV is not reached in the chopped mode ("Design failures", section "Chopped full scale set by the elements' rectification").
 
 Figures
 ~~~~~~~
 
-NOISE_AND_FIGURES
+The figures below are from the run named under Performance, on the extracted core with the other blocks as schematics. The chopped noise figures are estimates from the noise bench's .noise run, because .noise knows no clocked circuit: the output density at f_ch's odd harmonics, weighted 8/(π²n²), raised by the hold's folding of the whole output noise out to π/2·f_high (1 + 2τ_h²B/T_h with τ_h = 3 us and T_h = 16 us) and referred by the gain at f_ch. The offset and ripple come from 16 mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - chop_gain, 12.5 mV DC (V/V)
+     - 3.9792
+     - 3.9777
+     - 3.9792
+   * - chop_gain_100, 100 Hz sine of 25 mV peak (V/V)
+     - 3.9792
+     - 3.9778
+     - 3.9792
+   * - input-referred offset, mean / sigma / least to greatest (uV)
+     - -0.04 / 0.41 / -0.60 to 0.55
+     - -0.03 / 0.29 / -0.42 to 0.40
+     - -0.04 / 0.43 / -0.62 to 0.59
+   * - ripple at the pins, mean / sigma / greatest (mVpp)
+     - 1.38 / 1.13 / 3.59
+     - 1.35 / 1.07 / 3.35
+     - 1.40 / 1.20 / 3.80
+   * - differential input impedance from the sources' mean current (Mohm)
+     - 1.55
+     - 1.39
+     - 1.77
+   * - noise from 1 to 100 Hz, chopped, estimate (uVrms)
+     - 0.536
+     - 0.471
+     - 0.586
+   * - noise floor, chopped, estimate (nV/rtHz)
+     - 53.9
+     - 47.3
+     - 58.9
+   * - noise from 1 to 100 Hz, normal mode (uVrms)
+     - 10.99
+     - 9.36
+     - 12.20
+   * - OTA inputs' balance at 25 mV, model (V)
+     - 0.877
+     - 0.878
+     - 0.877
+   * - largest chopped input with the balance within 0.85 to 0.95 V, model (mV)
+     - 46.7
+     - 50 or more
+     - 50 or more
+   * - pm_hold, with its crossover (deg, kHz)
+     - 74.5, 566
+     - 79.0, 540
+     - 71.4, 602
+   * - pm_cm_hold, with its crossover (deg, kHz)
+     - 59.7, 553
+     - 58.7, 590
+     - 58.6, 534
+
+.. image:: noise_modes.png
+
+From 1 to 100 Hz at tt the chopped mode's full scale of 25 mV peak (17.7 mVrms) stands 90.4 dB above its estimated noise, against 79.7 dB for the normal mode's 150 mV peak over its own noise in that band. The ripple is mostly the OTA's offset, which the output chopper turns into a square wave at f_ch. A SAR that averages the two phases, or filters at f_ch, removes it. The input chopper charges each Cin array to the input's reverse at every edge, so a source sees 1/(2·f_ch·Cin), 1.6 Mohm differential at nominal capacitance, and a 1 kohm source loses under 0.1% of the signal.
+
+A change of chop_en or chop_sel restarts the settle sequence: fast_settle is high for the window of settle_sel, both input pairs conduct so the release is at zero, and ready rises the wait W after the gates open. The chopper starts in the straight phase and its first edge comes 16 (or 32) cycles after fast_settle falls. In the normal mode chop and hold stay low, so the choppers are static and straight.
 
 Control logic
 -------------
@@ -356,7 +419,7 @@ The logic bench (benches/logic.py) runs two self-checking testbenches against re
 
 The worst slack at both corners is a removal check of settle_ctrl's synchronised reset, at a state register at the slow corner and at a counter register at the fast corner, which is timed like a hold check against the same edge. The worst setup-type path at the slow corner, within the settle counter, has 12.5 ns of slack.
 
-In the whole-circuit bench func, settle_ctrl runs in Icarus through d_cosim with settle_sel = 0, its clock kept inside Icarus, and a sky130_fd_sc_hd__buf_2 from the kit drives fast_settle. The gates open at 76.5 us, 64 cycles after the start edge that follows the reset's release at 10 us. In a rerun of signoff's func deck at tt with ngspice's rusage, func took 8.7 s of CPU time against 6.9 s with the bench source that it replaced, because ngspice tightens its truncation error control whenever an XSPICE device is present.
+In the whole-circuit bench func, pipvane_ctrl runs in Icarus through d_cosim in the normal mode with settle_sel = 0, its clock kept inside Icarus, and a sky130_fd_sc_hd__buf_2 from the kit drives fast_settle. The command bench cosim runs pipvane_ctrl alone through d_cosim while chop_en, chop_sel, settle_sel and resettle move, and compares every edge of its five outputs with the timing rules above within 0.1 us (row logic_cosim). The chopped benches take the same timing from bench sources, because d_cosim's simulation cannot step back when ngspice rejects a time step at a chopper edge. The gates open at 76.5 us, 64 cycles after the start edge that follows the reset's release at 10 us. In a rerun of signoff's func deck at tt with ngspice's rusage, func took 8.7 s of CPU time against 6.9 s with the bench source that it replaced, because ngspice tightens its truncation error control whenever an XSPICE device is present.
 
 Mismatch
 --------
@@ -390,7 +453,7 @@ Area
 
 .. image:: ota_core_layout.png
 
-The OTA core is drawn in Magic from the kit's device generators (doc/layout.rst). input_chopper, feedback_net and bias_dist are not drawn, so their areas are estimates.
+The OTA core is drawn in Magic from the kit's device generators (doc/layout.rst). input_chopper, output_chopper, chop_drive, feedback_net and bias_dist are not drawn, so their areas are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -410,9 +473,15 @@ The OTA core is drawn in Magic from the kit's device generators (doc/layout.rst)
    * - bias_dist
      - 6,600
      - estimate by the same rule, mostly the 200 replica units
+   * - output_chopper
+     - 5,200
+     - estimate by the same rule, mostly the six hold capacitors
+   * - chop_drive
+     - 70
+     - the ten sky130_fd_sc_hd cells' footprints from the kit's LEF (57.6 um²), plus 25% for taps and wiring
    * - front end
-     - 65,000
-     - sum, of which 24,300 um² are estimates
+     - 70,300
+     - sum, of which 29,600 um² are estimates
 
 Changes from the 0.8 V form
 ---------------------------

@@ -207,6 +207,6 @@ Three attempts followed:
 
 - A second element a side with the stacks in the other order, whose middle node rectifies towards the high level and pushes current in. In scratch runs with four-unit stacks the pair balanced near 0.92 V at ±150 mV at tt, ss_cold and ff_hot. Stacks of l=40 have no model bin in the kit (lmax is 20 um), so each became eight units of l=20. The second element puts NMOS diffusion on the OTA input, which leaks to the substrate at 85 C: pseudo_r read -4.1 to -5.0 pA with 0 to ±10 mV across at ff_hot and ss_hot, enough to pull an input held by about 20 Gohm some 100 mV down, and the ac deck found no balanced operating point at tt, ss_cold or ff_hot. It was taken out.
 - A low-pass between each OTA output and its element, so that the element sees the output's mean and not its square wave. Keeping the triangle that is left within ±10 mV needs a time constant near 250 us, for example 100 Mohm and 2.5 pF, and 100 Mohm of res_xhigh_po is about 17,500 um of strip. This was worked by hand and not simulated.
-- A smaller chopped full scale with the element as it is. The model now takes the element's current from transient runs of feedback_net under the chopped drive with its inputs held (benches/model/chop_element.sp), and the inputs' balance from it. In the model bench at tt the balance is 0.877 V at ±25 mV, and it leaves the 0.85 to 0.95 V window at ±44.8 mV.
+- A smaller chopped full scale with the element as it is. The model now takes the element's current from transient runs of feedback_net under the chopped drive with its inputs held (benches/model/chop_element.sp), and the inputs' balance from it. In the model bench at tt the balance is 0.877 V at ±25 mV, and it leaves the 0.85 to 0.95 V window at ±44.8 mV with the table of five inputs that the crossing runs used, or ±46.7 mV with the three inputs (12.5, 25 and 50 mV) that CI runs.
 
 The chopped full scale is ±25 mV, where chop_cm holds with margin, and the rows chop_gain and chop_gain_100 run at half of it and at it. The ±150 mV that the plan aimed at is not reached.

@@ -151,4 +151,4 @@ The y nodes carry the tail loop's dominant pole, so the extracted loads lower it
 Checks
 ------
 
-``signoff run signoff/ota_core.toml`` runs the kit's KLayout DRC deck and Magic's full DRC rules (zero errors), LVS by Magic and netgen, capacitance extraction, and the differential loop's phase margin with the extracted core in the whole circuit (row core_pm_dm). signoff/pipvane.toml simulates every row of the front end on the extracted core, while input_chopper, feedback_net and bias_dist stay schematic. Antenna and density rules are not run. The tail loop bench (loop_tail) builds its own stage from the schematic blocks with the extracted loads given above, so its rows are schematic figures with extracted wire loads, and the tail's stability on the whole extracted core is held by the row tail_settle of the slew bench.
+``signoff run signoff/ota_core.toml`` runs the kit's KLayout DRC deck and Magic's full DRC rules (zero errors), LVS by Magic and netgen, capacitance extraction, and the differential loop's phase margin with the extracted core in the whole circuit (row core_pm_dm). signoff/pipvane.toml simulates every row of the front end on the extracted core, while input_chopper, output_chopper, chop_drive, feedback_net and bias_dist stay schematic. Antenna and density rules are not run. The tail loop bench (loop_tail) builds its own stage from the schematic blocks with the extracted loads given above, so its rows are schematic figures with extracted wire loads, and the tail's stability on the whole extracted core is held by the row tail_settle of the slew bench.

@@ -64,49 +64,60 @@ The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device gene
 
 ## Results
 
-The table gives the figures of `.ci/run` (`make check`) on a clean clone on 2026-12-25: `signoff run signoff/pipvane.toml` for the whole front end, with the OTA core as its extracted layout (capacitance only) and input_chopper, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, and `signoff run signoff/ota_core.toml` for core_pm_dm. Both ended SIGNOFF PASS, and signoff/pending lists only the parts not built yet (the chopped mode, power-down and the drawing of the rest of the macro). signoff labels the whole-circuit rows "met on the schematic", because three of the four blocks are not drawn. The tail loop bench builds its own stage from the schematic blocks with the extracted core's node capacitances, and the gate bench runs feedback_net and input_chopper alone, so pm_tail_n, pm_tail_p and gate_on are schematic figures. Rows marked model come from pipvane/model.py, fitted at each corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). doc/datasheet.rst gives every row with its source.
+The table gives the figures of `.ci/run` (`make check`) on a clean clone on 2026-12-25: `signoff run signoff/pipvane.toml` for the whole front end, with the OTA core as its extracted layout (capacitance only) and input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, and `signoff run signoff/ota_core.toml` for core_pm_dm. Both ended SIGNOFF PASS, and signoff/pending lists only the parts not built yet (power-down and the drawing of the rest of the macro). signoff labels the whole-circuit rows "met on the schematic", because five of the six blocks are not drawn. The tail loop bench builds its own stage from the schematic blocks with the extracted core's node capacitances, and the gate bench runs feedback_net and input_chopper alone, so pm_tail_n, pm_tail_p and gate_on are schematic figures. Rows marked model come from pipvane/model.py, fitted at each corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). doc/datasheet.rst gives every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | gain_1k (V/V) | 3.92 to 4.08 | 3.993 | 3.988 | 3.990 |
-| f_high (kHz) | at least 40 | 357 | 350 | 360 |
+| f_high (kHz) | at least 40 | 258 | 247 | 265 |
 | f_low (Hz) | at most 200 | 5.03 | 4.08 | 4.19 |
-| pm_dm (deg) | at least 60 | 82.5 | 84.5 | 81.6 |
-| core_pm_dm, the core alone in ota_core.toml (deg) | at least 60 | 82.5 | 84.5 | 81.6 |
-| pm_cm (deg) | at least 50 | 74.4 | 72.0 | 78.4 |
-| noise, 100 Hz to 20 kHz (uVrms) | at most 25 | 10.34 | 9.54 | 10.80 |
-| slew (V/us) | at least 0.5 | 1.16 | 0.88 | 1.07 |
-| vocm, mean -3 sigma to mean +3 sigma of 16 samples (V) | 0.85 to 0.95 | 0.892 to 0.924 | 0.896 to 0.925 | 0.885 to 0.922 |
+| pm_dm (deg) | at least 60 | 85.0 | 87.1 | 84.1 |
+| core_pm_dm, the core alone in ota_core.toml (deg) | at least 60 | 85.0 | 87.1 | 84.1 |
+| pm_cm (deg) | at least 50 | 78.1 | 77.3 | 82.0 |
+| noise, 100 Hz to 20 kHz (uVrms) | at most 25 | 10.34 | 9.53 | 10.79 |
+| slew (V/us) | at least 0.5 | 0.94 | 0.69 | 0.86 |
+| vocm, mean -3 sigma to mean +3 sigma of 16 samples (V) | 0.85 to 0.95 | 0.896 to 0.920 | 0.899 to 0.922 | 0.890 to 0.917 |
 | iq (uA) | at most 40 | 24.14 |  |  |
 | function_tt, function (V/V) | 3.92 to 4.08 | 3.980 | 3.978 | 3.981 |
-| startup (us) | at most 200 | 38.6 | 48.6 | 29.9 |
+| startup (us) | at most 200 | 39.5 | 49.4 | 29.7 |
 | model_noise, model against transistors (dB) | at most 1.5 | 0.12 |  |  |
 | thd_model, stretch (dB) | at most -70 | -79.9 | -80.7 | -80.4 |
 | logic_bench, logic_reset | 0 | 0, 0 |  |  |
 | flow_violations | 0 | 0 |  |  |
-| flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.225, 0.134 |  |  |
-| pm_settle, fast_settle high (deg) | at least 45 | 59.8 | 67.9 | 53.6 |
+| flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.278, 0.145 |  |  |
+| pm_settle, fast_settle high (deg) | at least 45 | 57.8 | 66.3 | 52.0 |
+| pm_hold, output chopper open (deg) | at least 45 | 74.5 | 79.0 | 71.4 |
+| pm_cm_hold, output chopper open (deg) | at least 50 | 59.7 | 58.7 | 58.6 |
+| chop_gain, 12.5 mV DC (V/V) | 3.92 to 4.08 | 3.9792 | 3.9777 | 3.9792 |
+| chop_gain_100, 100 Hz at 25 mV (V/V) | 3.92 to 4.08 | 3.9792 | 3.9778 | 3.9792 |
+| chop_offset, mean -3 sigma to mean +3 sigma of 16 samples (uV) | -10 to 10 | -1.28 to 1.19 | -0.89 to 0.83 | -1.33 to 1.25 |
+| chop_ripple, mean -3 sigma to mean +3 sigma of 16 samples, printed (mVpp) | none | -2.03 to 4.78 | -1.87 to 4.57 | -2.21 to 5.01 |
+| chop_noise, 1 to 100 Hz, estimate (uVrms) | at most 1 at tt | 0.536 |  |  |
+| chop_cm, model (V) | 0.85 to 0.95 | 0.877 | 0.878 | 0.877 |
+| chop_full_scale, model (mV) | at least 25 | 46.7 | 50 or more | 50 or more |
+| chop_drift, model against transistors (%) | at most 20 | 7.7 | 12.5 | 4.3 |
+| logic_cosim | 0 | 0 |  |  |
 | pm_tail_n, schematic (deg) | at least 45 | 84.3 | 83.9 | 84.9 |
 | pm_tail_p, schematic (deg) | at least 45 | 87.9 | 90.8 | 85.4 |
-| tail_settle (us) | at most 5 | 1.31 | 1.68 | 1.40 |
+| tail_settle (us) | at most 5 | 1.93 | 2.21 | 1.96 |
 | gain_swing_200, 1.2 Vpp at 200 Hz (V/V) | 3.92 to 4.08 | 3.986 | 3.984 | 3.985 |
-| vin_cm_release (V) | 0.85 to 0.95 | 0.908 | 0.920 | 0.897 |
-| thd_transistor, 1.2 Vpp at 1 kHz (dB) | at most -70 | -89.0 | -84.0 | -95.2 |
+| vin_cm_release (V) | 0.85 to 0.95 | 0.912 | 0.923 | 0.904 |
+| thd_transistor, 1.2 Vpp at 1 kHz (dB) | at most -70 | -88.7 | -83.2 | -94.8 |
 | gate_on, schematic (kohm) | at most 900 | 315 | 421 | 261 |
-| release_offset, mean -3 sigma to mean +3 sigma of 16 samples (mV) | -12 to 12 | -2.33 to 2.12 | -3.77 to 3.82 | -2.25 to 2.13 |
+| release_offset, mean -3 sigma to mean +3 sigma of 16 samples (mV) | -12 to 12 | -2.66 to 2.50 | -4.55 to 4.88 | -2.73 to 2.65 |
 | model_gain_1k (V/V) | 3.92 to 4.08 | 3.993 | 3.988 | 3.989 |
-| model_f_high (kHz) | at least 40 | 367 | 365 | 369 |
+| model_f_high (kHz) | at least 40 | 264 | 258 | 271 |
 | model_f_low (Hz) | at most 200 | 5.03 | 4.07 | 4.18 |
-| model_slew (V/us) | at least 0.5 | 1.44 | 0.87 | 1.06 |
+| model_slew (V/us) | at least 0.5 | 1.11 | 0.66 | 0.84 |
 | model_noise_total (uVrms) | at most 25 | 10.20 | 9.29 | 10.80 |
 | offset_ready, a 12 mV residue left when ready rises (%) | at most 2 | 1.98 | 1.98 | 1.98 |
 | decay_full_scale, full-scale sampled offset to 2% (s) | at most 3 | 1.28 | 1.83 | 1.28 |
 | offset_start, model against transistors (%) | at most 5 | 0.091 | 0.035 | 0.105 |
-| offset_drift, model against transistors (%) | at most 10 | 2.9 | 3.4 | 1.6 |
+| offset_drift, model against transistors (%) | at most 10 | 3.0 | 3.6 | 1.6 |
 
-The rows from pm_settle down are the project's own. The drawn core passes DRC in both decks, LVS and extraction, and its bounding box is 40,719 um2 (doc/layout.rst). The four planted faults in tests/faults/ are each caught: regular-threshold fast-settle switches by gate_on, a follower on the wrong input by LVS, doubled pseudo-resistor replicas by decay_full_scale (3.69 s at ss_cold against 3 s), and a settle window of 64·2^settle_sel cycles by logic_bench. In the run that made these figures, `make check` took 1,234 s and the whole `.ci/run` 20 min 37 s, against the specification's aim of 30 minutes.
+The rows from pm_settle down are the project's own. chop_ripple is printed and gates nothing, and chop_full_scale reads 50 mV where the balance stays within its window up to the end of the model's table. The drawn core passes DRC in both decks, LVS and extraction, and its bounding box is 40,719 um2 (doc/layout.rst). The six planted faults in tests/faults/ are each caught: regular-threshold fast-settle switches by gate_on, a follower on the wrong input by LVS, doubled pseudo-resistor replicas by decay_full_scale, a settle window of 64·2^settle_sel cycles by logic_bench, an output chopper whose crossed pair is wired straight by chop_gain, and a d_cosim wrapper that swaps chop and hold by logic_cosim. In the run that made these figures, `make check` took 1,473 s (24.6 minutes), against the specification's aim of 30 minutes for CI.
 
-The noise is 9.5 to 10.8 uVrms over the three corners, against the specification's 25 uVrms and its 15 uVrms goal at typical. The gain at 1 kHz of 3.988 to 3.993 V/V lies within 0.4% of 4. After a resettle the input chopper releases both Cin arrays at zero, so the offset left on the outputs is -3.77 to 3.82 mV at mean ± 3 sigma of 16 mismatch samples at its worst corner (ss_cold), and ready rises 2^12 cycles (4.1 ms) after the gates open. The crossing and mismatch runs outside CI are recorded in doc/crossings.rst. Over the seven crossings with the core extracted, the lowest whole-circuit gain is 3.975 V/V, at ss, -40 C and low passives, the highest THD is -74.4 dB on the transistors and -73.7 dB on the model, at ff, 85 C and 1.62 V, and the slowest decay of a full-scale sampled offset is 2.50 s at ss, 85 C (model).
+The noise is 9.5 to 10.8 uVrms over the three corners, against the specification's 25 uVrms and its 15 uVrms goal at typical. The gain at 1 kHz of 3.988 to 3.993 V/V lies within 0.4% of 4. After a resettle the input chopper releases both Cin arrays at zero, so the offset left on the outputs is -4.55 to 4.88 mV at mean ± 3 sigma of 16 mismatch samples at its worst corner (ss_cold), and ready rises 2^12 cycles (4.1 ms) after the gates open. In the chopped mode the gain is 3.978 to 3.979 V/V at DC and at 100 Hz, the input-referred offset stays within ±1.33 uV at mean ± 3 sigma of 16 samples, and the noise from 1 to 100 Hz is 0.54 uVrms at tt by an estimate from .noise, against 10.99 uVrms in the normal mode over the same band. Its full scale is ±25 mV, because the pseudo-resistors rectify the chopped square wave and move the OTA inputs' common mode (the datasheet, "Pipvane front end", section Chopped mode). The crossing and mismatch runs outside CI are recorded in doc/crossings.rst. Over the seven crossings with the core extracted, the lowest whole-circuit gain is 3.975 V/V, at ss, -40 C and low passives, the highest THD is -74.3 dB on the transistors and -73.7 dB on the model, at ff, 85 C and 1.62 V, and the slowest decay of a full-scale sampled offset is 2.50 s at ss, 85 C (model).
 
 In ngspice the body of res_xhigh_po is a voltage-dependent resistor that makes no noise, so the noise figure holds only the resistors' heads. The noise bench logs this line for every run. The sense resistors' body noise, worked by hand as 4kT/R into each output and referred through 1.5 x (gm_n + gm_p), adds well under 0.1 uVrms.
 
@@ -118,11 +129,11 @@ The test command is:
 
     make check
 
-It installs numpy, scipy and pytest from PyPI into build/venv, runs the tests of the measurement and model code, builds the core's layout with `make layout` (into build/layout, from the scripts in layout/) and the Icarus image of pipvane_ctrl, which func and cosim run through d_cosim, runs `signoff run` on every configuration in signoff/, and prints the pending list. Besides the transistor benches, signoff/pipvane.toml runs the model bench at each corner, the logic testbenches in Icarus (benches/logic.py) and the OpenROAD flow of pipvane_ctrl (flow/run.sh), and plants four faults in copies of the project. The command bench cosim (benches/cosim.py) runs pipvane_ctrl alone in ngspice through d_cosim while chop_en, chop_sel and resettle move, and counts the edges of its outputs that miss the timing rules by more than 0.1 us as cosim_failures. signoff/ota_core.toml holds the drawn core alone, and signoff/pipvane.toml the whole front end with the extracted core in place of its schematic. `make sim` runs the whole front end at tt from power-up and prints its function figures. One bench at one corner runs with, for example:
+It installs numpy, scipy and pytest from PyPI into build/venv, runs the tests of the measurement and model code, builds the core's layout with `make layout` (into build/layout, from the scripts in layout/) and the Icarus image of pipvane_ctrl, which func and cosim run through d_cosim, runs `signoff run` on every configuration in signoff/, and prints the pending list. Besides the transistor benches, signoff/pipvane.toml runs the model bench at each corner, the logic testbenches in Icarus (benches/logic.py) and the OpenROAD flow of pipvane_ctrl (flow/run.sh), and plants five faults in copies of the project. The command bench cosim (benches/cosim.py) runs pipvane_ctrl alone in ngspice through d_cosim while chop_en, chop_sel and resettle move, and counts the edges of its outputs that miss the timing rules by more than 0.1 us as cosim_failures. signoff/ota_core.toml holds the drawn core alone, and signoff/pipvane.toml the whole front end with the extracted core in place of its schematic. `make sim` runs the whole front end at tt from power-up and prints its function figures. One bench at one corner runs with, for example:
 
     PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/pipvane.toml noise --corner ss_cold
 
-Two longer runs stay outside CI and their results are recorded in doc/crossings.rst: `make crossings` runs each block's shortest bench at the seven crossings of the specification's ranges, and `make mismatch` runs the small-signal benches, with CMRR and PSRR, over 16 fixed mismatch seeds at tt, ss_cold and ff_hot. `make layout-png` redraws doc/ota_core_layout.png, which needs the klayout module of $PYTHON_EXE. `make datasheet` installs matplotlib into build/venv and redraws the datasheet's plots and its table of rows from the runs that `make check` leaves in build/signoff.
+Two longer runs stay outside CI and their results are recorded in doc/crossings.rst: `make crossings` runs each block's shortest bench and the chopped benches at the seven crossings of the specification's ranges, and `make mismatch` runs the small-signal benches, with CMRR and PSRR, over 16 fixed mismatch seeds at tt, ss_cold and ff_hot. `make crossing-tables` writes the tables of doc/crossings.rst from the logs that `make crossings` leaves. `make layout-png` redraws doc/ota_core_layout.png, which needs the klayout module of $PYTHON_EXE. `make datasheet` installs matplotlib into build/venv and redraws the datasheet's plots and its table of rows from the runs that `make check` leaves in build/signoff.
 
 | Path | Contents |
 |---|---|
