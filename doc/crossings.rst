@@ -83,194 +83,12 @@ The chopped gain lies between 3.975 and 3.982 V/V at every crossing, both at DC 
 Mismatch
 --------
 
-``make mismatch`` runs ac, loop_dm, loop_cm, noise and rejection at tt, ss_cold and ff_hot over 16 fixed mismatch seeds, with the extracted core and input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics, so signoff labels its figures schematic ones. rejection drives the inputs differentially, then in common mode, then the supply, and prints CMRR and PSRR at 1 kHz. The figures below are from that command on 2026-12-25, over the 16 samples at each corner. Every run found the balanced operating point by gmin stepping, and none fell back to a transient. In its first pass one noise run (ss_cold, seed 16) latched at the first three gmin step factors and failed its operating-point check. The benches then gained three more factors, the fourth of which (4) finds that seed's balanced point, and the noise bench was run again at all three corners.
+``make mismatch`` runs ac, loop_dm, loop_cm, noise and rejection at tt, ss_cold and ff_hot over 16 fixed mismatch seeds, with the extracted core and input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics, so signoff labels its figures schematic ones. rejection drives the inputs differentially, then in common mode, then the supply, and prints CMRR and PSRR at 1 kHz. The figures below are from that command on 2026-12-25 with the output chopper, chop_drive and the hold capacitors in the circuit, over the 16 samples at each corner, and doc/crossing_tables.py writes the tables from its logs. Every run passed its operating-point check. loop_dm and loop_cm also print the margins in the chopped mode's hold, and the common-mode one, pm_cm_hold, falls to 52.8 degrees in the worst sample (ff_hot), against the 50 degrees that the row holds at each corner without mismatch.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - CMRR mean (dB)
-     - CMRR sigma (dB)
-     - CMRR worst (dB)
-     - PSRR mean (dB)
-     - PSRR sigma (dB)
-     - PSRR worst (dB)
-   * - tt
-     - 76.7
-     - 5.2
-     - 69.1
-     - 82.5
-     - 6.3
-     - 74.0
-   * - ss_cold
-     - 80.3
-     - 5.3
-     - 70.4
-     - 78.2
-     - 8.8
-     - 70.2
-   * - ff_hot
-     - 71.7
-     - 4.3
-     - 65.0
-     - 79.7
-     - 5.4
-     - 71.8
+.. include:: mismatch_rejection.rst
 
 The worst sample is the lowest. The other figures of the same runs follow.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Corner
-     - Mean
-     - Sigma
-     - Least
-     - Greatest
-   * - gain at 1 kHz (V/V)
-     - tt
-     - 3.9931
-     - 0.0009
-     - 3.9915
-     - 3.9945
-   * - gain at 1 kHz (V/V)
-     - ss_cold
-     - 3.9878
-     - 0.0014
-     - 3.9855
-     - 3.9912
-   * - gain at 1 kHz (V/V)
-     - ff_hot
-     - 3.9902
-     - 0.0010
-     - 3.9883
-     - 3.9927
-   * - upper corner (kHz)
-     - tt
-     - 359
-     - 11
-     - 344
-     - 376
-   * - upper corner (kHz)
-     - ss_cold
-     - 354
-     - 13
-     - 334
-     - 374
-   * - upper corner (kHz)
-     - ff_hot
-     - 361
-     - 9
-     - 349
-     - 375
-   * - lower corner (Hz)
-     - tt
-     - 4.91
-     - 0.22
-     - 4.55
-     - 5.26
-   * - lower corner (Hz)
-     - ss_cold
-     - 3.96
-     - 0.23
-     - 3.56
-     - 4.37
-   * - lower corner (Hz)
-     - ff_hot
-     - 4.06
-     - 0.22
-     - 3.67
-     - 4.41
-   * - output common mode at the operating point (V)
-     - tt
-     - 0.9079
-     - 0.0052
-     - 0.8981
-     - 0.9177
-   * - output common mode at the operating point (V)
-     - ss_cold
-     - 0.9106
-     - 0.0047
-     - 0.9025
-     - 0.9197
-   * - output common mode at the operating point (V)
-     - ff_hot
-     - 0.9031
-     - 0.0059
-     - 0.8919
-     - 0.9141
-   * - pm_dm (deg)
-     - tt
-     - 82.5
-     - 0.1
-     - 82.3
-     - 82.8
-   * - pm_dm (deg)
-     - ss_cold
-     - 84.5
-     - 0.1
-     - 84.2
-     - 84.7
-   * - pm_dm (deg)
-     - ff_hot
-     - 81.6
-     - 0.1
-     - 81.4
-     - 81.9
-   * - pm_settle (deg)
-     - tt
-     - 59.7
-     - 0.2
-     - 59.3
-     - 60.1
-   * - pm_settle (deg)
-     - ss_cold
-     - 67.9
-     - 0.3
-     - 67.3
-     - 68.3
-   * - pm_settle (deg)
-     - ff_hot
-     - 53.5
-     - 0.2
-     - 53.1
-     - 53.9
-   * - pm_cm (deg)
-     - tt
-     - 73.2
-     - 4.3
-     - 68.9
-     - 82.8
-   * - pm_cm (deg)
-     - ss_cold
-     - 73.7
-     - 5.2
-     - 68.3
-     - 82.9
-   * - pm_cm (deg)
-     - ff_hot
-     - 71.4
-     - 3.2
-     - 66.8
-     - 78.8
-   * - noise (uVrms)
-     - tt
-     - 10.10
-     - 0.19
-     - 9.57
-     - 10.30
-   * - noise (uVrms)
-     - ss_cold
-     - 9.33
-     - 0.18
-     - 8.84
-     - 9.52
-   * - noise (uVrms)
-     - ff_hot
-     - 10.58
-     - 0.17
-     - 10.10
-     - 10.79
+.. include:: mismatch_figures.rst
 
 The common-mode margin spreads more than the differential one, because the CMFB error pair's offset moves its WTA tail's current, and with it the CM loop's crossover.

@@ -424,29 +424,9 @@ In the whole-circuit bench func, pipvane_ctrl runs in Icarus through d_cosim in 
 Mismatch
 --------
 
-``make mismatch`` runs the small-signal benches over 16 fixed mismatch seeds at tt, ss_cold and ff_hot with the extracted core, and signoff labels the figures schematic ones because input_chopper, feedback_net and bias_dist are not drawn. The ranges below span all 48 samples of the run of 2026-12-25, and the figures of each corner are given in "Crossing and mismatch runs", section Mismatch.
+``make mismatch`` runs the small-signal benches over 16 fixed mismatch seeds at tt, ss_cold and ff_hot with the extracted core, and signoff labels the figures schematic ones because input_chopper, output_chopper, chop_drive, feedback_net and bias_dist are not drawn. The ranges below span all 48 samples of the run of 2026-12-25 with the chopped circuit, and the figures of each corner are given in "Crossing and mismatch runs", section Mismatch.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Least
-     - Greatest
-   * - gain at 1 kHz (V/V)
-     - 3.9855
-     - 3.9945
-   * - CMRR at 1 kHz (dB)
-     - 65.0
-     - 91.0
-   * - PSRR at 1 kHz (dB)
-     - 70.2
-     - 103.6
-   * - noise (uVrms)
-     - 8.84
-     - 10.79
-   * - output common mode at the operating point (V)
-     - 0.892
-     - 0.920
+.. include:: mismatch_ranges.rst
 
 Area
 ----
