@@ -300,7 +300,7 @@ The SAR must acquire only while acquire is high, from 7 cycles after each edge t
 Full scale
 ~~~~~~~~~~
 
-Each pseudo-resistor sees its OTA output's square wave of ±2 vd (vd the differential input) while its OTA input holds, and its two stacks' inner nodes cannot follow f_ch. The output-side NMOS stack rectifies the square wave, its middle node settles towards the low level, and the element draws current out of its OTA input in both phases. The OTA inputs' common mode therefore drifts down, at about 0.17 V/s at first at the full scale (chop_drift bench, tt), to where that current vanishes. The model takes the elements' current from transient runs of feedback_net under the chopped drive with its inputs held (benches/model/chop_element.sp), at OTA input levels from 0.81 to 0.93 V and inputs of 12.5, 25 and 50 mV, and solves for that balance. A transistor transient of the network with its inputs free (benches/model/chop_drift.sp) checks the drift's start against it (row chop_drift). The chopped full scale is ±25 mV differential, where the balance stays within 0.85 to 0.95 V with margin at every corner and crossing, and the mode's rows run at it and at half of it. The normal mode's ±150 mV is not reached in the chopped mode ("Design failures", section "Chopped full scale set by the elements' rectification").
+Each pseudo-resistor sees its OTA output's square wave of ±2 vd (vd the differential input) while its OTA input holds, and its two stacks' inner nodes cannot follow f_ch. The output-side NMOS stack rectifies the square wave, its middle node settles towards the low level, and the element draws current out of its OTA input in both phases. The OTA inputs' common mode therefore drifts down, at about 0.17 V/s at first at the full scale (the model bench's transistor transient at tt, in the run named under Performance), to where that current vanishes. The model takes the elements' current from transient runs of feedback_net under the chopped drive with its inputs held (benches/model/chop_element.sp), at OTA input levels from 0.81 to 0.93 V and inputs of 12.5, 25 and 50 mV, and solves for that balance. A transistor transient of the network with its inputs free (benches/model/chop_drift.sp) checks the drift's start against it (row chop_drift). The chopped full scale is ±25 mV differential, where the balance stays within 0.85 to 0.95 V with margin at every corner and crossing, and the mode's rows run at it and at half of it. The normal mode's ±150 mV is not reached in the chopped mode ("Design failures", section "Chopped full scale set by the elements' rectification").
 
 Figures
 ~~~~~~~

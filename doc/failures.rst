@@ -210,3 +210,13 @@ Three attempts followed:
 - A smaller chopped full scale with the element as it is. The model now takes the element's current from transient runs of feedback_net under the chopped drive with its inputs held (benches/model/chop_element.sp), and the inputs' balance from it. In the model bench at tt the balance is 0.877 V at ±25 mV, and it leaves the 0.85 to 0.95 V window at ±44.8 mV with the table of five inputs that the crossing runs used, or ±46.7 mV with the three inputs (12.5, 25 and 50 mV) that CI runs.
 
 The chopped full scale is ±25 mV, where chop_cm holds with margin, and the rows chop_gain and chop_gain_100 run at half of it and at it. The ±150 mV that the plan aimed at is not reached.
+
+Chopped record cut short by its own digits
+------------------------------------------
+
+In ``make crossings`` the post script of chop_sine at tt refused its record, because two time points 0.3 ns apart near a chopper edge printed alike at ngspice's default 10 digits, so time did not increase. The chopped decks now set numdgt to 15 before they write their waveforms, and the run was repeated.
+
+CI past 30 minutes
+------------------
+
+The first CI run with the chopped benches took 2,003 s in ``make check``. chop_sine ran about 14 minutes a corner, and the planted replica fault reruns the model bench at three corners one after another, which had grown by its table of chopped element currents. The table now has three inputs (12.5, 25 and 50 mV) in place of five, and chop_sine may step up to 1 us between edges, which moved its gain by under 0.0001. The next run took 1,473 s.

@@ -7,15 +7,13 @@ from scipy import integrate, interpolate, optimize
 
 from pipvane import measure
 from pipvane.measure import MeasureError
-from pipvane.post import closed_loop
+from pipvane.post import CHOP_HZ, HOLD_S, closed_loop
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 BODY_TC1 = -1.47e-3
 BODY_TC2 = 2.7e-6
 VOCM = 0.9
-CHOP_HZ = 1e6 / 32
-HOLD = 3e-6
 
 
 # curves from dc sweeps
@@ -160,20 +158,6 @@ def chopped_gain(transfer, chop_hz, highest, lead=None):
         rest = np.sum(4 / (math.pi * orders) * ((response - through) * np.exp(1j * orders * omega * time)).imag)
         readings.append(sign * (sign * through + rest))
     return float(np.mean(readings))
-
-
-def chopped_power(density, chop_hz, highest):
-    """Baseband power density (V^2/Hz) that the chopper brings down from the odd harmonics of chop_hz."""
-    orders, weights = odd_harmonics(chop_hz, highest)
-    values = np.asarray(density(orders * chop_hz), float)
-    if values.shape != orders.shape or np.any(values < 0) or not np.all(np.isfinite(values)):
-        raise MeasureError("the density at the chopper's harmonics is negative or not finite")
-    return float(np.sum(weights * values ** 2))
-
-
-def hold_folding(hold, half_period, bandwidth):
-    """Power factor of the noise that the hold samples: the whole output noise, over bandwidth (Hz), held hold of half_period."""
-    return 1 + 2 * hold ** 2 * bandwidth / half_period
 
 
 class NoBalance(MeasureError):
@@ -333,17 +317,19 @@ class FrontEnd:
         """
         return chopped_gain(self.gain, chop_hz, self.admittances.frequency[-1])
 
-    def chop_noise(self, chop_hz=CHOP_HZ, hold=HOLD, low=1.0, high=100.0):
+    def chop_noise(self, chop_hz=CHOP_HZ, hold=HOLD_S, low=1.0, high=100.0):
         """Estimate of the chopped mode's input-referred noise (Vrms) from low to high, with its density and the hold's folding.
 
         The normal mode's density at the chopper's odd harmonics comes down flat, and the hold
         adds the samples of the whole output noise out to pi/2 f_high. Harmonics above the
         admittances' sweep are left out, which drops about 0.1% of the weight at 31.25 kHz.
         """
-        power = chopped_power(self.noise_density, chop_hz, self.admittances.frequency[-1])
+        orders, _ = odd_harmonics(chop_hz, self.admittances.frequency[-1])
+        points = orders * chop_hz
+        floor = measure.chopped_density(points, self.noise_density(points), chop_hz, orders[-1])
         _, f_high = self.corners()
-        folding = hold_folding(hold, 0.5 / chop_hz, math.pi / 2 * f_high)
-        density = math.sqrt(power * folding)
+        folding = measure.hold_folding(hold, 0.5 / chop_hz, math.pi / 2 * f_high)
+        density = floor * math.sqrt(folding)
         return density * math.sqrt(high - low), density, folding
 
     def table(self):

@@ -6,8 +6,8 @@ import pytest
 
 from pipvane import measure
 from pipvane.measure import MeasureError
-from pipvane.model import (Admittances, ChopTable, Curve, FrontEnd, chopped_gain, chopped_power, fit_noise,
-                           hold_folding, odd_harmonics, read_chop_table, read_sweep, sense_scale)
+from pipvane.model import (Admittances, ChopTable, Curve, FrontEnd, chopped_gain, fit_noise, odd_harmonics,
+                           read_chop_table, read_sweep, sense_scale)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -340,13 +340,6 @@ def test_chopped_gain_of_the_front_end_is_its_settled_gain():
 def test_chopper_weights_sum_to_one():
     _, weights = odd_harmonics(1.0, 2e6)
     assert np.sum(weights) == pytest.approx(1.0, abs=1e-6)
-    white = 40e-9
-    assert chopped_power(lambda f: np.full(f.shape, white), 31.25e3, 1e10) == pytest.approx(white ** 2, rel=1e-5)
-
-
-def test_hold_folding_of_the_design_review():
-    # 3 us of hold in each 16 us half period, with the whole output noise out to pi/2 357 kHz
-    assert hold_folding(3e-6, 16e-6, math.pi / 2 * 357e3) == pytest.approx(1.63, abs=0.005)
 
 
 def test_chop_noise_of_a_white_density_is_white_times_folding():
