@@ -214,7 +214,7 @@ The chopped full scale is ±25 mV, where chop_cm holds with margin, and the rows
 Chopped record cut short by its own digits
 ------------------------------------------
 
-In ``make crossings`` the post script of chop_sine at tt refused its record, because two time points 0.3 ns apart near a chopper edge printed alike at ngspice's default 10 digits, so time did not increase. The chopped decks now set numdgt to 15 before they write their waveforms, and the run was repeated.
+In ``make crossings`` the post script of chop_sine at tt refused its record, because two time points less than 0.1 ps apart near a chopper edge printed alike at ngspice's default 10 digits, so time did not increase. The chopped decks now set numdgt to 15 before they write their waveforms, and the run was repeated.
 
 CI past 30 minutes
 ------------------
