@@ -6,7 +6,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vref ref 0 pwl(0 0 10u {vdd})
 iref ref ibias 1u
 vcm vocm 0 pwl(0 0 10u 0.9)
-xdut vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
+xdut vdd 0 ibias vocm vbn vbp vgp vgn vdd 0 bias_dist
 
 * the core's loads on each line, drains held at mid-supply
 xloadn1 dn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

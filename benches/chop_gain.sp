@@ -23,7 +23,7 @@ rsn sn inn 1k
 clp outp 0 10p
 cln outn 0 10p
 
-xdut vdd 0 inp inn outp outn vocm ibias fast_settle chop hold pipvane_afe
+xdut vdd 0 inp inn outp outn vocm ibias fast_settle chop hold vdd pipvane_afe
 
 .control
 set num_threads=1

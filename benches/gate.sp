@@ -8,7 +8,7 @@ vref ref 0 {vdd}
 iref ref ibias 1u
 vcm vocm 0 0.9
 vfs fast_settle 0 {vdd}
-xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
+xbias vdd 0 ibias vocm vbn vbp vgp vgn vdd 0 bias_dist
 
 * 1 mv across the gate, swept from 0 v to 1.0 v, the range met at power-up
 vlevel vinp 0 0.5

@@ -16,12 +16,12 @@ clp outp 0 10p
 cln outn 0 10p
 
 * the top level of pipvane_afe, opened at the ota inputs for injection
-xdrive vdd 0 0 hold fast_settle in_straight in_cross out_straight out_cross chop_drive
+xdrive vdd 0 0 hold fast_settle vdd in_straight in_cross out_straight out_cross en en_b chop_drive
 xchop vdd 0 inp inn cinp cinn in_straight in_cross input_chopper
-xcore vdd 0 gatep gaten otap otan otap otan vocm vbn vbp ota_core
+xcore vdd 0 gatep gaten otap otan otap otan vocm vbn vbp en en_b ota_core
 xfeedback vdd 0 cinp cinn vinp vinn otap otan fast_settle vgp vgn vocm feedback_net
 xoutput vdd 0 otap otan outp outn out_straight out_cross output_chopper
-xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
+xbias vdd 0 ibias vocm vbn vbp vgp vgn en en_b bias_dist
 cw_cinp cinp 0 10f
 cw_cinn cinn 0 10f
 cw_vinp vinp 0 15f

@@ -7,8 +7,8 @@ wta tail local loop gain and phase margin
 .subckt stage vdd vss vinp vinn sn sp vbn vbp
 * the class-ab mirrors load the pair drains, with the outputs held at mid-supply
 xin vdd vss vinp vinn sn sp dna dnb dpa dpb ota_input
-xtn vdd vss vinp vinn sn vbp wta_tail_n
-xtp vdd vss vinp vinn sp vbn wta_tail_p
+xtn vdd vss vinp vinn sn vbp vdd wta_tail_n
+xtp vdd vss vinp vinn sp vbn vss wta_tail_p
 xout vdd vss dna dnb dpa dpb outp outn casp casn vbp class_ab_out
 voutp outp vss 0.9
 voutn outn vss 0.9

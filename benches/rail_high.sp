@@ -18,7 +18,7 @@ cln outn 0 10p
 ipushp 0 outp pwl(0 0 1u 300u 20u 300u 21u 0)
 ipushn 0 outn pwl(0 0 1u 300u 20u 300u 21u 0)
 
-xdut vdd 0 inp inn outp outn vocm ibias fast_settle 0 0 pipvane_afe
+xdut vdd 0 inp inn outp outn vocm ibias fast_settle 0 0 vdd pipvane_afe
 
 .control
 set num_threads=1

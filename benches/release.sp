@@ -18,7 +18,7 @@ rsn sn inn 1k
 clp outp 0 10p
 cln outn 0 10p
 
-xdut vdd 0 inp inn outp outn vocm ibias fast_settle 0 0 pipvane_afe
+xdut vdd 0 inp inn outp outn vocm ibias fast_settle 0 0 vdd pipvane_afe
 
 .control
 set num_threads=1

@@ -1,14 +1,20 @@
 .include pr_replicas.spice
 
-.subckt bias_dist vdd vss ibias vocm vbn vbp vgp vgn
+.subckt bias_dist vdd vss ibias vocm vbn vbp vgp vgn en en_b
 
 * reference diode, two nmos units
-xdiode_n1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 0.5 ua each
-xdiode_n2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 0.5 ua each
+xdiode_n1 reference reference vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 0.5 ua each
+xdiode_n2 reference reference vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 0.5 ua each
+
+* power-down
+* the chip's reference keeps flowing into the diode unless the pin itself is opened,
+* because vbn's pull-down sits behind the filter
+xenable_ref ibias en reference vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few mv at 1 ua, long against leakage from the open pin
+xoff_vbn vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the decap within a microsecond
+xoff_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xoff_vbn
 
 * vbn filter
-* the kit resistor joins the pin to the gate line, because two ports cannot share a node
-xfilter_n ibias vbn vss sky130_fd_pr__res_xhigh_po w=0.35 l=70 $ about 400 kohm, pole near 200 khz with the decap
+xfilter_n reference vbn vss sky130_fd_pr__res_xhigh_po w=0.35 l=70 $ about 400 kohm, pole near 200 khz with the decap
 xdecap_n vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ about 1.6 pf, lvt so it stays inverted at vbn
 
 * vbp diode, fed by two nmos units
@@ -52,6 +58,7 @@ xreplica_p vgp vocm pr_replica_p
 
 * wire load
 cw_ibias ibias vss 5f
+cw_reference reference vss 3f
 cw_vbn vbn vss 40f
 cw_vbp vbp vss 40f
 cw_vgp vgp vss 30f

@@ -1,4 +1,4 @@
-.subckt cmfb vdd vss outp outn sinkp sinkn sensep sensen vocm vbn vbp
+.subckt cmfb vdd vss outp outn sinkp sinkn sensep sensen vocm vbn vbp en
 
 * one nmos pair steers both halves and the sink half is folded, because a pmos error pair
 * with its gates at 0.9 v runs out of headroom at ss_cold. vbn is not used here.
@@ -33,7 +33,7 @@ xm1b dsense sense tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd
 xm2a dref vocm tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm2b dref vocm tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * wta_tail_n is read once, by ota_core, which holds this block
-xtail vdd vss sense vocm tail vbp wta_tail_n
+xtail vdd vss sense vocm tail vbp en wta_tail_n
 
 * source half
 * one diode unit and two output units an output, 1 ua at idle. the wta tail gives the

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vref ref 0 {vdd}
 iref ref ibias 1u
 vcm vocm 0 0.9
-xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
+xbias vdd 0 ibias vocm vbn vbp vgp vgn vdd 0 bias_dist
 xdut vdd 0 inp inn vinp vinn outp outn fast_settle vgp vgn vocm feedback_net
 
 * the gates tie each ota input to its output for 20 us, as after a resettle

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vref ref 0 {vdd}
 iref ref ibias 1u
 vcm vocm 0 0.9
-xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
+xbias vdd 0 ibias vocm vbn vbp vgp vgn vdd 0 bias_dist
 xdut vdd 0 inp inn vinp vinn outp outn 0 vgp vgn vocm feedback_net
 
 * chopper phase: zero until 5 us, then +1 and -1 for 16 us each with 50 ns edges

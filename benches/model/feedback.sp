@@ -7,7 +7,7 @@ vref ref 0 {vdd}
 iref ref ibias 1u
 vcm vocm 0 0.9
 vfs fast_settle 0 0
-xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
+xbias vdd 0 ibias vocm vbn vbp vgp vgn vdd 0 bias_dist
 
 vvinp vinp 0 dc {in_cm} ac 0
 vvinn vinn 0 dc {in_cm}

@@ -24,8 +24,8 @@ vsp drivep sensep dc 0
 vsn driven sensen dc 0
 vmi vinp vinp_core dc 0
 
-xcore vdd 0 vinp_core vinn outp outn sensep sensen vocm vbn vbp ota_core
-xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
+xcore vdd 0 vinp_core vinn outp outn sensep sensen vocm vbn vbp vdd 0 ota_core
+xbias vdd 0 ibias vocm vbn vbp vgp vgn vdd 0 bias_dist
 
 * the ota needs neither pseudo-resistor gate line, and their nanoampere replica nodes
 * can make every sweep point fall back to gmin stepping, so both are held near their level

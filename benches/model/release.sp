@@ -21,10 +21,10 @@ cln outn 0 10p
 * window, so that each cin array samples the input at release, as after an overload that
 * no resettle follows
 xchop vdd 0 inp inn cinp cinn vdd 0 input_chopper
-xcore vdd 0 vinp vinn otap otan otap otan vocm vbn vbp ota_core
+xcore vdd 0 vinp vinn otap otan otap otan vocm vbn vbp vdd 0 ota_core
 xfeedback vdd 0 cinp cinn vinp vinn otap otan fast_settle vgp vgn vocm feedback_net
 xoutput vdd 0 otap otan outp outn vdd 0 output_chopper
-xbias vdd 0 ibias vocm vbn vbp vgp vgn bias_dist
+xbias vdd 0 ibias vocm vbn vbp vgp vgn vdd 0 bias_dist
 cw_cinp cinp 0 10f
 cw_cinn cinn 0 10f
 cw_vinp vinp 0 15f
