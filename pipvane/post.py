@@ -334,10 +334,98 @@ def chop_offset():
     figure("ripple_mv", float(np.ptp(vod[inside])) * 1e3)
 
 
+
+def rising_edges(time, voltage, level):
+    return measure.falling_edges(time, -np.asarray(voltage, float), -level)
+
+
+# the logic's levels that power-down must hold, as fractions of the supply
+LOGIC_LOW = 0.1
+LOGIC_HIGH = 0.9
+
+
+def iq_off():
+    names = ["idd_off_na", "inp_na", "inn_na", "ibias_na", "chop_max", "settle_min", "hold_min", "enable_max"]
+    values = measure.read_figures(run_file("iq_off.txt"), names)
+    if "SIGNOFF_VDD" not in os.environ:
+        raise MeasureError("SIGNOFF_VDD is not set, so the logic levels cannot be judged")
+    supply = float(os.environ["SIGNOFF_VDD"])
+    if values["enable_max"] > LOGIC_LOW * supply:
+        raise MeasureError(f"enable reaches {values['enable_max']:.3g} V in the window, so the macro is not powered down")
+    if values["chop_max"] > LOGIC_LOW * supply:
+        raise MeasureError(f"chop reaches {values['chop_max']:.3g} V in power-down, so the logic did not hold it low")
+    if min(values["settle_min"], values["hold_min"]) < LOGIC_HIGH * supply:
+        raise MeasureError("fast_settle or hold leaves the high level in power-down")
+    for name in ("idd_off_na", "inp_na", "inn_na", "ibias_na"):
+        figure(name, values[name])
+
+
+WAKE_HZ = 1e3
+
+
+def wake():
+    time, (source, outp, outn, fast_settle, ready, enable, vgp, vgn) = \
+        measure.read_wave(run_file("wake.txt"), 8, end=16.2e-3)
+    supply = float(np.max(enable))
+    falls = measure.falling_edges(time, enable, 0.5 * supply)
+    rises = [edge for edge in rising_edges(time, enable, 0.5 * supply) if edge > time[0] + 20e-6]
+    if len(falls) != 1 or len(rises) != 1 or not falls[0] < rises[0]:
+        raise MeasureError(f"enable falls {len(falls)} and rises {len(rises)} times after power-up, expected once each")
+    readies = rising_edges(time, ready, 0.5 * supply)
+    before = [edge for edge in readies if edge < falls[0]]
+    after = [edge for edge in readies if edge > rises[0]]
+    if not before:
+        raise MeasureError("ready never rose before enable fell, so the sleep did not start from the running state")
+    if len(after) != 1:
+        raise MeasureError(f"ready rises {len(after)} times after the wake, expected once")
+    ready_at = after[0]
+    print(f"replica gates at the rise of enable: vgp {np.interp(rises[0], time, vgp):.4f} V, "
+          f"vgn {np.interp(rises[0], time, vgn):.4f} V")
+    figure("vgp_wake_v", np.interp(rises[0], time, vgp))
+    figure("vgn_wake_v", np.interp(rises[0], time, vgn))
+    figure("wake_us", (ready_at - rises[0]) * 1e6)
+
+    # the first whole period after ready
+    stop = ready_at + 1 / WAKE_HZ
+    if stop > time[-1]:
+        raise MeasureError("the record ends before a whole period after ready")
+    inside = (time >= ready_at) & (time <= stop)
+    output, *_ = measure.fit_sine(time[inside], (outp - outn)[inside], WAKE_HZ, periods=1)
+    drive, *_ = measure.fit_sine(time[inside], source[inside], WAKE_HZ, periods=1)
+    figure("wake_gain", output / drive)
+    output_cm = (outp + outn) / 2
+    settled = measure.span_mean(time, output_cm, ready_at, stop)
+    figure("wake_cm_mv", (np.interp(ready_at, time, output_cm) - settled) * 1e3)
+
+
+# the replica gates count as final when they move less than this over the record's last millisecond
+FINAL_SPAN = 1e-3
+FINAL_DRIFT = 0.2e-3
+
+
+def bias_ready():
+    time, (ready, fast_settle, vgp, vgn) = measure.read_wave(run_file("bias_ready.txt"), 4, end=8.5e-3)
+    level = 0.5 * float(np.max(ready))
+    readies = rising_edges(time, ready, level)
+    if len(readies) != 1:
+        raise MeasureError(f"ready rises {len(readies)} times after the power-up, expected once")
+    last = time >= time[-1] - FINAL_SPAN
+    distance = 0.0
+    for name, gate in (("vgp", vgp), ("vgn", vgn)):
+        if np.ptp(gate[last]) > FINAL_DRIFT:
+            raise MeasureError(f"{name} still moves {np.ptp(gate[last]) * 1e3:.3g} mV over the last millisecond")
+        final = float(np.mean(gate[last]))
+        gap = float(np.interp(readies[0], time, gate)) - final
+        print(f"{name}: {final:.4f} V final, {gap * 1e3:.3g} mV from it at ready")
+        distance = max(distance, abs(gap))
+    figure("t_ready_ms", readies[0] * 1e3)
+    figure("gate_mv", distance * 1e3)
+
 BENCHES = {"ac": ac, "loop_dm": loop_dm, "loop_cm": loop_cm, "noise": noise,
            "slew": slew, "func": func, "swing": swing, "thd": thd, "rejection": rejection,
            "release": release, "iq": iq, "chop_gain": chop_gain, "chop_sine": chop_sine,
-           "chop_offset": chop_offset}
+           "chop_offset": chop_offset, "iq_off": iq_off, "wake": wake,
+           "bias_ready": bias_ready}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
