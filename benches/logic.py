@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / f"{name}.sv" for name in ("settle_ctrl", "chop_div", "pipvane_ctrl")]
+RTL = [ROOT / "rtl" / f"{name}.sv" for name in ("settle_ctrl", "chop_div", "enable_seq", "pipvane_ctrl")]
 BENCHES = ROOT / "benches" / "logic"
 
 # bench, figure on its last line, simulation time-out in seconds

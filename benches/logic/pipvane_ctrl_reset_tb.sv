@@ -5,31 +5,42 @@ module pipvane_ctrl_reset_tb;
   localparam int HALF  = 500;
   localparam int SHOWN = 8;
 
-  // running: clock toggling from time 0, chop_en moving through reset;
-  // still: clock held low until after the release
-  logic       running_clk, running_rst_n, running_resettle, running_chop_en, running_chop_sel;
+  // running: clock toggling from time 0, chop_en and enable moving through reset;
+  // still: clock held low until after the release;
+  // asleep: clock held low until enable rises after the release, which makes a wake
+  logic       running_clk, running_rst_n, running_resettle, running_chop_en, running_chop_sel, running_enable;
   logic [1:0] running_sel;
   logic [4:0] running_out;
 
-  logic       still_clk, still_rst_n, still_resettle, still_chop_en, still_chop_sel;
+  logic       still_clk, still_rst_n, still_resettle, still_chop_en, still_chop_sel, still_enable;
   logic [1:0] still_sel;
   logic [4:0] still_out;
+
+  logic       asleep_clk, asleep_rst_n, asleep_enable;
+  logic [4:0] asleep_out;
 
   int unknown_outputs = 0;
   int checks = 0;
 
   pipvane_ctrl running_dut (
     .clk(running_clk), .rst_n(running_rst_n), .resettle(running_resettle), .settle_sel(running_sel),
-    .chop_en(running_chop_en), .chop_sel(running_chop_sel),
+    .chop_en(running_chop_en), .chop_sel(running_chop_sel), .enable(running_enable),
     .fast_settle(running_out[4]), .ready(running_out[3]), .chop(running_out[2]), .hold(running_out[1]),
     .acquire(running_out[0])
   );
 
   pipvane_ctrl still_dut (
     .clk(still_clk), .rst_n(still_rst_n), .resettle(still_resettle), .settle_sel(still_sel),
-    .chop_en(still_chop_en), .chop_sel(still_chop_sel),
+    .chop_en(still_chop_en), .chop_sel(still_chop_sel), .enable(still_enable),
     .fast_settle(still_out[4]), .ready(still_out[3]), .chop(still_out[2]), .hold(still_out[1]),
     .acquire(still_out[0])
+  );
+
+  pipvane_ctrl asleep_dut (
+    .clk(asleep_clk), .rst_n(asleep_rst_n), .resettle(1'b0), .settle_sel(2'd3), .chop_en(1'b1),
+    .chop_sel(1'b0), .enable(asleep_enable),
+    .fast_settle(asleep_out[4]), .ready(asleep_out[3]), .chop(asleep_out[2]), .hold(asleep_out[1]),
+    .acquire(asleep_out[0])
   );
 
   task automatic check(input string name, input string when, input logic [4:0] out);
@@ -52,6 +63,10 @@ module pipvane_ctrl_reset_tb;
     check("clock not yet toggling", when, still_out);
   endtask
 
+  task automatic check_asleep(input string when);
+    check("enable low at release", when, asleep_out);
+  endtask
+
   // inputs driven at time 0 by procedural assignment, so that rst_n falls from x
   initial begin
     running_rst_n    = 1'b0;
@@ -59,13 +74,18 @@ module pipvane_ctrl_reset_tb;
     running_sel      = 2'd0;
     running_chop_en  = 1'b1;
     running_chop_sel = 1'b0;
+    running_enable   = 1'b0;
     running_clk      = 1'b0;
     still_rst_n      = 1'b0;
     still_resettle   = 1'b1;
     still_sel        = 2'd3;
     still_chop_en    = 1'b1;
     still_chop_sel   = 1'b1;
+    still_enable     = 1'b1;
     still_clk        = 1'b0;
+    asleep_rst_n     = 1'b0;
+    asleep_enable    = 1'b0;
+    asleep_clk       = 1'b0;
   end
 
   // running clock, rising at 500 ns and every 1 us after
@@ -80,8 +100,11 @@ module pipvane_ctrl_reset_tb;
   initial begin
     #1 check_running("after assertion, before the first edge");
     #1300 running_chop_sel = 1'b1;
-    #700 check_running("after assertion, two edges in");
-    #1000 running_chop_en = 1'b0;
+    #200 running_enable = 1'b1;
+    #500 check_running("after assertion, two edges in");
+    #400 running_enable = 1'b0;
+    #300 running_enable = 1'b1;
+    #300 running_chop_en = 1'b0;
     #1300 running_rst_n = 1'b1;
     #1 check_running("at release");
     #200 running_chop_en = 1'b1;
@@ -115,9 +138,32 @@ module pipvane_ctrl_reset_tb;
     #20000 check_still("long after release");
   end
 
+  // a wake with no clock until it starts: 64 cycles of window whatever settle_sel is
+  initial begin
+    #1 check_asleep("after assertion");
+    #5000 asleep_rst_n = 1'b1;
+    #1 check_asleep("at release, enable low");
+    #3000 asleep_enable = 1'b1;
+    #1 check_asleep("at the rise of enable, clock still");
+    #2000;
+    forever begin
+      #(HALF) asleep_clk = ~asleep_clk;
+    end
+  end
+
+  initial begin
+    #11000;
+    repeat (4) begin
+      @(posedge asleep_clk);
+      #1 check_asleep("after a rising edge since the rise of enable");
+    end
+    #80000 check_asleep("long after the rise of enable");
+    if (asleep_out[4] !== 1'b0) $fatal(1, "the instance with enable low at release is not awake");
+  end
+
   initial begin
     #120000;
-    if (checks != 100) $fatal(1, "%0d checks made, 100 planned", checks);
+    if (checks != 140) $fatal(1, "%0d checks made, 140 planned", checks);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish(0);
   end

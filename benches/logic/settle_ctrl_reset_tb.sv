@@ -6,11 +6,11 @@ module settle_ctrl_reset_tb;
   localparam int SHOWN = 8;
 
   // running: clock toggling from time 0; still: clock held low until after the release
-  logic       running_clk, running_rst_n, running_resettle;
+  logic       running_clk, running_rst_n, running_resettle, running_wake;
   logic [1:0] running_sel;
   logic       running_fast_settle, running_ready;
 
-  logic       still_clk, still_rst_n, still_resettle;
+  logic       still_clk, still_rst_n, still_resettle, still_wake;
   logic [1:0] still_sel;
   logic       still_fast_settle, still_ready;
 
@@ -19,12 +19,12 @@ module settle_ctrl_reset_tb;
 
   settle_ctrl running_dut (
     .clk(running_clk), .rst_n(running_rst_n), .resettle(running_resettle), .settle_sel(running_sel),
-    .fast_settle(running_fast_settle), .ready(running_ready)
+    .wake(running_wake), .fast_settle(running_fast_settle), .ready(running_ready)
   );
 
   settle_ctrl still_dut (
     .clk(still_clk), .rst_n(still_rst_n), .resettle(still_resettle), .settle_sel(still_sel),
-    .fast_settle(still_fast_settle), .ready(still_ready)
+    .wake(still_wake), .fast_settle(still_fast_settle), .ready(still_ready)
   );
 
   task automatic check(input string name, input string when, input logic fast_settle, input logic ready);
@@ -52,10 +52,12 @@ module settle_ctrl_reset_tb;
     running_rst_n    = 1'b0;
     running_resettle = 1'b0;
     running_sel      = 2'd1;
+    running_wake     = 1'b1;
     running_clk      = 1'b0;
     still_rst_n      = 1'b0;
     still_resettle   = 1'b1;
     still_sel        = 2'd3;
+    still_wake       = 1'b0;
     still_clk        = 1'b0;
   end
 

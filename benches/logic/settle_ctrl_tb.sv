@@ -2,12 +2,14 @@
 
 // reference model, one step for each rising edge
 module settle_model #(
-  parameter longint unsigned WAIT_CYCLES = 1 << 12
+  parameter longint unsigned WAIT_CYCLES      = 1 << 12,
+  parameter longint unsigned WAKE_WAIT_CYCLES = 64
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       resettle,
   input  logic [1:0] settle_sel,
+  input  logic       wake,
   output logic       fast_settle = 1'b1,
   output logic       ready = 1'b0
 );
@@ -16,10 +18,11 @@ module settle_model #(
   bit              running = 1'b0;
   longint unsigned since_start = 0;
   longint unsigned window = 64;
+  longint unsigned wait_cycles = WAIT_CYCLES;
 
   function automatic void drive_outputs();
     fast_settle = !running || since_start < window;
-    ready       = running && since_start >= window + WAIT_CYCLES;
+    ready       = running && since_start >= window + wait_cycles;
   endfunction
 
   always @(negedge rst_n) begin
@@ -35,10 +38,17 @@ module settle_model #(
     end else if (release_edges < 2) begin
       release_edges++;
     end else if (!running || resettle) begin
+      // only the first start after a release can be a wake
+      if (!running && wake) begin
+        window      = 64;
+        wait_cycles = WAKE_WAIT_CYCLES;
+      end else begin
+        window      = 64 << (2 * settle_sel);
+        wait_cycles = WAIT_CYCLES;
+      end
       running     = 1'b1;
       since_start = 0;
-      window      = 64 << (2 * settle_sel);
-    end else if (since_start < window + WAIT_CYCLES) begin
+    end else if (since_start < window + wait_cycles) begin
       since_start++;
     end
     drive_outputs();
@@ -53,6 +63,8 @@ module settle_ctrl_tb;
   localparam longint FULL_WAIT  = 1 << 12;
   // shorter than the longest window, so the counter must take its width from the window too
   localparam longint SHORT_WAIT = 3000;
+  localparam longint FULL_WAKE_WAIT = 64;
+  localparam longint SHORT_WAKE_WAIT = 150;
   localparam int     SHOWN      = 8;
   localparam int     RANDOM_CYCLES = 120000;
 
@@ -60,6 +72,7 @@ module settle_ctrl_tb;
   logic       rst_n;
   logic       resettle = 1'b0;
   logic [1:0] settle_sel = 2'd0;
+  logic       wake = 1'b0;
 
   logic full_fast_settle, full_ready, full_model_fast_settle, full_model_ready;
   logic short_fast_settle, short_ready, short_model_fast_settle, short_model_ready;
@@ -69,9 +82,10 @@ module settle_ctrl_tb;
   int     failures = 0;
   integer seed = 32'h5e771e;
 
-  // plan of the running sequence
+  // plan of the running sequence, w being the short instance's wait
   longint start_edge;
   longint window;
+  longint w = SHORT_WAIT;
 
   // edges where the full-wait instance changed
   longint fall_edge;
@@ -80,22 +94,22 @@ module settle_ctrl_tb;
   logic   last_ready;
 
   settle_ctrl full_dut (
-    .clk, .rst_n, .resettle, .settle_sel,
+    .clk, .rst_n, .resettle, .settle_sel, .wake,
     .fast_settle(full_fast_settle), .ready(full_ready)
   );
 
-  settle_model #(.WAIT_CYCLES(FULL_WAIT)) full_model (
-    .clk, .rst_n, .resettle, .settle_sel,
+  settle_model #(.WAIT_CYCLES(FULL_WAIT), .WAKE_WAIT_CYCLES(FULL_WAKE_WAIT)) full_model (
+    .clk, .rst_n, .resettle, .settle_sel, .wake,
     .fast_settle(full_model_fast_settle), .ready(full_model_ready)
   );
 
-  settle_ctrl #(.WAIT_CYCLES(SHORT_WAIT)) short_dut (
-    .clk, .rst_n, .resettle, .settle_sel,
+  settle_ctrl #(.WAIT_CYCLES(SHORT_WAIT), .WAKE_WAIT_CYCLES(SHORT_WAKE_WAIT)) short_dut (
+    .clk, .rst_n, .resettle, .settle_sel, .wake,
     .fast_settle(short_fast_settle), .ready(short_ready)
   );
 
-  settle_model #(.WAIT_CYCLES(SHORT_WAIT)) short_model (
-    .clk, .rst_n, .resettle, .settle_sel,
+  settle_model #(.WAIT_CYCLES(SHORT_WAIT), .WAKE_WAIT_CYCLES(SHORT_WAKE_WAIT)) short_model (
+    .clk, .rst_n, .resettle, .settle_sel, .wake,
     .fast_settle(short_model_fast_settle), .ready(short_model_ready)
   );
 
@@ -160,7 +174,7 @@ module settle_ctrl_tb;
     end
   endtask
 
-  // a start edge e, by resettle or by the end of reset
+  // a start edge e, by resettle or by the end of reset, which is a wake if wake is high
   task automatic start_at(input longint e, input logic [1:0] sel, input bit pulse);
     idle_to(e - 1);
     if (edge_count != e - 1) $fatal(1, "bench plan is behind at edge %0d", e);
@@ -169,7 +183,8 @@ module settle_ctrl_tb;
     @(negedge clk);
     resettle   = 1'b0;
     start_edge = e;
-    window     = window_of(sel);
+    window     = !pulse && wake ? 64 : window_of(sel);
+    w          = !pulse && wake ? SHORT_WAKE_WAIT : SHORT_WAIT;
   endtask
 
   // resettle high for count edges from e, settle_sel changing each cycle
@@ -186,6 +201,7 @@ module settle_ctrl_tb;
     resettle   = 1'b0;
     start_edge = e + count - 1;
     window     = window_of(sel);
+    w          = SHORT_WAIT;
   endtask
 
   // offset ns after the rising edge e, between edges
@@ -237,8 +253,22 @@ module settle_ctrl_tb;
     expect_edges($sformatf("settle_sel %0d", sel), start_edge + window, start_edge + window + FULL_WAIT);
   endtask
 
-  // resettle offsets from a start edge: first, middle and last cycles of each phase
-  function automatic longint resettle_offset(input int i, input longint n);
+  // one wake to ready at the default wake wait, whatever settle_sel is
+  task automatic wake_sequence(input logic [1:0] sel);
+    longint now;
+    now = edge_count;
+    fall_edge = -1;
+    rise_edge = -1;
+    wake = 1'b1;
+    reset_low(now + 2, 388);
+    restart_after_reset(now + 4, 702, sel);
+    idle_to(start_edge + 64 + FULL_WAKE_WAIT + 5);
+    expect_edges($sformatf("wake at settle_sel %0d", sel), start_edge + 64, start_edge + 64 + FULL_WAKE_WAIT);
+  endtask
+
+  // resettle offsets from a start edge with window n and wait wt: first, middle and last
+  // cycles of each phase
+  function automatic longint resettle_offset(input int i, input longint n, input longint wt);
     case (i)
       0: return 1;
       1: return 2;
@@ -246,11 +276,11 @@ module settle_ctrl_tb;
       3: return n - 1;
       4: return n;
       5: return n + 1;
-      6: return n + SHORT_WAIT / 2;
-      7: return n + SHORT_WAIT - 1;
-      8: return n + SHORT_WAIT;
-      9: return n + SHORT_WAIT + 1;
-      default: return n + SHORT_WAIT + 37;
+      6: return n + wt / 2;
+      7: return n + wt - 1;
+      8: return n + wt;
+      9: return n + wt + 1;
+      default: return n + wt + 37;
     endcase
   endfunction
 
@@ -264,7 +294,7 @@ module settle_ctrl_tb;
   endtask
 
   longint     k, n;
-  longint     w = SHORT_WAIT;
+  logic [1:0] sel;
   int         held;
   longint     low_offset, high_offset;
 
@@ -276,20 +306,22 @@ module settle_ctrl_tb;
     for (int round = 0; round < 4; round++) begin
       start_at(edge_count + 2, 2'(round), 1'b1);
       for (int i = 0; i < 11; i++)
-        start_at(start_edge + resettle_offset(i, window), 2'((round + i) % 4), 1'b1);
+        start_at(start_edge + resettle_offset(i, window, w), 2'((round + i) % 4), 1'b1);
       idle_to(start_edge + window + w + 20);
     end
 
-    // reset in each phase
+    // reset in each phase, of the full sequence and then of a wake
     start_at(edge_count + 2, 2'd3, 1'b1);
-    for (int sel = 0; sel < 4; sel++) begin
-      reset_case(0, 700, 2, 555, 2'(sel));
-      reset_case(window / 2, 990, window / 2 + 1, 480, 2'(sel));
-      reset_case(window - 1, 861, window + 2, 12, 2'(sel));
-      reset_case(window, 321, window + 5, 777, 2'(sel));
-      reset_case(window + w / 2, 64, window + w / 2 + 1, 936, 2'(sel));
-      reset_case(window + w - 1, 905, window + w + 1, 250, 2'(sel));
-      reset_case(window + w, 45, window + w + 3, 640, 2'(sel));
+    for (int i = 0; i < 8; i++) begin
+      sel  = 2'(i % 4);
+      wake = i >= 4;
+      reset_case(0, 700, 2, 555, sel);
+      reset_case(window / 2, 990, window / 2 + 1, 480, sel);
+      reset_case(window - 1, 861, window + 2, 12, sel);
+      reset_case(window, 321, window + 5, 777, sel);
+      reset_case(window + w / 2, 64, window + w / 2 + 1, 936, sel);
+      reset_case(window + w - 1, 905, window + w + 1, 250, sel);
+      reset_case(window + w, 45, window + w + 3, 640, sel);
 
       // again between the synchroniser's edges, and a pulse with no edge in it
       k = start_edge;
@@ -299,8 +331,9 @@ module settle_ctrl_tb;
       reset_low(k + n + w + 203, 700);
       reset_high(k + n + w + 205, 100);
       reset_low(k + n + w + 207, 150);
-      restart_after_reset(k + n + w + 207, 650, 2'(sel));
+      restart_after_reset(k + n + w + 207, 650, sel);
     end
+    wake = 1'b0;
 
     // reset held over several edges, resettle and settle_sel moving
     k = edge_count;
@@ -338,10 +371,32 @@ module settle_ctrl_tb;
     full_sequence(2'd2, 1'b1);
     full_sequence(2'd3, 1'b0);
 
-    // random resettles and resets from a fixed seed
+    // a wake at every settle_sel, then a resettle in each phase of a wake
+    for (int i = 0; i < 4; i++) wake_sequence(2'(i));
+    for (int i = 0; i < 11; i++) begin
+      k = edge_count;
+      reset_low(k + 2, 410);
+      restart_after_reset(k + 3, 590, 2'(i % 4));
+      start_at(start_edge + resettle_offset(i, window, w), 2'((i + 1) % 4), 1'b1);
+      idle_to(start_edge + window + w + 20);
+    end
+
+    // a resettle on a wake's start edge leaves it a wake
+    k = edge_count;
+    fall_edge = -1;
+    rise_edge = -1;
+    reset_low(k + 2, 275);
+    reset_high(k + 4, 640);
+    start_at(k + 7, 2'd3, 1'b1);
+    idle_to(k + 7 + 64 + FULL_WAKE_WAIT + 5);
+    expect_edges("resettle on a wake's start edge", k + 7 + 64, k + 7 + 64 + FULL_WAKE_WAIT);
+    wake = 1'b0;
+
+    // random resettles and resets from a fixed seed, wake moving too
     repeat (RANDOM_CYCLES) begin
       @(negedge clk);
       settle_sel = 2'($random(seed));
+      wake       = $unsigned($random(seed)) % 2;
       resettle   = $unsigned($random(seed)) % 1500 == 0;
       if ($unsigned($random(seed)) % 15000 == 0) begin
         k           = edge_count;
