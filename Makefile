@@ -35,7 +35,7 @@ layout-png: build/layout/ota_core.mag
 
 # the Icarus image that the benches run through d_cosim; the wrapper comes first,
 # because the rtl takes its timescale
-COSIM_RTL := rtl/settle_ctrl.sv rtl/chop_div.sv rtl/pipvane_ctrl.sv
+COSIM_RTL := rtl/settle_ctrl.sv rtl/chop_div.sv rtl/enable_seq.sv rtl/pipvane_ctrl.sv
 cosim: build/cosim/pipvane_ctrl_cosim.vvp
 
 build/cosim/pipvane_ctrl_cosim.vvp: benches/pipvane_ctrl_cosim.sv $(COSIM_RTL)

@@ -11,12 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "logic" / "pipvane_ctrl_cosim.sp"
 IMAGE = ROOT / "build" / "cosim" / "pipvane_ctrl_cosim.vvp"
 SOURCES = [ROOT / "benches" / "pipvane_ctrl_cosim.sv",
-           *(ROOT / "rtl" / f"{name}.sv" for name in ("settle_ctrl", "chop_div", "pipvane_ctrl"))]
+           *(ROOT / "rtl" / f"{name}.sv" for name in ("settle_ctrl", "chop_div", "enable_seq", "pipvane_ctrl"))]
 WAVES = "cosim.txt"
 COMPLAINT = re.compile(r"error|warning|abort|unable|fail|cannot|can't", re.I)
 
 SUPPLY = 1.8
-STOP = 1e-3
+STOP = 1.8e-3
 TOLERANCE = 0.1e-6
 NGSPICE_TIMEOUT = 600
 
@@ -31,23 +31,28 @@ FIRST_EDGE = 0.5e-6
 # timing in clock cycles
 WINDOW = 64
 WAIT = 4096
+WAKE_WINDOW = 64
+WAKE_WAIT = 64
 HALF_PERIOD = {0: 16, 1: 32}
 HOLD = 3
 QUIET = 7
 
-INPUTS = ("rst_n", "resettle", "settle_sel1", "settle_sel0", "chop_en", "chop_sel")
+INPUTS = ("rst_n", "resettle", "settle_sel1", "settle_sel0", "chop_en", "chop_sel", "enable")
 OUTPUTS = ("fast_settle", "ready", "chop", "hold", "acquire")
 COLUMNS = ("time", *(f"v({name}_in)" for name in INPUTS), *(f"v({name})" for name in OUTPUTS))
 IDLE = {"fast_settle": 1, "ready": 0, "chop": 0, "hold": 0, "acquire": 1}
+POWER_DOWN = {"fast_settle": 1, "ready": 0, "chop": 0, "hold": 1, "acquire": 0}
 
 # the deck's sources, as each input's level at time 0 and the times of its steps
 STIMULUS = {
     "rst_n": (0, [10e-6]),
-    "resettle": (0, [483.2e-6, 484e-6]),
-    "settle_sel1": (0, []),
+    "resettle": (0, [483.2e-6, 484e-6, 1320.2e-6, 1321e-6]),
+    "settle_sel1": (0, [920.2e-6, 1010.2e-6]),
     "settle_sel0": (0, [450e-6, 845e-6]),
-    "chop_en": (1, [850.2e-6]),
-    "chop_sel": (0, [316.2e-6]),
+    "chop_en": (1, [850.2e-6, 1083.2e-6]),
+    "chop_sel": (0, [316.2e-6, 1430.2e-6]),
+    "enable": (1, [930.2e-6, 935.2e-6, 1080.2e-6, 1090.2e-6, 1200.7e-6, 1201.3e-6, 1300.2e-6, 1305.2e-6,
+                   1350.2e-6, 1352.2e-6, 1540.2e-6, 1540.8e-6, 1650.2e-6, 1652.2e-6]),
 }
 
 
@@ -92,25 +97,49 @@ def check_stimulus(stimulus, stop):
                 raise BenchError(f"{name} steps at {us(step)} us, outside the run")
 
 
+def awake(stimulus, time):
+    return level(stimulus, "rst_n", time) and level(stimulus, "enable", time)
+
+
 def starts(stimulus, stop):
-    """Start edges of the settle sequence, each with its settle_sel, its mode and the next reset."""
+    """Start edges of the settle sequence.
+
+    Each comes with its settle_sel, its mode, the next fall of rst_n or enable, and whether
+    it is a wake. rst_n low or enable low resets the sequence, and its release counts three
+    edges to the start. The mode register follows rst_n alone, so it runs through enable low.
+    """
     edges = clock_edges(stop)
-    resets = [nanoseconds(step) for step in stimulus["rst_n"][1]]
-    releases = [step for step in resets if level(stimulus, "rst_n", step) == 1]
+    steps = sorted({nanoseconds(step) for name in ("rst_n", "enable") for step in stimulus[name][1]})
+    releases = [step for step in steps if awake(stimulus, step)]
+    mode_resets = [nanoseconds(step) for step in stimulus["rst_n"][1] if level(stimulus, "rst_n", nanoseconds(step)) == 1]
     found = []
     for release in releases:
-        end = min([step for step in resets if step > release], default=nanoseconds(stop) + 1)
+        end = min([step for step in steps if step > release and not awake(stimulus, step)],
+                  default=nanoseconds(stop) + 1)
         released = [edge for edge in edges if release < edge < end]
 
-        # {chop_en, chop_sel} taken at each edge. the third edge sees the second flop's
-        # copy of the first edge's sample, with the mode register still at its reset value
-        taken = [(level(stimulus, "chop_en", edge), level(stimulus, "chop_sel", edge)) for edge in released]
+        # a rise of enable with rst_n high makes the start a wake, a release of rst_n does not
+        wake = level(stimulus, "rst_n", release - 1) == 1
+
+        # {chop_en, chop_sel} taken at each edge since rst_n let the mode register go. an
+        # edge sees the second flop's copy of the sample two edges back against the register's
+        # copy of the one three back, either being the reset value for the first edges
+        mode_release = max(step for step in mode_resets if step <= release)
+        mode_edges = [edge for edge in edges if mode_release < edge < end]
+
+        def taken(edge, back):
+            index = mode_edges.index(edge) - back
+            if index < 0:
+                return (0, 0)
+            return (level(stimulus, "chop_en", mode_edges[index]), level(stimulus, "chop_sel", mode_edges[index]))
+
+        # a wake is decided on its start edge alone, so a restart on that edge does not cut it
         for index, edge in enumerate(released[2:], 2):
-            synchronised = taken[index - 2]
-            mode = taken[index - 3] if index >= 3 else (0, 0)
-            if index == 2 or synchronised != mode or level(stimulus, "resettle", edge):
+            synchronised, mode = taken(edge, 2), taken(edge, 3)
+            first = index == 2
+            if first or synchronised != mode or level(stimulus, "resettle", edge):
                 select = 2 * level(stimulus, "settle_sel1", edge) + level(stimulus, "settle_sel0", edge)
-                found.append((edge, select, synchronised, end))
+                found.append((edge, select, synchronised, end, first and wake))
     return found
 
 
@@ -126,21 +155,28 @@ def expected_edges(stimulus, stop):
         for name, value in values.items():
             settings[time, name] = value
 
-    put(0, IDLE)
-    for step in stimulus["rst_n"][1]:
-        if level(stimulus, "rst_n", nanoseconds(step)) == 0:
-            put(nanoseconds(step), IDLE)
+    # enable low forces the power-down state at once over reset too, and its rise lets hold
+    # and acquire back to the divider's idle levels
+    put(0, IDLE if level(stimulus, "enable", 0) else POWER_DOWN)
+    for step in sorted(nanoseconds(step) for name in ("rst_n", "enable") for step in stimulus[name][1]):
+        if not level(stimulus, "enable", step):
+            put(step, POWER_DOWN)
+        elif not level(stimulus, "rst_n", step):
+            put(step, IDLE)
+        elif not level(stimulus, "enable", step - 1):
+            put(step, {"hold": 0, "acquire": 1})
 
     sequence = starts(stimulus, stop)
-    for index, (start, select, (chop_en, chop_sel), end) in enumerate(sequence):
+    for index, (start, select, (chop_en, chop_sel), end, wake) in enumerate(sequence):
         if index + 1 < len(sequence):
             end = min(end, sequence[index + 1][0])
-        window = WINDOW * 4 ** select
+        window = WAKE_WINDOW if wake else WINDOW * 4 ** select
+        wait = WAKE_WAIT if wake else WAIT
         put(start, IDLE)
         if start + window * period < end:
             put(start + window * period, {"fast_settle": 0})
-        if start + (window + WAIT) * period < end:
-            put(start + (window + WAIT) * period, {"ready": 1})
+        if start + (window + wait) * period < end:
+            put(start + (window + wait) * period, {"ready": 1})
         if not chop_en:
             continue
 
@@ -162,7 +198,21 @@ def expected_edges(stimulus, stop):
         if settings[time, name] != levels[name] and time <= nanoseconds(stop):
             levels[name] = settings[time, name]
             edges[name].append((time * 1e-9, levels[name]))
+    check_clock_stops(stimulus, edges)
     return edges
+
+
+def check_clock_stops(stimulus, edges):
+    """The wrapper stops its clock while ready is high with chop_en low, and these rules
+    assume a clock that never stops, so chop_sel must not move then."""
+    for step in stimulus["chop_sel"][1]:
+        time = nanoseconds(step)
+        ready = 0
+        for moment, value in edges["ready"]:
+            if nanoseconds(moment) <= time:
+                ready = value
+        if ready and not level(stimulus, "chop_en", time):
+            raise BenchError(f"chop_sel steps at {us(step)} us, when the wrapper's clock may be stopped")
 
 
 # waveforms

@@ -11,11 +11,13 @@ vcm vocm 0 pwl(0 0 10u 0.9)
 * pipvane_ctrl in Icarus in the normal mode, settle_sel = 0, reset released at the end of the ramp
 * the wrapper's clock rises at n + 0.5 us, so the start edge is at 12.5 us and fast_settle falls 64 cycles later
 * make builds the image from benches/pipvane_ctrl_cosim.sv
+* the logic's enable is tied high, because the macro has no enable pin yet
 .param release = 76.5u
 vrstn reset_level 0 pwl(0 0 10u 0 10.01u 1)
-areset [reset_level 0 0 0 0 0] [rst_n resettle settle_sel1 settle_sel0 chop_en chop_sel] logic_in
+venable enable_level 0 1
+areset [reset_level 0 0 0 0 0 enable_level] [rst_n resettle settle_sel1 settle_sel0 chop_en chop_sel enable] logic_in
 .model logic_in adc_bridge(in_low=0.4 in_high=0.6)
-actrl [rst_n resettle settle_sel1 settle_sel0 chop_en chop_sel] [settle_logic ready chop_logic hold_logic acquire] pipvane_ctrl
+actrl [rst_n resettle settle_sel1 settle_sel0 chop_en chop_sel enable] [settle_logic ready chop_logic hold_logic acquire] pipvane_ctrl
 .model pipvane_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pipvane_ctrl_cosim.vvp"] delay=0.35n
 
 * clock-to-output and edge of the kit's dfstp_1 at tt, into a kit buffer on the supply

@@ -11,7 +11,7 @@ _spec = importlib.util.spec_from_file_location("cosim", ROOT / "benches" / "cosi
 cosim = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(cosim)
 
-QUIET_INPUTS = {name: (0, []) for name in cosim.INPUTS}
+QUIET_INPUTS = {**{name: (0, []) for name in cosim.INPUTS}, "enable": (1, [])}
 
 
 def stimulus(**changes):
@@ -83,6 +83,47 @@ def test_resettle_takes_settle_sel_and_chop_en_low_stops_the_divider():
     assert times(edges["fast_settle"]) == [(0.0, 1), (76.5, 0), (100.5, 1), (356.5, 0)]
     assert edges["chop"] == edges["hold"] == []
     assert times(edges["acquire"]) == [(0.0, 1)]
+
+
+def test_enable_low_forces_the_power_down_state_and_its_rise_gives_a_wake():
+    # settle_sel 2 from 90.2 us, which the wake ignores
+    inputs = stimulus(chop_en=(1, []), settle_sel1=(0, [90.2e-6]), enable=(1, [100.2e-6, 105.2e-6]))
+    edges = cosim.expected_edges(inputs, 240e-6)
+    assert times(edges["fast_settle"]) == [(0.0, 1), (76.5, 0), (100.2, 1), (171.5, 0)]
+    assert times(edges["ready"]) == [(235.5, 1)]
+    assert times(edges["chop"]) == [(92.5, 1), (100.2, 0), (187.5, 1), (203.5, 0), (219.5, 1), (235.5, 0)]
+    assert times(edges["hold"])[:6] == [(92.5, 1), (95.5, 0), (100.2, 1), (105.2, 0), (187.5, 1), (190.5, 0)]
+    assert times(edges["acquire"])[:6] == [(0.0, 1), (92.5, 0), (99.5, 1), (100.2, 0), (105.2, 1), (187.5, 0)]
+
+
+def test_resettle_in_a_wake_runs_the_full_sequence():
+    inputs = stimulus(settle_sel0=(1, []), enable=(1, [30.2e-6, 32.2e-6]), resettle=(0, [50.2e-6, 51e-6]))
+    edges = cosim.expected_edges(inputs, 400e-6)
+    assert times(edges["fast_settle"]) == [(0.0, 1), (306.5, 0)]
+    assert times(edges["hold"]) == [(30.2, 1), (32.2, 0)]
+    assert edges["ready"] == []
+
+
+def test_release_with_enable_low_makes_its_rise_a_wake():
+    inputs = stimulus(settle_sel1=(1, []), settle_sel0=(1, []), enable=(0, [40.2e-6]))
+    edges = cosim.expected_edges(inputs, 200e-6)
+    assert times(edges["fast_settle"]) == [(0.0, 1), (106.5, 0)]
+    assert times(edges["ready"]) == [(170.5, 1)]
+    assert times(edges["hold"]) == [(0.0, 1), (40.2, 0)]
+    assert times(edges["acquire"]) == [(40.2, 1)]
+
+
+def test_enable_rising_in_reset_gives_a_power_on():
+    inputs = stimulus(settle_sel0=(1, []), enable=(0, [5.2e-6]))
+    edges = cosim.expected_edges(inputs, 300e-6)
+    assert times(edges["fast_settle"]) == [(0.0, 1), (268.5, 0)]
+    assert times(edges["hold"]) == [(0.0, 1), (5.2, 0)]
+
+
+def test_chop_sel_step_while_the_clock_may_be_stopped_is_refused():
+    inputs = stimulus(enable=(1, [20.2e-6, 22.2e-6]), chop_sel=(0, [160.2e-6]))
+    with pytest.raises(cosim.BenchError, match="clock may be stopped"):
+        cosim.expected_edges(inputs, 200e-6)
 
 
 def test_step_near_a_clock_edge_is_refused():
