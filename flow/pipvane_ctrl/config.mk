@@ -6,7 +6,7 @@ export DESIGN_NAME = pipvane_ctrl
 export DESIGN_NICKNAME = pipvane_ctrl
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(addprefix $(PIPVANE_CTRL_ROOT)/rtl/,settle_ctrl.sv chop_div.sv pipvane_ctrl.sv)
+export VERILOG_FILES = $(addprefix $(PIPVANE_CTRL_ROOT)/rtl/,settle_ctrl.sv chop_div.sv enable_seq.sv pipvane_ctrl.sv)
 export SDC_FILE = $(PIPVANE_CTRL_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
