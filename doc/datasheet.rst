@@ -49,7 +49,7 @@ Ports
      - 1.8 V logic
      - from pipvane_ctrl; high opens the output chopper for 3 us after each chopper edge, and the pins hold on their loads
 
-The control logic pipvane_ctrl (rtl/pipvane_ctrl.sv) is synthesisable SystemVerilog clocked by the chip's 1 MHz housekeeping clock. It contains the settle sequence settle_ctrl and the chopper divider chop_div.
+The control logic pipvane_ctrl (rtl/pipvane_ctrl.sv) is synthesisable SystemVerilog clocked by the chip's 1 MHz housekeeping clock. It contains the settle sequence settle_ctrl, the chopper divider chop_div and the power-down sequencing enable_seq.
 
 .. list-table::
    :header-rows: 1
@@ -76,21 +76,24 @@ The control logic pipvane_ctrl (rtl/pipvane_ctrl.sv) is synthesisable SystemVeri
    * - chop_sel
      - input
      - taken through the same synchroniser; low gives f_ch = 1 MHz/32 and high 1 MHz/64, and a change restarts the sequence
+   * - enable
+     - input
+     - 1.8 V logic, high means on; low forces the power-down state asynchronously, and a rise, released through the reset synchroniser, starts a wake
    * - fast_settle
      - output
-     - high during reset and for the window after each start edge
+     - high during reset, while enable is low, and for the window after each start edge
    * - ready
      - output
-     - rises W = 2^12 cycles (4.1 ms at 1 MHz) after fast_settle falls
+     - rises W = 2^12 cycles (4.1 ms at 1 MHz) after fast_settle falls, or 64 cycles after it in a wake
    * - chop
      - output
      - in the chopped mode toggles every 16 (or 32) cycles from the fall of fast_settle, low otherwise
    * - hold
      - output
-     - high for 3 cycles from each toggle of chop, while the output chopper is open
+     - high for 3 cycles from each toggle of chop, while the output chopper is open, and high while enable is low
    * - acquire
      - output
-     - low from each toggle of chop until 7 cycles after it, high otherwise; marks the SAR's acquisition window
+     - low from each toggle of chop until 7 cycles after it and while enable is low, high otherwise; marks the SAR's acquisition window
 
 Operating conditions
 --------------------
@@ -373,7 +376,7 @@ A change of chop_en or chop_sel restarts the settle sequence: fast_settle is hig
 Control logic
 -------------
 
-settle_ctrl counts the window and the wait on one 12-bit down-counter. chop_div counts the chopper's half period on a 5-bit counter, and chop, hold and acquire come straight from flops because they drive analog switches. The divider runs while the synchronised chop_en is high and fast_settle is low. It stops on the edge that raises fast_settle, with chop and hold low and acquire high, and starts afresh when fast_settle falls, so every chopped run begins in the straight phase. A change of chop_en or chop_sel takes effect on the third rising edge after it, where it restarts the sequence exactly as a resettle does.
+settle_ctrl counts the window and the wait on one 12-bit down-counter. chop_div counts the chopper's half period on a 5-bit counter, and chop, hold and acquire come from its flops through one gate each, which enable low overrides, because they drive analog switches. The divider runs while the synchronised chop_en is high and fast_settle is low. It stops on the edge that raises fast_settle, with chop and hold low and acquire high, and starts afresh when fast_settle falls, so every chopped run begins in the straight phase. A change of chop_en or chop_sel takes effect on the third rising edge after it, where it restarts the sequence exactly as a resettle does.
 
 .. list-table::
    :header-rows: 1
@@ -397,9 +400,39 @@ settle_ctrl counts the window and the wait on one 12-bit down-counter. chop_div 
      - 9 us
      - 25 us
 
-Before the first toggle, and outside the chopped mode, hold is low and acquire high.
+Before the first toggle, and outside the chopped mode, hold is low and acquire high while enable is high.
 
-The logic bench (benches/logic.py) runs two self-checking testbenches against reference models in Icarus and two reset tests that count unknown outputs. The settle_ctrl testbench covers every settle_sel, a resettle and a reset in each phase. The pipvane_ctrl testbench compares every output after each rising and falling edge over 420,000 cycles of random stimulus from a fixed seed, checks the first chopped periods against fixed edge numbers, and fails unless chop_en, chop_sel and resettle have each restarted the sequence in the window, the wait, the ready state, a hold, the settling after a hold and an acquisition window. The flow script flow/run.sh takes pipvane_ctrl through OpenROAD-flow-scripts on sky130hd and times the routed netlist at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate.
+enable low resets the settle sequence and the divider asynchronously, and the outputs take the power-down state at once: fast_settle and hold high, ready, chop and acquire low. The mode synchroniser follows rst_n alone and keeps running. The divider's flops are reset by enable too, so when enable rises they sit at their idle levels, and hold falls and acquire rises as soon as enable does. The rise is released through settle_ctrl's two-flop reset synchroniser, so the sequence starts on the third rising edge after it, as after a release of rst_n.
+
+A start that follows a rise of enable is a wake. Its window is 64 cycles whatever settle_sel is, and ready rises a wake wait of 64 cycles after fast_settle falls, in place of W. A start that follows a release of rst_n runs the window of settle_sel and W, also when enable rose while rst_n was low. If rst_n is released while enable is low, the later rise of enable is a wake. enable_seq keeps that order in a flop that enable clocks and rst_n clears, so a low pulse of enable shorter than a clock cycle still forces the power-down state and is followed by a whole wake. A resettle or a change of chop_en or chop_sel that lands on any edge after the wake's start edge restarts the full sequence, with the window of settle_sel and W. One on the start edge itself leaves the start a wake. In the chopped mode the divider starts when the wake's window ends, in the straight phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake at 1 MHz
+     - Cycles
+     - Time
+   * - rise of enable to the start edge
+     - third rising edge
+     - 2 to 3 us
+   * - window
+     - 64
+     - 64 us
+   * - wake wait (WAKE_WAIT_CYCLES)
+     - 64
+     - 64 us
+   * - rise of enable to the rise of ready
+     - start edge + 128
+     - 130 to 131 us
+
+The logic bench (benches/logic.py) runs two self-checking testbenches against reference models in Icarus and two reset tests that count unknown outputs. The settle_ctrl testbench covers every settle_sel, a resettle and a reset in each phase of the full sequence and of a wake, and a resettle on a wake's start edge. The pipvane_ctrl testbench compares every output after each rising and falling edge and after each move of enable, over 600,000 cycles of random stimulus from a fixed seed. In it enable falls for anything from a glitch shorter than a cycle, between rising edges or across one, to a few hundred cycles, sometimes with a mode change while it is low. The testbench fails unless chop_en, chop_sel, resettle and a fall of enable have each cut the sequence in the window, the wait, the ready state, a hold, the settling after a hold, an acquisition window, a wake's window and a wake's wait, and unless both kinds of glitch have occurred. It also checks these cases against fixed edge numbers:
+
+* the first chopped periods after reset, a change of chop_sel, a fall of chop_en and a resettle
+* the power-down state one step after enable falls in a hold, in an acquisition window (a glitch between edges), after a hold, in a wake's window, in the wait and in reset, and the timing of the wakes after the first two
+* a resettle and a change of chop_sel in a wake, and a mode change on a wake's start edge
+* a release of rst_n with enable low, and a rise of enable while rst_n is low
+
+The pipvane_ctrl reset test also holds the clock still while rst_n is released with enable low and enable then rises. The flow script flow/run.sh takes pipvane_ctrl through OpenROAD-flow-scripts on sky130hd and times the routed netlist at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate.
 
 .. list-table::
    :header-rows: 1
@@ -409,17 +442,17 @@ The logic bench (benches/logic.py) runs two self-checking testbenches against re
    * - routing, DRC, antenna, slew, capacitance and fanout violations
      - 0
    * - worst setup or hold slack, slow corner (ns)
-     - 0.2776
+     - 0.2808
    * - worst setup or hold slack, fast corner (ns)
-     - 0.1451
+     - 0.1454
    * - logic bench failures against the reference model
      - 0
    * - outputs unknown after reset
      - 0
 
-The worst slack at both corners is a removal check of settle_ctrl's synchronised reset, at a state register at the slow corner and at a counter register at the fast corner, which is timed like a hold check against the same edge. The worst setup-type path at the slow corner, within the settle counter, has 12.5 ns of slack.
+The figures in this table come from ``signoff sim`` runs of the logic and flow benches with enable in place, so they are newer than the logic and flow rows of the table under Performance. The worst slack at both corners is a removal check of settle_ctrl's synchronised reset at a counter register, which is timed like a hold check against the same edge. The worst setup-type path at the slow corner runs from enable through its gate to chop, with 10.75 ns of slack against the 4 ns input and output delays of the constraints. enable also clocks the wake flag, which has no clock of its own in the constraints because settle_ctrl reads it two edges of clk after enable rises.
 
-In the whole-circuit bench func, pipvane_ctrl runs in Icarus through d_cosim in the normal mode with settle_sel = 0, its clock kept inside Icarus, and a sky130_fd_sc_hd__buf_2 from the kit drives fast_settle. The command bench cosim runs pipvane_ctrl alone through d_cosim while chop_en, chop_sel, settle_sel and resettle move, and compares every edge of its five outputs with the timing rules above within 0.1 us (row logic_cosim). The chopped benches take the same timing from bench sources, because d_cosim's simulation cannot step back when ngspice rejects a time step at a chopper edge. The gates open at 76.5 us, 64 cycles after the start edge that follows the reset's release at 10 us. In a rerun of signoff's func deck at tt with ngspice's rusage, func took 8.7 s of CPU time against 6.9 s with the bench source that it replaced, because ngspice tightens its truncation error control whenever an XSPICE device is present.
+In the whole-circuit bench func, pipvane_ctrl runs in Icarus through d_cosim in the normal mode with settle_sel = 0, its clock kept inside Icarus, and a sky130_fd_sc_hd__buf_2 from the kit drives fast_settle. The logic's enable is tied high there, because the macro has no enable pin yet. The command bench cosim runs pipvane_ctrl alone through d_cosim while chop_en, chop_sel, settle_sel, resettle and enable move, and compares every edge of its five outputs with the timing rules above within 0.1 us (row logic_cosim). Over its 1.8 ms, enable falls in the wait, in the ready state after a wake with the wrapper's clock stopped, in a hold, in an acquisition window (a 0.6 us pulse between rising edges), in a window and in a wake's wait, and for a 0.6 us pulse across a rising edge, and a resettle and a change of chop_sel each land in a wake. The wrapper stops its clock only while ready is high with chop_en low, so enable low and a wake keep it running. The chopped benches take the same timing from bench sources, because d_cosim's simulation cannot step back when ngspice rejects a time step at a chopper edge. The gates open at 76.5 us, 64 cycles after the start edge that follows the reset's release at 10 us. In a rerun of signoff's func deck at tt with ngspice's rusage, func took 8.7 s of CPU time against 6.9 s with the bench source that it replaced, because ngspice tightens its truncation error control whenever an XSPICE device is present.
 
 Mismatch
 --------

@@ -38,7 +38,7 @@ The control logic, pipvane_ctrl, holds fast_settle high for 64·4^settle_sel cyc
 | chop | input | 1.8 V logic | chopper phase from pipvane_ctrl, low in the normal mode |
 | hold | input | 1.8 V logic | high opens the output chopper, from pipvane_ctrl |
 
-The control logic, pipvane_ctrl, has the inputs clk (1 MHz), rst_n (asserted asynchronously, released through two flops), resettle, settle_sel[1:0], chop_en and chop_sel, and the outputs fast_settle, ready, chop, hold and acquire. doc/datasheet.rst gives its timing.
+The control logic, pipvane_ctrl, has the inputs clk (1 MHz), rst_n (asserted asynchronously, released through two flops), resettle, settle_sel[1:0], chop_en, chop_sel and enable (low forces the power-down state, and a rise starts a wake), and the outputs fast_settle, ready, chop, hold and acquire. The macro has no enable pin yet. doc/datasheet.rst gives its timing.
 
 ## Blocks
 
@@ -57,7 +57,8 @@ The control logic, pipvane_ctrl, has the inputs clk (1 MHz), rst_n (asserted asy
 | Front end | circuits/pipvane_afe.spice | input_chopper, ota_core, feedback_net, output_chopper, chop_drive and bias_dist |
 | Settle logic | rtl/settle_ctrl.sv | synthesisable SystemVerilog: reset synchroniser, window and wait on one 12-bit down-counter |
 | Chopper divider | rtl/chop_div.sv | chop at 1 MHz/32 or 1 MHz/64, hold and acquire, on one 5-bit counter |
-| Control logic | rtl/pipvane_ctrl.sv | settle_ctrl and chop_div, with the synchroniser of chop_en and chop_sel and the change detector that restarts the sequence |
+| Power-down sequencing | rtl/enable_seq.sv | the reset of the sequence by enable and the wake flag, which makes the start after a rise of enable a wake |
+| Control logic | rtl/pipvane_ctrl.sv | settle_ctrl, chop_div and enable_seq, with the synchroniser of chop_en and chop_sel, the change detector that restarts the sequence, and the gates that force the power-down state |
 | Model | pipvane/model.py | the front end's equations in the differential half circuit, fitted at each corner by pipvane/model_bench.py |
 
 The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device generators, and its layout is described in doc/layout.rst. input_chopper, output_chopper, chop_drive, feedback_net and bias_dist are not drawn yet and are simulated as schematics with estimated wire loads. Power-down and the drawing of the rest of the macro are not built yet, and signoff/pending lists them.
@@ -129,7 +130,7 @@ The test command is:
 
     make check
 
-It installs numpy, scipy and pytest from PyPI into build/venv, runs the tests of the measurement and model code, builds the core's layout with `make layout` (into build/layout, from the scripts in layout/) and the Icarus image of pipvane_ctrl, which func and cosim run through d_cosim, runs `signoff run` on every configuration in signoff/, and prints the pending list. Besides the transistor benches, signoff/pipvane.toml runs the model bench at each corner, the logic testbenches in Icarus (benches/logic.py) and the OpenROAD flow of pipvane_ctrl (flow/run.sh), and plants five faults in copies of the project. The command bench cosim (benches/cosim.py) runs pipvane_ctrl alone in ngspice through d_cosim while chop_en, chop_sel and resettle move, and counts the edges of its outputs that miss the timing rules by more than 0.1 us as cosim_failures. signoff/ota_core.toml holds the drawn core alone, and signoff/pipvane.toml the whole front end with the extracted core in place of its schematic. `make sim` runs the whole front end at tt from power-up and prints its function figures. One bench at one corner runs with, for example:
+It installs numpy, scipy and pytest from PyPI into build/venv, runs the tests of the measurement and model code, builds the core's layout with `make layout` (into build/layout, from the scripts in layout/) and the Icarus image of pipvane_ctrl, which func and cosim run through d_cosim, runs `signoff run` on every configuration in signoff/, and prints the pending list. Besides the transistor benches, signoff/pipvane.toml runs the model bench at each corner, the logic testbenches in Icarus (benches/logic.py) and the OpenROAD flow of pipvane_ctrl (flow/run.sh), and plants five faults in copies of the project. The command bench cosim (benches/cosim.py) runs pipvane_ctrl alone in ngspice through d_cosim while chop_en, chop_sel, resettle and enable move, and counts the edges of its outputs that miss the timing rules by more than 0.1 us as cosim_failures. signoff/ota_core.toml holds the drawn core alone, and signoff/pipvane.toml the whole front end with the extracted core in place of its schematic. `make sim` runs the whole front end at tt from power-up and prints its function figures. One bench at one corner runs with, for example:
 
     PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/pipvane.toml noise --corner ss_cold
 
@@ -142,7 +143,7 @@ Two longer runs stay outside CI and their results are recorded in doc/crossings.
 | benches/ | ngspice decks, one a bench, with the model's decks in benches/model/; the logic testbenches and the d_cosim deck of pipvane_ctrl alone in benches/logic/, with their runners benches/logic.py and benches/cosim.py; the d_cosim wrapper of pipvane_ctrl; and common.toml with the benches and settings that the configurations share |
 | pipvane/measure.py | slew, noise integration, phase margin, sine fit, harmonics, settling time, offset fit and the operating-point check |
 | pipvane/model.py, pipvane/model_bench.py | the behavioural model and its command bench, whose decks are in benches/model/ |
-| rtl/ | settle_ctrl, chop_div and their top pipvane_ctrl |
+| rtl/ | settle_ctrl, chop_div, enable_seq and their top pipvane_ctrl |
 | flow/ | the OpenROAD-flow-scripts configuration of pipvane_ctrl and the script that runs and times it |
 | pipvane/post.py | the post scripts of the benches |
 | tests/ | pytest tests of the measurement, model and plotting code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
