@@ -111,7 +111,8 @@ def starts(stimulus, stop):
     edges = clock_edges(stop)
     steps = sorted({nanoseconds(step) for name in ("rst_n", "enable") for step in stimulus[name][1]})
     releases = [step for step in steps if awake(stimulus, step)]
-    mode_resets = [nanoseconds(step) for step in stimulus["rst_n"][1] if level(stimulus, "rst_n", nanoseconds(step)) == 1]
+    mode_releases = [nanoseconds(step) for step in stimulus["rst_n"][1]
+                     if level(stimulus, "rst_n", nanoseconds(step)) == 1]
     found = []
     for release in releases:
         end = min([step for step in steps if step > release and not awake(stimulus, step)],
@@ -124,14 +125,15 @@ def starts(stimulus, stop):
         # {chop_en, chop_sel} taken at each edge since rst_n let the mode register go. an
         # edge sees the second flop's copy of the sample two edges back against the register's
         # copy of the one three back, either being the reset value for the first edges
-        mode_release = max(step for step in mode_resets if step <= release)
+        mode_release = max(step for step in mode_releases if step <= release)
         mode_edges = [edge for edge in edges if mode_release < edge < end]
 
         def taken(edge, back):
             index = mode_edges.index(edge) - back
             if index < 0:
                 return (0, 0)
-            return (level(stimulus, "chop_en", mode_edges[index]), level(stimulus, "chop_sel", mode_edges[index]))
+            sample = mode_edges[index]
+            return (level(stimulus, "chop_en", sample), level(stimulus, "chop_sel", sample))
 
         # a wake is decided on its start edge alone, so a restart on that edge does not cut it
         for index, edge in enumerate(released[2:], 2):
