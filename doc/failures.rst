@@ -220,3 +220,10 @@ CI past 30 minutes
 ------------------
 
 The first CI run with the chopped benches took 2,003 s in ``make check``. chop_sine ran about 14 minutes a corner, and the planted replica fault reruns the model bench at three corners one after another, which had grown by its table of chopped element currents. The table now has three inputs (12.5, 25 and 50 mV) in place of five, and chop_sine may step up to 1 us between edges, which moved its gain by under 0.0001. The next run took 1,473 s.
+
+Wake flag with two asynchronous controls
+----------------------------------------
+
+The first enable_seq kept the wake flag and a synchroniser of enable in flops with both an asynchronous set (enable low) and an asynchronous reset (rst_n low). Icarus ran it, but the flow's SystemVerilog reader stopped at elaboration with "multiple asynchronous loads unsupported". One asynchronous load with a data input would have synthesised to the same cell, but Icarus then misses a change of the data while the load is held, so a rise of enable while rst_n is low would have read as a wake in simulation and not in the cell.
+
+Fix: the wake flag only needs to know whether enable or rst_n rose last, so enable clocks it (data tied high) and rst_n clears it. enable low resets the settle sequence and the divider through the gate rst_n && enable, and the outputs are forced by one gate each, so no flop has two asynchronous controls.
