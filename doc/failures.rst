@@ -224,6 +224,6 @@ The first CI run with the chopped benches took 2,003 s in ``make check``. chop_s
 Wake flag with two asynchronous controls
 ----------------------------------------
 
-The first enable_seq kept the wake flag and a synchroniser of enable in flops with both an asynchronous set (enable low) and an asynchronous reset (rst_n low). Icarus ran it, but the flow's SystemVerilog reader stopped at elaboration with "multiple asynchronous loads unsupported". One asynchronous load with a data input would have synthesised to the same cell, but Icarus then misses a change of the data while the load is held, so a rise of enable while rst_n is low would have read as a wake in simulation and not in the cell.
+The first enable_seq released the power-down through its own synchroniser of enable, in flops with both an asynchronous reset (enable low) and an asynchronous set (rst_n low with enable high), and the wake flag followed that synchroniser. Icarus ran it, but the flow's SystemVerilog reader stopped at elaboration with "multiple asynchronous loads unsupported". One asynchronous load with a data input would have synthesised to the same cell, but Icarus misses a change of the data while the load is held, so a rise of enable while rst_n is low, with no clock edge before the release, would have read as a wake in simulation and not in the cell.
 
 Fix: the wake flag only needs to know whether enable or rst_n rose last, so enable clocks it (data tied high) and rst_n clears it. enable low resets the settle sequence and the divider through the gate rst_n && enable, and the outputs are forced by one gate each, so no flop has two asynchronous controls.
