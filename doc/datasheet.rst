@@ -450,7 +450,7 @@ The pipvane_ctrl reset test also holds the clock still while rst_n is released w
    * - outputs unknown after reset
      - 0
 
-The figures in this table come from ``signoff sim`` runs of the logic and flow benches with enable in place, so they are newer than the logic and flow rows of the table under Performance. The worst slack at both corners is a removal check of settle_ctrl's synchronised reset at a counter register, which is timed like a hold check against the same edge. The worst setup-type path at the slow corner runs from enable through its gate to chop, with 10.75 ns of slack against the 4 ns input and output delays of the constraints. enable also clocks the wake flag, which has no clock of its own in the constraints because settle_ctrl reads it two edges of clk after enable rises.
+The figures in this table come from ``signoff sim`` runs of the logic and flow benches with enable in place, so they are newer than the logic and flow rows of the table under Performance. The worst slack at both corners is a removal check of settle_ctrl's synchronised reset at a counter register, which is timed like a hold check against the same edge. The worst setup-type path at the slow corner runs from enable through its gate to chop, with 10.75 ns of slack against the 4 ns input and output delays of the constraints. enable also clocks the wake flag, which has no clock of its own in the constraints because settle_ctrl reads it only on the start edge, the third edge of clk after enable rises.
 
 In the whole-circuit bench func, pipvane_ctrl runs in Icarus through d_cosim in the normal mode with settle_sel = 0, its clock kept inside Icarus, and a sky130_fd_sc_hd__buf_2 from the kit drives fast_settle. The logic's enable is tied high there, because the macro has no enable pin yet. The command bench cosim runs pipvane_ctrl alone through d_cosim while chop_en, chop_sel, settle_sel, resettle and enable move, and compares every edge of its five outputs with the timing rules above within 0.1 us (row logic_cosim). Over its 1.8 ms, enable falls in the wait, in the ready state after a wake with the wrapper's clock stopped, in a hold, in an acquisition window (a 0.6 us pulse between rising edges), in a window and in a wake's wait, and for a 0.6 us pulse across a rising edge, and a resettle and a change of chop_sel each land in a wake. The wrapper stops its clock only while ready is high with chop_en low, so enable low and a wake keep it running. The chopped benches take the same timing from bench sources, because d_cosim's simulation cannot step back when ngspice rejects a time step at a chopper edge. The gates open at 76.5 us, 64 cycles after the start edge that follows the reset's release at 10 us. In a rerun of signoff's func deck at tt with ngspice's rusage, func took 8.7 s of CPU time against 6.9 s with the bench source that it replaced, because ngspice tightens its truncation error control whenever an XSPICE device is present.
 

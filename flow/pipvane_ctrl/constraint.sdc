@@ -13,7 +13,7 @@ create_clock -name clk -period $period [get_ports clk]
 # clk at the chip level and their release is synchronised inside. chop_en and
 # chop_sel pass through a synchroniser, but are timed the same way in case clk
 # drives them. enable also clocks the wake flag, which has no clock of its own
-# here because settle_ctrl reads it only two edges of clk after enable rises
+# here because settle_ctrl reads it only on the third edge of clk after enable rises
 set inputs [get_ports {rst_n resettle settle_sel[*] chop_en chop_sel enable}]
 set outputs [get_ports {fast_settle ready chop hold acquire}]
 set_input_delay -clock clk -max $input_max $inputs
