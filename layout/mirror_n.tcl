@@ -144,13 +144,26 @@ proc mirror_n::bands {} {
 
     # tail drivers, pmos tail loads and cascode bias diode
 
-    set bottom {vss 1.01 tp_y1 1.6 tp_y2 2.1 sn 2.6 tn_y1 4.2 tn_y2 4.7 vbn 5.7 vcn 6.2}
+    set bottom {
+        vss 1.01 tp_y1 1.6 tp_y2 2.1 sn 2.6 tn_y1 4.2 tn_y2 4.7 vbn 5.7 vcn 6.2 tn_driver -0.8
+    }
     foreach name {n3a n3c n3v n3d n3b} w {2 2 0.42 2 2} l {2 4 8 4 2} \
             pattern {{x a x} {x c x} v {x d x} {x b x}} x {-24.8 -12.46 0 12.46 24.8} {
         row $name nfet_01v8 $w $l 1 $pattern {
-            x {vss vss vss} a {vss sn tn_y1} b {vss sn tn_y2} c {vss tp_y1 vbn} d {vss tp_y2 vbn}
-            v {vss vcn vcn}
+            x {vss vss vss} a {tn_driver sn tn_y1} b {tn_driver sn tn_y2} c {vss tp_y1 vbn}
+            d {vss tp_y2 vbn} v {vss vcn vcn}
         } $bottom [expr {$axis + $x}] 0.8 1
+    }
+
+    # tail enable switch, gate contacts facing down
+    # drawn as two halves, each straight below its own driver's source, so that the slew
+    # current leaves either driver through a metal1 drop of under a micron. the tn_driver
+    # link only joins the halves, and each switch source has a second via to vss
+
+    set switches {vss -1.9 tn_driver -0.8 en -4.8}
+    foreach name {n4a n4b} x {-26.165 26.165} {
+        device $name nfet_01v8 4 0.15 {vss tn_driver} en $switches [expr {$axis + $x}] -4.1 -1
+        connect vss [expr {$axis + $x + ($x > 0 ? 0.22 : -0.22)}] -3.1
     }
 
     # cmfb error array, tail drivers and sink cascodes, gate contacts facing down
@@ -159,7 +172,7 @@ proc mirror_n::bands {} {
         vss 11.0 cm_tail 11.6 cm_dsense 12.8 cm_dref 13.4 cm_y1 14.6 cm_y2 15.2 outp 18.0 outn 19.6
         cm_sense 8.7 vocm 9.2 vcn 6.2 casp 21.6 casn 22.1
     }
-    set drivers {vss 11.0 cm_tail 11.6 cm_y1 7.2 cm_y2 7.7}
+    set drivers {vss 11.0 cm_tail 11.6 cm_y1 7.2 cm_y2 7.7 cm_driver 16.5}
 
     set strips {}
     set gates {}
@@ -174,8 +187,16 @@ proc mirror_n::bands {} {
     }
     foreach name {n2a n2b} pattern {{x a x} {x b x}} x {-20.125 20.125} {
         row $name nfet_01v8 2 2 1 $pattern {
-            x {vss vss vss} a {vss cm_tail cm_y1} b {vss cm_tail cm_y2}
+            x {vss vss vss} a {cm_driver cm_tail cm_y1} b {cm_driver cm_tail cm_y2}
         } $drivers [expr {$axis + $x}] 10.6 -1
+    }
+
+    # cmfb tail enable switch, halved in the same way, above the drivers
+
+    set switches {vss 14.0 cm_driver 16.5 en 18.8}
+    foreach name {n2sa n2sb} x {-21.49 21.49} {
+        device $name nfet_01v8 4 0.15 {vss cm_driver} en $switches [expr {$axis + $x}] 12.9 1
+        connect vss [expr {$axis + $x + ($x > 0 ? 0.22 : -0.22)}] 15.8
     }
     foreach name {n2p n2n} pattern {{x P x} {x N x}} x {-29.4 29.4} {
         row $name nfet_01v8_lvt 10 0.5 2 $pattern {
@@ -213,20 +234,22 @@ if {[lsearch [cellname list allcells] mirror_n] >= 0} {
 set mirror_n::edge 126.9
 set mirror_n::order {
     sn tn_y1 vss tn_y2 tp_y1 vbn tp_y2 dpa dpb outp vcn outn cm_dsense cm_sense cm_dref vocm cm_y1 cm_y2 cm_fold
+    en
 }
 set mirror_n::pins {
     tp_y1 0.4 tp_y2 2.0 sn 3.6 tn_y1 5.2 tn_y2 6.8 vbn 8.4 vcn 10.0 cm_sense 11.6 vocm 13.2
     cm_y1 14.8 cm_y2 16.4 outp 18.0 outn 19.6 cm_dsense 21.2 cm_dref 22.8 dpa 24.4 dpb 26.0 cm_fold 27.6
+    en 29.2
 }
-set mirror_n::columns {cm_dsense cm_dref cm_y2 cm_y1 vocm cm_sense vcn vbn tn_y2 tn_y1 sn tp_y1 tp_y2}
+set mirror_n::columns {cm_dsense cm_dref cm_y2 cm_y1 vocm cm_sense vcn vbn tn_y2 tn_y1 sn tp_y1 tp_y2 en}
 set mirror_n::pairs {outp outn dpa dpb tn_y1 tn_y2 tp_y1 tp_y2 cm_y1 cm_y2 cm_sense vocm}
 set ::pins(mirror_n) [dict create]
-set ::bbox(mirror_n) [list 0 0 $mirror_n::edge 39.9]
+set ::bbox(mirror_n) [list 0 -5.4 $mirror_n::edge 39.9]
 
 # vss tracks beside each pair give both of its buses the same neighbours
 set mirror_n::shields {3.7 5.2 6.7 8.2 9.7 12.2 14.0 15.8 17.2 20.4 21.1 22.6 23.6 26.8}
-set mirror_n::ring {19.5 0.3 97.5 39.5}
-set mirror_n::rungs {6.45 21.0}
+set mirror_n::ring {19.5 -5.0 97.5 39.5}
+set mirror_n::rungs {0.3 6.45 21.0}
 
 mirror_n::bands
 draw::ring p {*}$mirror_n::ring $mirror_n::rungs

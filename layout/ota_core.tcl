@@ -15,7 +15,7 @@ namespace eval ota_core {
     # sides is bridged below the pieces
     variable left_tracks {
         vinp vinn sn sp dna dnb dpa dpb vcn cm_dref cm_dsense cm_fold vbp vbn vocm outp outn
-        vss vdd tn_y1 tn_y2 tp_y1 tp_y2 cm_y1 cm_y2 cm_sense
+        vss vdd tn_y1 tn_y2 tp_y1 tp_y2 cm_y1 cm_y2 cm_sense en en_b
     }
     variable right_tracks {cm_sense tn_y1 tn_y2 tp_y1 tp_y2 cm_y1 cm_y2 sensep sensen vss vdd}
     variable track_pitch 1.2
@@ -24,7 +24,7 @@ namespace eval ota_core {
     variable margin 1.5
     variable sense_y 0.0
 
-    variable ports {vdd vss vinp vinn outp outn sensep sensen vocm vbn vbp}
+    variable ports {vdd vss vinp vinn outp outn sensep sensen vocm vbn vbp en en_b}
 }
 
 proc ota_core::width {net} {
@@ -58,8 +58,9 @@ proc ota_core::draw {} {
     foreach piece $column {
         set right [expr {max($right, [lindex $::bbox($piece) 2])}]
     }
+    # the lowest piece keeps its origin at y 0 and may reach below it, beside the bridges
     set origin [dict create]
-    set y 0.0
+    set y [lindex $::bbox([lindex $column 0]) 1]
     foreach piece $column {
         lassign $::bbox($piece) x0 y0 x1 y1
         dict set origin $piece [list [expr {$right - $x1}] [expr {$y - $y0}]]
