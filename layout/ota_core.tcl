@@ -12,10 +12,11 @@ namespace eval ota_core {
 
     # channel tracks from left to right. the column's pins reach the left set and sense_caps'
     # pins the right set, so no stub from one side can meet one from the other. a net on both
-    # sides is bridged below the pieces
+    # sides is bridged below the pieces. en and en_b take the first tracks, so that their stubs
+    # stay short and run beside no stub of a pair
     variable left_tracks {
-        vinp vinn sn sp dna dnb dpa dpb vcn cm_dref cm_dsense cm_fold vbp vbn vocm outp outn
-        vss vdd tn_y1 tn_y2 tp_y1 tp_y2 cm_y1 cm_y2 cm_sense en en_b
+        en en_b vinp vinn sn sp dna dnb dpa dpb vcn cm_dref cm_dsense cm_fold vbp vbn vocm outp outn
+        vss vdd tn_y1 tn_y2 tp_y1 tp_y2 cm_y1 cm_y2 cm_sense
     }
     variable right_tracks {cm_sense tn_y1 tn_y2 tp_y1 tp_y2 cm_y1 cm_y2 sensep sensen vss vdd}
     variable track_pitch 1.2
