@@ -12,9 +12,10 @@ namespace eval ota_core {
 
     # channel tracks from left to right. the column's pins reach the left set and sense_caps'
     # pins the right set, so no stub from one side can meet one from the other. a net on both
-    # sides is bridged below the pieces
+    # sides is bridged below the pieces. en and en_b take the first tracks, so that their stubs
+    # stay short and run beside no stub of a pair
     variable left_tracks {
-        vinp vinn sn sp dna dnb dpa dpb vcn cm_dref cm_dsense cm_fold vbp vbn vocm outp outn
+        en en_b vinp vinn sn sp dna dnb dpa dpb vcn cm_dref cm_dsense cm_fold vbp vbn vocm outp outn
         vss vdd tn_y1 tn_y2 tp_y1 tp_y2 cm_y1 cm_y2 cm_sense
     }
     variable right_tracks {cm_sense tn_y1 tn_y2 tp_y1 tp_y2 cm_y1 cm_y2 sensep sensen vss vdd}
@@ -24,7 +25,7 @@ namespace eval ota_core {
     variable margin 1.5
     variable sense_y 0.0
 
-    variable ports {vdd vss vinp vinn outp outn sensep sensen vocm vbn vbp}
+    variable ports {vdd vss vinp vinn outp outn sensep sensen vocm vbn vbp en en_b}
 }
 
 proc ota_core::width {net} {
@@ -58,8 +59,9 @@ proc ota_core::draw {} {
     foreach piece $column {
         set right [expr {max($right, [lindex $::bbox($piece) 2])}]
     }
+    # the lowest piece keeps its origin at y 0 and may reach below it, beside the bridges
     set origin [dict create]
-    set y 0.0
+    set y [lindex $::bbox([lindex $column 0]) 1]
     foreach piece $column {
         lassign $::bbox($piece) x0 y0 x1 y1
         dict set origin $piece [list [expr {$right - $x1}] [expr {$y - $y0}]]
