@@ -10,9 +10,11 @@ iref ref ibias 1u
 vcm vocm 0 pwl(0 0 10u 0.9)
 
 * settle_sel = 0, so ready rises the logic's own wait after the gates open at 76.5 us. the run
-* goes on for 4 ms after that, where the gates are final
+* goes on for 2 ms after that, and the gates count as final over its last millisecond
+* enable is high before the reset ends, so the start is a power-on and not a wake
 vrstn reset_level 0 pwl(0 0 10u 0 10.01u 1)
-areset [reset_level 0 0 0 0 0 reset_level] [rst_n resettle settle_sel1 settle_sel0 chop_en chop_sel enable_logic] logic_in
+venable enable_level 0 pwl(0 0 5u 0 5.01u 1)
+areset [reset_level 0 0 0 0 0 enable_level] [rst_n resettle settle_sel1 settle_sel0 chop_en chop_sel enable_logic] logic_in
 .model logic_in adc_bridge(in_low=0.4 in_high=0.6)
 actrl [rst_n resettle settle_sel1 settle_sel0 chop_en chop_sel enable_logic] [settle_logic ready chop_logic hold_logic acquire] pipvane_ctrl
 .model pipvane_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pipvane_ctrl_cosim.vvp"] delay=0.35n
@@ -35,7 +37,7 @@ xdut vdd 0 inp inn outp outn vocm ibias fast_settle chop hold dig pipvane_afe
 .control
 set num_threads=1
 save v(ready_level) v(fast_settle) v(xdut.vgp) v(xdut.vgn)
-tran 1u 8.5m 0 5u uic
+tran 0.2u 6.5m 0 1u uic
 set numdgt=15
 wrdata bias_ready.txt v(ready_level) v(fast_settle) v(xdut.vgp) v(xdut.vgn)
 .endc

@@ -18,7 +18,8 @@ vibias reference ibias 0
 * normal mode at settle_sel = 0, so the gates open at 76.5 us. enable falls at 300 us, and chop_en
 * rises 10 us later with the clock running
 vrstn reset_level 0 pwl(0 0 10u 0 10.01u 1)
-venable enable_level 0 pwl(0 0 10u 0 10.01u 1 300u 1 300.01u 0)
+* enable is high before the reset ends, so the start is a power-on and not a wake
+venable enable_level 0 pwl(0 0 5u 0 5.01u 1 300u 1 300.01u 0)
 vchop_en chop_en_level 0 pwl(0 0 310u 0 310.01u 1)
 areset [reset_level 0 0 0 chop_en_level 0 enable_level] [rst_n resettle settle_sel1 settle_sel0 chop_en chop_sel enable_logic] logic_in
 .model logic_in adc_bridge(in_low=0.4 in_high=0.6)

@@ -18,7 +18,8 @@ vibias reference ibias 0
 * restarts nothing, enable falls at 5 ms and rises 10 ms later
 vrstn reset_level 0 pwl(0 0 10u 0 10.01u 1)
 vsel sel_level 0 pwl(0 0 200u 0 200.01u 1)
-venable enable_level 0 pwl(0 0 10u 0 10.01u 1 5m 1 5.00001m 0 15m 0 15.00001m 1)
+* enable is high before the reset ends, so the start is a power-on and not a wake
+venable enable_level 0 pwl(0 0 5u 0 5.01u 1 5m 1 5.00001m 0 15m 0 15.00001m 1)
 areset [reset_level 0 sel_level sel_level 0 0 enable_level] [rst_n resettle settle_sel1 settle_sel0 chop_en chop_sel enable_logic] logic_in
 .model logic_in adc_bridge(in_low=0.4 in_high=0.6)
 actrl [rst_n resettle settle_sel1 settle_sel0 chop_en chop_sel enable_logic] [settle_logic ready chop_logic hold_logic acquire] pipvane_ctrl

@@ -389,9 +389,9 @@ def wake():
     stop = ready_at + 1 / WAKE_HZ
     if stop > time[-1]:
         raise MeasureError("the record ends before a whole period after ready")
-    inside = (time >= ready_at) & (time <= stop)
-    output, *_ = measure.fit_sine(time[inside], (outp - outn)[inside], WAKE_HZ, periods=1)
-    drive, *_ = measure.fit_sine(time[inside], source[inside], WAKE_HZ, periods=1)
+    grid = np.linspace(ready_at, stop, 2001)
+    output, *_ = measure.fit_sine(grid, np.interp(grid, time, outp - outn), WAKE_HZ, periods=1)
+    drive, *_ = measure.fit_sine(grid, np.interp(grid, time, source), WAKE_HZ, periods=1)
     figure("wake_gain", output / drive)
     output_cm = (outp + outn) / 2
     settled = measure.span_mean(time, output_cm, ready_at, stop)
@@ -404,7 +404,7 @@ FINAL_DRIFT = 0.2e-3
 
 
 def bias_ready():
-    time, (ready, fast_settle, vgp, vgn) = measure.read_wave(run_file("bias_ready.txt"), 4, end=8.5e-3)
+    time, (ready, fast_settle, vgp, vgn) = measure.read_wave(run_file("bias_ready.txt"), 4, end=6.5e-3)
     level = 0.5 * float(np.max(ready))
     readies = rising_edges(time, ready, level)
     if len(readies) != 1:
