@@ -69,7 +69,7 @@ pending:
 
 # crossing runs outside CI; their results are recorded in doc/crossings.rst
 CROSSING_CORNERS := tt ss_cold ff_hot ss_hot ff_hot_low ss_cold_lowpass ff_hot_highpass
-CROSSING_BENCHES := bias pseudo_r gate ac loop_dm loop_cm slew noise thd swing release rail_high func resettle model chop_gain chop_sine chop_offset
+CROSSING_BENCHES := bias pseudo_r gate ac loop_dm loop_cm slew noise thd swing release rail_high func resettle model chop_gain chop_sine chop_offset iq_off wake bias_ready
 JOBS ?= $(shell nproc)
 crossings: $(VENV)/.stamp layout cosim
 	@mkdir -p build/crossings
