@@ -174,7 +174,7 @@ A second review of the plan found these cases for the drawn core, the settle log
 Plan for the modes
 ------------------
 
-A third review read the plan for the chopped mode, release at zero, power-down and the drawing of the whole macro. The first group (DR15 to DR18) was worked by hand and checked in short scratch runs with ideal switches around the schematic core. The plan was then revised and read once more (DR19 to DR23). The chopped mode is built, and its rows stand in signoff/pipvane.toml. Where the last column names a row of power-down, that row comes with that mode and stands in signoff/pending until then.
+A third review read the plan for the chopped mode, release at zero, power-down and the drawing of the whole macro. The first group (DR15 to DR18) was worked by hand and checked in short scratch runs with ideal switches around the schematic core. The plan was then revised and read once more (DR19 to DR23). The chopped mode and power-down are built, and their rows stand in signoff/pipvane.toml.
 
 .. list-table::
    :header-rows: 1
@@ -199,12 +199,12 @@ A third review read the plan for the chopped mode, release at zero, power-down a
      - Power-down with chop_en left high. The chopper driver keeps switching 0.2 to 0.4 pF, 11 to 22 nA at 31.25 kHz against 20 nA. The vbn pull-down sits behind the 400 kohm filter, so the 1 uA reference keeps flowing to vss. At ff and 100 C the kit's cells leak about 12 to 14 nA each.
      - moderate
      - chop is held low while enable is low, a switch stops the ibias current in power-down, and iq_off runs with chop_en high and the clock running, with a limit at ff_hot too.
-     - iq_off at tt and ff_hot, which comes with power-down
+     - iq_off at tt and iq_off_hot at ff_hot, with chop_en high and the clock running
    * - DR18
      - Wake at settle_sel = 1 to 3. enable runs the reset sequence, whose window is 256 us to 4.1 ms, while the gain is about 0.02 with Cf shorted, so a wake row of 200 us fails at every settle_sel but 0.
      - moderate
      - A wake uses the 64-cycle window whatever settle_sel is. The 49 us start-up at ss_cold fits in it.
-     - wake at settle_sel = 3, which comes with power-down
+     - wake at settle_sel = 3, the logic in d_cosim, at every corner
    * - DR19
      - A chopped full scale of ±25 mV, set from a model that takes each element's current as a function of the voltage across it alone. Each saturated direction is limited by one stack whose gate drive is the OTA input's level against vgp or vgn, so the ratio of the two directions moves e-fold in about 20 mV of that level, and the balance lies near 0.89 V even at the normal full scale.
      - serious
@@ -218,8 +218,8 @@ A third review read the plan for the chopped mode, release at zero, power-down a
    * - DR21
      - Release at zero leaves only charge injection, switch mismatch and the OTA's offset. offset_ready then reads about 0% with or without the planted replica fault, so the fault goes uncaught, and offset_start divides two numbers near 10 uV. An overload without a resettle still leaves charge on Cf, which leaves only through the saturated elements.
      - serious
-     - The transistor bench of the model (benches/model/release.sp) keeps the full-scale sampled case, with the crossed pair held off through the window. The model's decay of that case is the row decay_full_scale (3 s), which carries the replica fault, and offset_start and the drift comparison move to it. offset_ready judges the short wait.
-     - model at every corner (rows decay_full_scale, offset_start, offset_drift and offset_ready); the fault double_replica_units, caught by decay_full_scale
+     - The transistor bench of the model (benches/model/release.sp) keeps the full-scale sampled case, with the crossed pair held off through the window. The model's decay of that case is the row decay_full_scale (3 s), which carries the replica fault, and offset_start and the drift comparison move to it. offset_ready judged the short wait until bias_ready replaced it (DR24 to DR28).
+     - model at every corner (rows decay_full_scale, offset_start and offset_drift); the fault double_replica_units, caught by decay_full_scale
    * - DR22
      - A SAR whose acquisition falls in a hold takes an undriven pin, and one that ends just after the hold loses the OTA's settling. An unsynchronised SAR with 1 us acquisition meets this in about 40% of samples.
      - moderate
@@ -230,3 +230,45 @@ A third review read the plan for the chopped mode, release at zero, power-down a
      - moderate
      - The chopped noise estimate adds the hold's folding, from f_high.
      - chop_noise, an estimate from the noise bench's .noise run, at tt and printed at every corner
+
+Power-down and the whole macro
+------------------------------
+
+A fourth review read the plan for power-down and for the drawing of the whole macro, after release at zero was built. The power-down cases were run in short scratch transients on copies of the schematics, with the reviewer's own stand-ins for the enable devices, and DR27 and DR28 were checked against the kit's rule files. Power-down is built with the fixes below. DR27 and DR28 come with the drawing of the whole macro, which signoff/pending lists.
+
+The same review found that the model's row offset_ready could not fail. It started its decay from 12 mV, the limit of release_offset, and read 1.98% of full scale at every corner whatever the wait W was, because 4.1 ms is short against R_pr·Cf. The row is retired in favour of bias_ready, which W moves: what W covers after a power-up is the replica gates' approach, and bias_ready judges it on transistors at the logic's own W. The model still prints the residue at ready.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR24
+     - enable falls from the running state with only vbn and vbp pulled. Each WTA tail's driver then acts as a diode under its pair, and with fast_settle tying the outputs to the OTA inputs the outputs latch at 1.794 V at tt, with 64.6 uA from vdd (24.1 uA when on) and 106.5 uA at ff_hot. The operating point with enable low lands in the latched state at all three corners.
+     - serious
+     - An enable switch in series with the driver sources of each of the three WTA tails (the input stage's two and the CMFB's): an nfet 8/0.15 in wta_tail_n and a pfet 24/0.15 in wta_tail_p. iq_off and wake start from a power-up in which enable falls later, never from an operating point with enable low.
+     - iq_off, iq_off_hot, wake, slew and pm_dm at every corner; the planted fault core_enable_tied_on, caught by iq_off
+   * - DR25
+     - wake_cm against vocm. The ac bench already prints an output common mode 9.86 mV above vocm at ss_cold on the extracted core, so an absolute wake_cm of ±10 mV would judge the static error again.
+     - serious
+     - wake_cm is the outputs' common mode at the rise of ready against the same run's mean over the gain fit's period. The absolute level stays under the vocm row.
+     - wake_cm at every corner and crossing
+   * - DR26
+     - Both input chopper pairs conduct while fast_settle is high, which would join inp and inn through about 1 kohm for the whole sleep. A sensor driven at full scale through 1 kohm a side would then supply about 75 uA.
+     - moderate
+     - chop_drive gates both input pairs with enable, so they are open in power-down. The wake window closes both before the release, so release at zero is unchanged.
+     - the pins' current in the iq_off run (iq_off_inp and iq_off_inn, printed, with a full-scale dc input through 1 kohm a side)
+   * - DR27
+     - Extraction is capacitance only, so the leaf rows first planned for the drawing (noise for input_chopper, pm_dm for output_chopper, function for chop_drive, start-up for bias_dist) cannot see their leaf.
+     - moderate
+     - Each leaf's locked row is one that its capacitance moves: the chopped gain for input_chopper and chop_drive, the common-mode margin in the hold for output_chopper, gain_1k for feedback_net and f_low for bias_dist.
+     - comes with the drawing of the whole macro
+   * - DR28
+     - The kit's rule capm.10 forbids a capm edge across nwell, diff, tap, poly, li1 or met1, and the KLayout deck that signoff runs does not hold it, so MIM arrays drawn over the replica arrays would pass signoff.
+     - moderate
+     - The MIM arrays stay off the devices, and a make target runs the kit's other KLayout deck's capm.10 rule on the macro's GDS, with a pending row whose reason starts with 'tool:'.
+     - comes with the drawing of the whole macro
