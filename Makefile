@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test layout layout-png cosim check pending crossings crossing-tables mismatch datasheet clean
+.PHONY: all sim test docs layout layout-png cosim check pending crossings crossing-tables mismatch datasheet clean
 
 all: check
 
@@ -56,7 +56,15 @@ sim: $(VENV)/.stamp layout cosim
 test: $(VENV)/.stamp
 	$(VENV)/bin/python -m pytest -q tests
 
-check: test layout cosim
+# every document under doc/ must parse without a warning
+docs: $(VENV)/.stamp
+	@for page in doc/*.rst; do \
+	  $(VENV)/bin/python -m docutils --halt=2 --report=2 $$page /dev/null \
+	    || { echo "$$page: docutils reports a warning or an error"; exit 1; }; \
+	done
+	@echo "docs: every page under doc/ parses"
+
+check: test docs layout cosim
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
