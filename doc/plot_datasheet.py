@@ -24,6 +24,9 @@ THD_ORDERS = range(2, 8)
 SPECTRUM_TOP = 10e3
 NOISE_BAND = (100.0, 20e3)
 CHOP_HZ = post.CHOP_HZ
+# the wake run's enable rises at 15 ms, and ready some 130 us later
+WAKE_VIEW = (14.9e-3, 15.5e-3)
+WAKE_RISE = 15e-3
 
 
 # reading
@@ -185,6 +188,15 @@ def decays(run, corners):
     return records
 
 
+def wake(run, corner="tt"):
+    path = corner_file(run, "wake", corner, "wake.txt")
+    time, (_, outp, outn, fast_settle, ready, enable, _, _) = guarded(measure.read_wave, path, 8, end=16.2e-3)
+    keep = (time >= WAKE_VIEW[0]) & (time <= WAKE_VIEW[1])
+    if not np.any(keep):
+        raise MeasureError(f"{path}: nothing between {WAKE_VIEW[0]:.4g} and {WAKE_VIEW[1]:.4g} s")
+    return time[keep], enable[keep], fast_settle[keep], ready[keep], outp[keep], outn[keep]
+
+
 def model_corners(run):
     return [corner for corner in CORNERS if os.path.isdir(os.path.join(run, "spec", "model", corner))]
 
@@ -203,6 +215,7 @@ def load(run):
         "ota": {corner: ota_sweeps(run, corner) for corner in present},
         "thd": {corner: thd_spectrum(run, corner) for corner in ("tt", "ff_hot")},
         "decay": decays(run, present),
+        "wake": wake(run),
     }
 
 
@@ -339,6 +352,25 @@ def draw_decay(data):
     return fig
 
 
+def draw_wake(data):
+    time, enable, fast_settle, ready, outp, outn = data
+    fig, (logic, outputs) = figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [1, 2]})
+    shown = (time - WAKE_RISE) * 1e6
+    logic.plot(shown, enable + 4, color="black", linewidth=1)
+    logic.plot(shown, fast_settle + 2, color="tab:blue", linewidth=1)
+    logic.plot(shown, ready, color="tab:red", linewidth=1)
+    logic.set_yticks([0.9, 2.9, 4.9], ["ready", "fast_settle", "enable"])
+    logic.set_title("Wake at tt, settle_sel = 3, after 10 ms of power-down")
+    outputs.plot(shown, outp, color="black", linewidth=1, label="outp")
+    outputs.plot(shown, outn, color="black", linewidth=1, linestyle="--", label="outn")
+    outputs.set_xlabel("time from the rise of enable (us)")
+    outputs.set_ylabel("output (V)")
+    outputs.legend(loc="lower right")
+    grid(logic)
+    grid(outputs)
+    return fig
+
+
 def main(run, out):
     if not os.path.isdir(out):
         raise MeasureError(f"{out}: no such folder")
@@ -352,6 +384,7 @@ def main(run, out):
         "output_stage.png": draw_output_stage(data["ota"]),
         "thd_spectrum.png": draw_thd(data["thd"]),
         "offset_decay.png": draw_decay(data["decay"]),
+        "wake.png": draw_wake(data["wake"]),
     }
     for name, fig in drawings.items():
         fig.tight_layout()

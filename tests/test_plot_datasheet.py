@@ -58,6 +58,15 @@ def write_run(folder, thd_corners=("tt", "ff_hot")):
         time = np.linspace(0, 0.524288, 401)
         write_table(folder / "spec/model" / corner / "offset_decay.txt", [time, 0.6 * np.exp(-time / 0.4)])
 
+    time = np.linspace(0, 16.2e-3, 16201)
+    enable = 1.8 * ((time < 5e-3) | (time > 15e-3))
+    settle = 1.8 * ((time > 5e-3) & (time < 15.067e-3))
+    ready = 1.8 * ((time > 4.17e-3) & (time < 5e-3) | (time > 15.13e-3))
+    source = 0.15 * np.sin(2 * math.pi * 1e3 * time)
+    outp = 0.9 + 2 * source
+    columns = [source, outp, 1.8 - outp, settle, ready, enable, np.full_like(time, 0.3), np.full_like(time, 1.3)]
+    write_table(folder / "spec/wake/tt/wake.txt", [value for column in columns for value in (time, column)])
+
     for corner in thd_corners:
         time = np.linspace(0, 64e-3, 64 * 256 + 1)
         vod = 0.6 * np.sin(2 * math.pi * 1e3 * time) + 0.6e-3 * np.sin(2 * math.pi * 3e3 * time)
@@ -124,6 +133,7 @@ def shorten(path, rows):
     ("spec/model/tt/thd_record.txt", lambda path: shorten(path, 9000), "truncated"),
     ("spec/model/ff_hot/offset_decay.txt", lambda path: shorten(path, 300), "different times"),
     ("spec/model/tt/offset_decay.txt", lambda path: path.write_bytes(b"\x89PNG\r\n\x1a\n\xff\xfe\n"), "not a text file"),
+    ("spec/wake/tt/wake.txt", lambda path: shorten(path, 15000), "truncated"),
 ])
 def test_a_bad_input_is_refused_and_nothing_is_drawn(tmp_path, name, spoil, message):
     run = write_run(tmp_path / "run")

@@ -287,3 +287,115 @@ def test_iq_from_an_unchecked_start_fails(tmp_path, monkeypatch):
     write_iq_run(tmp_path, 1.7)
     with pytest.raises(MeasureError, match="not at the operating point"):
         post.iq()
+
+
+def write_wake(folder, gain=4.0, step_mv=0.0, asleep=(5e-3, 15e-3), ready_at=15.13e-3):
+    time = np.linspace(0, 16.2e-3, 32401)
+    enable = np.where((time > asleep[0]) & (time < asleep[1]), 0.0, 1.8)
+    ready = np.where(((time > 4.17e-3) & (time < asleep[0])) | (time > ready_at), 1.8, 0.0)
+    settle = np.where((time > asleep[0]) & (time < ready_at - 64e-6), 1.8, 0.0)
+    source = 0.15 * np.sin(2 * np.pi * 1e3 * time)
+    # the common mode steps down by step_mv 20 us after the rise of ready
+    cm = 0.9 + np.where(time > ready_at + 20e-6, -step_mv * 1e-3, 0.0)
+    columns = [source, cm + gain * source / 2, cm - gain * source / 2, settle, ready, enable,
+               np.full_like(time, 0.31), np.full_like(time, 1.27)]
+    rows = [" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)]
+    (folder / "wake.txt").write_text("\n".join(rows) + "\n")
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+def test_wake_of_a_known_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_wake(tmp_path, gain=3.96)
+    post.wake()
+    printed = printed_figures(capsys)
+    assert printed["wake_us"] == pytest.approx(130, abs=1)
+    assert printed["wake_gain"] == pytest.approx(3.96, rel=1e-3)
+    assert printed["wake_cm_mv"] == pytest.approx(0, abs=0.01)
+    assert printed["vgp_wake_v"] == pytest.approx(0.31)
+
+
+def test_wake_common_mode_against_the_settled_level(tmp_path, monkeypatch, capsys):
+    # a level held from before ready reads above the period's mean by the step, less the
+    # 20 us of the period that still has the old level
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_wake(tmp_path, step_mv=12.0)
+    post.wake()
+    assert printed_figures(capsys)["wake_cm_mv"] == pytest.approx(12.0 * 0.98, abs=0.05)
+
+
+def test_wake_without_a_running_state_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_wake(tmp_path, asleep=(3e-3, 13e-3), ready_at=13.13e-3)
+    with pytest.raises(MeasureError, match="running state"):
+        post.wake()
+
+
+def test_wake_without_ready_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_wake(tmp_path, ready_at=17e-3)
+    with pytest.raises(MeasureError, match="rises 0 times"):
+        post.wake()
+
+
+def write_iq_off(folder, chop_max=0.0, enable_max=0.0):
+    (folder / "iq_off.txt").write_text(
+        f"idd_off_na = 1.2\ninp_na = 3e-05\ninn_na = 3e-05\nibias_na = 0.0001\n"
+        f"chop_max = {chop_max}\nsettle_min = 1.8\nhold_min = 1.8\nenable_max = {enable_max}\n")
+
+
+def test_iq_off_prints_its_currents(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_iq_off(tmp_path)
+    post.iq_off()
+    assert printed_figures(capsys) == {"idd_off_na": 1.2, "inp_na": 3e-05, "inn_na": 3e-05, "ibias_na": 0.0001}
+
+
+@pytest.mark.parametrize("levels, message", [
+    ({"chop_max": 1.8}, "chop reaches"),
+    ({"enable_max": 1.8}, "not powered down"),
+])
+def test_iq_off_with_the_logic_awake_fails(tmp_path, monkeypatch, levels, message):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_iq_off(tmp_path, **levels)
+    with pytest.raises(MeasureError, match=message):
+        post.iq_off()
+
+
+def test_iq_off_without_its_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasureError, match="no such file"):
+        post.iq_off()
+
+
+def write_bias_ready(folder, tau, ready_at=4.1725e-3):
+    time = np.linspace(0, 6.5e-3, 6501)
+    ready = np.where(time > ready_at, 1.8, 0.0)
+    vgp = 0.31 + 0.5 * np.exp(-time / tau)
+    vgn = 1.27 - 0.5 * np.exp(-time / tau)
+    columns = [ready, np.zeros_like(time), vgp, vgn]
+    rows = [" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)]
+    (folder / "bias_ready.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_bias_ready_of_a_known_approach(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_bias_ready(tmp_path, tau=0.5e-3)
+    post.bias_ready()
+    last = np.linspace(5.5e-3, 6.5e-3, 1001)
+    expected = 0.5 * (math.exp(-4.1725e-3 / 0.5e-3) - np.mean(np.exp(-last / 0.5e-3))) * 1e3
+    assert printed_figures(capsys)["gate_mv"] == pytest.approx(expected, rel=0.02)
+
+
+def test_bias_ready_still_moving_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_bias_ready(tmp_path, tau=3e-3)
+    with pytest.raises(MeasureError, match="still moves"):
+        post.bias_ready()
