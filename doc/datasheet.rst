@@ -35,7 +35,7 @@ Ports
    * - ibias
      - input
      - 1 uA into the pin
-     - from the chip's reference, not counted in the vdd current
+     - from the chip's reference, not counted in the vdd current; open while enable is low
    * - fast_settle
      - input
      - 1.8 V logic
@@ -48,6 +48,10 @@ Ports
      - input
      - 1.8 V logic
      - from pipvane_ctrl; high opens the output chopper for 3 us after each chopper edge, and the pins hold on their loads
+   * - enable
+     - input
+     - 1.8 V logic
+     - high means on; low stops every current in the macro (section Power-down and wake). The same signal goes to pipvane_ctrl's enable
 
 The control logic pipvane_ctrl (rtl/pipvane_ctrl.sv) is synthesisable SystemVerilog clocked by the chip's 1 MHz housekeeping clock. It contains the settle sequence settle_ctrl, the chopper divider chop_div and the power-down sequencing enable_seq.
 
@@ -373,6 +377,104 @@ From 1 to 100 Hz at tt the chopped mode's full scale of 25 mV peak (17.7 mVrms) 
 
 A change of chop_en or chop_sel restarts the settle sequence: fast_settle is high for the window of settle_sel, both input pairs conduct so the release is at zero, and ready rises the wait W after the gates open. The chopper starts in the straight phase and its first edge comes 16 (or 32) cycles after fast_settle falls. In the normal mode chop and hold stay low, so the choppers are static and straight.
 
+Power-down and wake
+-------------------
+
+enable low stops every current in the macro. chop_drive turns the pin into en and en_b with two kit inverters on vdd. Each of the three WTA tails (the NMOS and PMOS tails of the input stage and the CMFB's NMOS tail) has an enable switch in series with its drivers' sources: an nfet 8/0.15 under each NMOS tail and a pfet 24/0.15 over the PMOS tail. Without them each driver acts as a diode under its pair once the bias is gone, and with fast_settle tying the outputs to the OTA inputs the amplifier latches with its outputs near vdd and draws more than when it runs. bias_dist opens the ibias pin from the reference diode, pulls vbn to vss on the gate side of its filter and vbp to vdd, so the mirrors, the nanoampere reference and the replica sources carry only leakage. pipvane_ctrl holds fast_settle and hold high and chop low, so the chopper driver does not switch and the output chopper is open, and chop_drive opens both input chopper pairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Pin
+     - State while enable is low
+   * - inp, inn
+     - open: both input chopper pairs are off, so the pins are not joined
+   * - outp, outn
+     - floating on their loads, the output chopper open
+   * - ibias
+     - open: the pin takes no current, so the chip's reference must tolerate an open output or be gated with enable
+   * - vocm
+     - draws under 1 nA, as when on
+   * - fast_settle, chop, hold
+     - high, low and high from pipvane_ctrl
+
+The enable switches sit in the slew path. On the schematic at ss_cold the slew went from 0.821 to 0.828 V/us with them and pm_dm stayed at 87.7 degrees (``signoff sim`` of slew and loop_dm before and after, 2026-12-25), and the extracted core's figures are in the table of rows.
+
+iq_off is the vdd current averaged over two chopper periods, 0.7 ms after enable falls from the running state, with chop_en high and the clock running, and with a full-scale dc input through 1 kohm a side. The logic's buffers and the chip's reference mirror sit on supplies of their own, so vdd carries only the macro. The figures below are from ``signoff sim signoff/pipvane.toml iq_off wake bias_ready`` on 2026-12-25 with the core extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Power-down and wake
+     - tt
+     - ss_cold
+     - ff_hot
+   * - iq_off, vdd current in power-down (nA)
+     - 0.90
+     - 0.42
+     - 101.7
+   * - current into inp, inn (nA)
+     - 0.00003
+     - 0.000001
+     - 0.29, 0.21
+   * - current into ibias (nA)
+     - 0.0001
+     - 0.000002
+     - 0.006
+   * - wake, rise of enable to the rise of ready (us)
+     - 130.5
+     - 130.5
+     - 130.5
+   * - wake_gain, first whole period after ready (V/V)
+     - 3.9821
+     - 3.9796
+     - 3.9809
+   * - wake_cm, common mode at ready against the period's mean (mV)
+     - 0.03
+     - 0.09
+     - 0.005
+   * - replica gates at the rise of enable, vgp / vgn (V)
+     - 0.497 / 1.104
+     - 0.368 / 1.242
+     - 0.738 / 0.964
+   * - replica gates when settled, vgp / vgn (V)
+     - 0.308 / 1.310
+     - 0.197 / 1.400
+     - 0.430 / 1.229
+
+At ff_hot most of the current is the leakage of chop_drive's kit cells. While enable is low the replica gates drift towards vocm, the high-resistance side of the pseudo-resistors. At a wake they are still on their way back, which lowers the high-pass corner for a few milliseconds and leaves the 1 kHz gain and the output common mode where they belong at the rise of ready, as wake_gain and wake_cm show, so the replica current needs no boost.
+
+When enable rises, the bias returns within the 64-cycle window, which pipvane_ctrl uses whatever settle_sel is, and ready follows a wake wait of 64 cycles (section Control logic). The wake bench powers up at settle_sel = 0, moves settle_sel to 3, lets ready rise, drops enable at 5 ms and raises it at 15 ms, with pipvane_ctrl in Icarus through d_cosim and a 1 kHz, 0.3 Vpp input throughout.
+
+.. image:: wake.png
+
+After a power-up, bias_ready reads the replica gates at the rise of ready, the logic's own W after the gates open, against their level over the last millisecond of a run 2 ms longer. They settle within about 2 ms at ss_cold, so at ready they sit within 0.0001 mV of their final level at every corner.
+
+The three modes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Mode
+     - Inputs of pipvane_ctrl and the macro
+     - Signal path
+     - Entering it
+   * - normal
+     - enable high, chop_en low
+     - both choppers static and straight, gain 4 between the corners of section Frequency response, 24 uA
+     - from power-down by a wake; from the chopped mode by a change of chop_en, which restarts the settle sequence
+   * - chopped
+     - enable high, chop_en high, chop_sel for 1 MHz/32 or 1 MHz/64
+     - both choppers at f_ch, DC to 100 Hz, full scale ±25 mV, read in the acquisition windows
+     - from the normal mode by a change of chop_en; from power-down by a wake, whose window and wake wait come before the first chopper edge
+   * - power-down
+     - enable low
+     - no current; pins as in the table above
+     - at once, asynchronously, from any state
+
 Control logic
 -------------
 
@@ -452,7 +554,7 @@ The pipvane_ctrl reset test also holds the clock still while rst_n is released w
 
 The figures in this table come from ``signoff sim`` runs of the logic and flow benches with enable in place, so they are newer than the logic and flow rows of the table under Performance. The worst slack at both corners is a removal check of settle_ctrl's synchronised reset at a counter register, which is timed like a hold check against the same edge. The worst setup-type path at the slow corner runs from enable through its gate to chop, with 10.75 ns of slack against the 4 ns input and output delays of the constraints. enable also clocks the wake flag, which has no clock of its own in the constraints because settle_ctrl reads it only on the start edge, the third edge of clk after enable rises.
 
-In the whole-circuit bench func, pipvane_ctrl runs in Icarus through d_cosim in the normal mode with settle_sel = 0, its clock kept inside Icarus, and a sky130_fd_sc_hd__buf_2 from the kit drives fast_settle. The logic's enable is tied high there, because the macro has no enable pin yet. The command bench cosim runs pipvane_ctrl alone through d_cosim while chop_en, chop_sel, settle_sel, resettle and enable move, and compares every edge of its five outputs with the timing rules above within 0.1 us (row logic_cosim). Over its 1.8 ms, enable falls in the wait, in the ready state after a wake with the wrapper's clock stopped, in a hold, in an acquisition window (a 0.6 us pulse between rising edges), in a window and in a wake's wait, and for a 0.6 us pulse across a rising edge, and a resettle and a change of chop_sel each land in a wake. The wrapper stops its clock only while ready is high with chop_en low, so enable low and a wake keep it running. The chopped benches take the same timing from bench sources, because d_cosim's simulation cannot step back when ngspice rejects a time step at a chopper edge. The gates open at 76.5 us, 64 cycles after the start edge that follows the reset's release at 10 us. In a rerun of signoff's func deck at tt with ngspice's rusage, func took 8.7 s of CPU time against 6.9 s with the bench source that it replaced, because ngspice tightens its truncation error control whenever an XSPICE device is present.
+In the whole-circuit bench func, pipvane_ctrl runs in Icarus through d_cosim in the normal mode with settle_sel = 0, its clock kept inside Icarus, and a sky130_fd_sc_hd__buf_2 from the kit drives fast_settle. The macro's enable pin and the logic's enable are tied high there. The command bench cosim runs pipvane_ctrl alone through d_cosim while chop_en, chop_sel, settle_sel, resettle and enable move, and compares every edge of its five outputs with the timing rules above within 0.1 us (row logic_cosim). Over its 1.8 ms, enable falls in the wait, in the ready state after a wake with the wrapper's clock stopped, in a hold, in an acquisition window (a 0.6 us pulse between rising edges), in a window and in a wake's wait, and for a 0.6 us pulse across a rising edge, and a resettle and a change of chop_sel each land in a wake. The wrapper stops its clock only while ready is high with chop_en low, so enable low and a wake keep it running. The chopped benches take the same timing from bench sources, because d_cosim's simulation cannot step back when ngspice rejects a time step at a chopper edge. The gates open at 76.5 us, 64 cycles after the start edge that follows the reset's release at 10 us. In a rerun of signoff's func deck at tt with ngspice's rusage, func took 8.7 s of CPU time against 6.9 s with the bench source that it replaced, because ngspice tightens its truncation error control whenever an XSPICE device is present.
 
 Mismatch
 --------
