@@ -227,3 +227,13 @@ Wake flag with two asynchronous controls
 The first enable_seq released the power-down through its own synchroniser of enable, in flops with both an asynchronous reset (enable low) and an asynchronous set (rst_n low with enable high), and the wake flag followed that synchroniser. Icarus ran it, but the flow's SystemVerilog reader stopped at elaboration with "multiple asynchronous loads unsupported". One asynchronous load with a data input would have synthesised to the same cell, but Icarus misses a change of the data while the load is held, so a rise of enable while rst_n is low, with no clock edge before the release, would have read as a wake in simulation and not in the cell.
 
 Fix: the wake flag only needs to know whether enable or rst_n rose last, so enable clocks it (data tied high) and rst_n clears it. enable low resets the settle sequence and the divider through the gate rst_n && enable, and the outputs are forced by one gate each, so no flop has two asynchronous controls.
+
+Power-down benches that started with a wake
+-------------------------------------------
+
+The first bias_ready deck raised the logic's enable at the same instant as rst_n, 10.01 us into the supply ramp. pipvane_ctrl took the start as a wake, with the 64-cycle window and the 64-cycle wait, so ready rose at 0.14 ms while the replica gates were still 1.07 V from their final level, and the row read 1,070 mV. A chip holds enable high before it releases its reset. The power-down decks now raise enable at 5 us, during the reset, so the first start is a power-on with W, and the wake deck checks that ready rose before enable fell.
+
+Bias-line pulls alone
+---------------------
+
+In scratch runs of the power-down transient at tt and ff_hot, removing either the vbn pull-down or the vbp pull-up of bias_dist left the vdd current within 1 nA at tt and 40 nA at ff_hot, because the tails' enable switches and the ibias switch already stop every path. A planted fault in those pulls would therefore not be caught, so the planted fault of power-down ties the core's en to vdd at the top level instead, which brings back the latch of the review's case and reads 62 uA at tt. Both pulls stay, so that vbn and vbp sit at the rails in power-down and not wherever the leakage leaves them.
