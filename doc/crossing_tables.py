@@ -64,6 +64,17 @@ TABLES = {
         ("noise", "chop_noise_est_uvrms", "noise 1-100 Hz, estimate (uVrms)", "{:.3f}"),
         ("model", "chop_cm_v", "model equilibrium cm (V)", "{:.4f}"),
     ],
+    "power_down": [
+        ("iq_off", "idd_off_na", "iq_off (nA)", "{:.3g}"),
+        ("iq_off", "inp_na", "into inp (nA)", "{:.2g}"),
+        ("iq_off", "ibias_na", "into ibias (nA)", "{:.2g}"),
+        ("wake", "wake_us", "wake (us)", "{:.1f}"),
+        ("wake", "wake_gain", "wake_gain (V/V)", "{:.4f}"),
+        ("wake", "wake_cm_mv", "wake_cm (mV)", "{:.3f}"),
+        ("wake", "vgp_wake_v", "vgp at the rise (V)", "{:.3f}"),
+        ("wake", "vgn_wake_v", "vgn at the rise (V)", "{:.3f}"),
+        ("bias_ready", "gate_mv", "bias_ready (mV)", "{:.1e}"),
+    ],
 }
 
 

@@ -1,7 +1,7 @@
 Crossing and mismatch runs
 ==========================
 
-The crossings of the specification's ranges are run outside CI by ``make crossings``, which runs every block's shortest bench from crossings/pipvane_crossings.toml at seven corners. The corners ss_cold_lowpass and ff_hot_highpass set each process against the opposite passives. The OTA core is simulated as its extracted layout, and input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics with estimated wire loads. The figures below are from that command on 2026-12-25, with the output chopper, chop_drive and the hold capacitors in the circuit, and the tables are written from its logs by doc/crossing_tables.py (``make crossing-tables``). In that run chop_sine at tt stopped because two time points of its record printed alike at ngspice's default 10 digits. The chopped decks now write 15 digits, and chop_sine was run again at tt. Every row of the crossing configuration was met at every corner.
+The crossings of the specification's ranges are run outside CI by ``make crossings``, which runs every block's shortest bench from crossings/pipvane_crossings.toml at seven corners. The corners ss_cold_lowpass and ff_hot_highpass set each process against the opposite passives. The OTA core is simulated as its extracted layout, and input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics with estimated wire loads. The figures below are from that command on 2026-12-25, with power-down in the circuit (the enable switches in the drawn core and the enable logic in pipvane_ctrl), and the tables are written from its logs by doc/crossing_tables.py (``make crossing-tables``). Every row of the crossing configuration was met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,16 @@ chop_gain, chop_sine and chop_offset run the chopped mode with the logic's timin
 
 .. include:: crossings_chopped.rst
 
-The chopped gain lies between 3.975 and 3.982 V/V at every crossing, both at DC and at 100 Hz. Without mismatch the chopped offset is under 0.005 uV, which is the simulation's resolution rather than a figure of the circuit, and the ripple under 6 uV. The noise estimate from 1 to 100 Hz is 0.47 to 0.61 uVrms against 9.4 to 13.0 uVrms in the normal mode over the same band. The model puts the OTA inputs' balance at the chopped full scale of 25 mV between 0.877 and 0.885 V, and the largest chopped input that keeps it within 0.85 to 0.95 V is 44.8 mV at tt, the lowest of the seven, and 75 mV or more, the end of the model's table in that run, at four of them. The model's table has since been cut to inputs of 12.5, 25 and 50 mV to save time in CI, which moves the interpolated full scale at tt to 46.7 mV in a rerun of the model bench. The model's start of the drift lies within 4.3 to 14.4% of the transistor transient's.
+The chopped gain lies between 3.975 and 3.982 V/V at every crossing, both at DC and at 100 Hz. Without mismatch the chopped offset is under 0.005 uV, which is the simulation's resolution rather than a figure of the circuit, and the ripple under 6 uV. The noise estimate from 1 to 100 Hz is 0.47 to 0.61 uVrms against 9.4 to 13.0 uVrms in the normal mode over the same band. The model puts the OTA inputs' balance at the chopped full scale of 25 mV between 0.877 and 0.885 V, and the largest chopped input that keeps it within 0.85 to 0.95 V is 46.7 mV at tt, the lowest of the seven, and 50 mV or more, the end of the model's table, at the other six. The model's start of the drift lies within 4.3 to 14.4% of the transistor transient's.
+
+Power-down and wake
+-------------------
+
+iq_off drops enable at 300 us from the running state, raises chop_en 10 us later with the clock running, and averages the vdd current over two chopper periods 0.7 ms after the fall, with a full-scale dc input through 1 kohm a side. wake powers up at settle_sel = 0, moves settle_sel to 3, drops enable at 5 ms after ready has risen and raises it at 15 ms, and reads the time to ready, the 1 kHz gain over the first whole period after it and the common mode at ready against that period's mean. bias_ready reads the replica gates at the rise of ready after a power-up against their level over the run's last millisecond. The logic runs in Icarus through d_cosim in all three. The crossing configuration holds iq_off to 1 uA, the fast, hot corner's limit, at every crossing.
+
+.. include:: crossings_power_down.rst
+
+The current in power-down is leakage, highest at ff and 1.98 V with 85 C (102 nA) and under 3 nA at every ss and typical crossing. The wake takes 130.5 us at every crossing, because the logic counts it. While enable is low the replica gates drift towards vocm, by up to 0.31 V at the hot ff crossings, and the gain and the common mode at ready stay within 3.976 to 3.983 V/V and 0.2 mV.
 
 Mismatch
 --------

@@ -15,9 +15,9 @@
      - 3.9932
      - 5.03
      - 258
-     - 10.34
+     - 10.33
      - 10.99
-     - -88.7
+     - -88.5
      - 3.9860
    * - ss_cold
      - 3.9878
@@ -25,7 +25,7 @@
      - 247
      - 9.53
      - 9.36
-     - -83.2
+     - -83.0
      - 3.9836
    * - ff_hot
      - 3.9900
@@ -65,5 +65,5 @@
      - 249
      - 10.21
      - 10.92
-     - -92.4
+     - -91.8
      - 3.9863

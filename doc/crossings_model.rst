@@ -13,7 +13,7 @@
      - residue at ready (%)
    * - tt
      - -79.9
-     - -88.7
+     - -88.5
      - 0.12
      - 0.09
      - 3.0
@@ -21,16 +21,16 @@
      - 1.98
    * - ss_cold
      - -80.7
-     - -83.2
+     - -83.0
      - 0.23
-     - 0.04
+     - 0.03
      - 3.6
      - 1.83
      - 1.98
    * - ff_hot
      - -80.4
      - -94.8
-     - 0.01
+     - 0.00
      - 0.11
      - 1.6
      - 1.28
@@ -46,7 +46,7 @@
    * - ff_hot_low
      - -73.7
      - -74.3
-     - 0.02
+     - 0.01
      - 0.15
      - 6.2
      - 1.06
@@ -61,7 +61,7 @@
      - 1.98
    * - ff_hot_highpass
      - -82.4
-     - -92.4
+     - -91.8
      - 0.03
      - 0.08
      - 1.5

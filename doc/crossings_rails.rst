@@ -27,7 +27,7 @@
      - 0.9097
      - 0.9104
      - 0.9097
-     - 0.002
+     - 0.003
    * - ff_hot_low
      - 0.9102
      - 0.9102
