@@ -92,7 +92,7 @@ The current in power-down is leakage, highest at ff and 1.98 V with 85 C (102 nA
 Mismatch
 --------
 
-``make mismatch`` runs ac, loop_dm, loop_cm, noise and rejection at tt, ss_cold and ff_hot over 16 fixed mismatch seeds, with the extracted core and input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics, so signoff labels its figures schematic ones. rejection drives the inputs differentially, then in common mode, then the supply, and prints CMRR and PSRR at 1 kHz. The figures below are from that command on 2026-12-25 with the output chopper, chop_drive and the hold capacitors in the circuit, over the 16 samples at each corner, and doc/crossing_tables.py writes the tables from its logs. Every run passed its operating-point check. loop_dm and loop_cm also print the margins in the chopped mode's hold, and the common-mode one, pm_cm_hold, falls to 52.8 degrees in the worst sample (ff_hot), against the 50 degrees that the row holds at each corner without mismatch.
+``make mismatch`` runs ac, loop_dm, loop_cm, noise and rejection at tt, ss_cold and ff_hot over 16 fixed mismatch seeds, with the extracted core and input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics, so signoff labels its figures schematic ones. rejection drives the inputs differentially, then in common mode, then the supply, and prints CMRR and PSRR at 1 kHz. The figures below are from that command on 2026-12-25 with power-down in the circuit, over the 16 samples at each corner, and doc/crossing_tables.py writes the tables from its logs. Every run passed its operating-point check. loop_dm and loop_cm also print the margins in the chopped mode's hold. The common-mode one, pm_cm_hold, falls to 49.4 degrees in the worst sample at ff_hot (mean 55.3, sigma 2.7 over the 16 samples), below the 50 degrees that the row holds at each corner without mismatch. The row is not judged over mismatch, so this is recorded here and not gated. The same command on loop_cm at ff_hot before power-down (the circuit of commit 1877856, rerun on 2026-12-25) gave 52.8 degrees at worst, with mean 56.6 and sigma 2.1.
 
 .. include:: mismatch_rejection.rst
 

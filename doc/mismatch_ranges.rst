@@ -7,38 +7,38 @@
      - Least
      - Greatest
    * - gain at 1 kHz (V/V)
-     - 3.9859
-     - 3.9949
+     - 3.9852
+     - 3.9957
    * - lower corner (Hz)
-     - 3.57
-     - 5.45
+     - 3.47
+     - 5.68
    * - upper corner (kHz)
-     - 239
-     - 276
+     - 232
+     - 273
    * - output common mode at the operating point (V)
-     - 0.896
+     - 0.888
      - 0.917
    * - pm_dm (deg)
-     - 83.7
-     - 87.2
+     - 83.8
+     - 87.3
    * - pm_settle (deg)
-     - 51.7
-     - 67.2
+     - 51.6
+     - 67.1
    * - pm_hold (deg)
      - 71.0
-     - 79.2
+     - 79.3
    * - pm_cm (deg)
-     - 72.6
-     - 90.6
+     - 71.2
+     - 91.4
    * - pm_cm_hold (deg)
-     - 52.8
-     - 65.8
+     - 49.4
+     - 65.2
    * - noise (uVrms)
-     - 8.84
-     - 10.93
+     - 9.06
+     - 10.89
    * - CMRR at 1 kHz (dB)
-     - 63.1
-     - 101.1
+     - 64.6
+     - 110.8
    * - PSRR at 1 kHz (dB)
-     - 66.7
-     - 123.4
+     - 69.4
+     - 109.8

@@ -11,23 +11,23 @@
      - PSRR sigma (dB)
      - PSRR worst (dB)
    * - tt
-     - 82.4
-     - 8.0
-     - 67.7
-     - 83.7
-     - 8.0
-     - 71.2
+     - 83.2
+     - 12.3
+     - 67.9
+     - 81.9
+     - 6.5
+     - 74.1
    * - ss_cold
-     - 83.8
-     - 6.9
-     - 70.1
-     - 80.7
-     - 14.4
-     - 66.7
+     - 82.7
+     - 8.4
+     - 70.5
+     - 79.3
+     - 11.2
+     - 69.4
    * - ff_hot
      - 77.8
-     - 7.5
-     - 63.1
-     - 82.9
-     - 9.7
-     - 70.6
+     - 10.9
+     - 64.6
+     - 81.2
+     - 6.3
+     - 74.2
