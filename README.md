@@ -2,7 +2,7 @@
 
 Pipvane is a low-noise, fully differential analog front end on SKY130 for an industrial vibration-monitoring chip. It has a closed-loop gain of 4 V/V from (inp - inn) to (outp - outn), drives a 10 pF SAR sampling capacitor on each output, and runs from 1.62 to 1.98 V over -40 to 85 C.
 
-The amplifier is capacitively coupled. Each input drives Cin = 10 pF onto an OTA input and Cf = 2.5 pF closes the loop from the opposite output, so the mid-band gain is Cin/Cf. A gate-biased pseudo-resistor across each Cf holds the OTA inputs at the output common mode of 0.9 V. An lvt transmission gate in series with 300 kohm, driven by fast_settle, shorts it at power-up and after an overload. An input chopper of lvt transmission gates sits between the pins and the Cin arrays, and an output chopper between the OTA outputs and the pins. In the normal mode both are straight and static, and the input chopper's crossed pair joins its straight pair while fast_settle is high, so both arrays sit at the mid-point of the pins and the release samples no differential charge (release at zero). In the chopped mode, for sensors below 100 Hz, both choppers reverse the signal at 31.25 kHz, which moves the OTA's flicker noise and the pseudo-resistors' noise out of the band and passes DC. The output chopper opens for 3 us after each edge while the OTA settles, and the control logic marks where the SAR may acquire.
+The amplifier is capacitively coupled. Each input drives Cin = 10 pF onto an OTA input and Cf = 2.5 pF closes the loop from the opposite output, so the mid-band gain is Cin/Cf. A gate-biased pseudo-resistor across each Cf holds the OTA inputs at the output common mode of 0.9 V. An lvt transmission gate in series with 300 kohm, driven by fast_settle, shorts it at power-up and after an overload. An input chopper of lvt transmission gates sits between the pins and the Cin arrays, and an output chopper between the OTA outputs and the pins. In the normal mode both are straight and static, and the input chopper's crossed pair joins its straight pair while fast_settle is high, so both arrays sit at the mid-point of the pins and the release samples no differential charge (release at zero). In the chopped mode, for sensors below 100 Hz, both choppers reverse the signal at 31.25 kHz, which moves the OTA's flicker noise and the pseudo-resistors' noise out of the band and passes DC. The output chopper opens for 3 us after each edge while the OTA settles, and the control logic marks where the SAR may acquire. With enable low the macro is powered down: switches in series with the WTA tails' drivers and on the ibias pin stop every current, and ready rises 130 us after enable returns.
 
 The OTA is a single-stage class-AB transconductor. An NMOS pair and a pfet_01v8_lvt pair share the inputs, and both stay on at 0.9 V, so their transconductances add. A winner-take-all (WTA) circuit drives the common source of each pair, so the pair current stays at about 2 uA a side for a common-mode input and grows exponentially for a large differential one. Mirrors of ratio 1.5 take the pair currents to the outputs, and an NMOS cascode on each output, shared with the CMFB's sink units, raises the DC gain. A continuous-time CMFB senses the outputs through 30 Mohm res_xhigh_po resistors and steers both the source and the sink half of each output. Its error pair has a WTA tail of its own, so it can pull the outputs back from either rail.
 
@@ -37,8 +37,9 @@ The control logic, pipvane_ctrl, holds fast_settle high for 64·4^settle_sel cyc
 | fast_settle | input | 1.8 V logic | high shorts the pseudo-resistors |
 | chop | input | 1.8 V logic | chopper phase from pipvane_ctrl, low in the normal mode |
 | hold | input | 1.8 V logic | high opens the output chopper, from pipvane_ctrl |
+| enable | input | 1.8 V logic | high means on; low powers the macro down, with the input pins and ibias open and the outputs floating |
 
-The control logic, pipvane_ctrl, has the inputs clk (1 MHz), rst_n (asserted asynchronously, released through two flops), resettle, settle_sel[1:0], chop_en, chop_sel and enable (low forces the power-down state, and a rise starts a wake), and the outputs fast_settle, ready, chop, hold and acquire. The macro has no enable pin yet. doc/datasheet.rst gives its timing.
+The control logic, pipvane_ctrl, has the inputs clk (1 MHz), rst_n (asserted asynchronously, released through two flops), resettle, settle_sel[1:0], chop_en, chop_sel and enable (low forces the power-down state, and a rise starts a wake), and the outputs fast_settle, ready, chop, hold and acquire. The same enable drives the macro's pin. doc/datasheet.rst gives its timing.
 
 ## Blocks
 
@@ -46,14 +47,14 @@ The control logic, pipvane_ctrl, has the inputs clk (1 MHz), rst_n (asserted asy
 |---|---|---|
 | Input chopper | circuits/input_chopper.spice | straight and crossed pairs of lvt transmission gates (nfet 20/0.15, pfet 40/0.35) between the pins and the Cin arrays, and their gate inverters |
 | Input stage | circuits/ota_input.spice | NMOS pair (8 x 40/0.5 a side) and pfet_01v8_lvt pair (4 x 25/1 a side) |
-| WTA tails | circuits/wta_tail_n.spice, circuits/wta_tail_p.spice | minimum selector on the NMOS pair's source, maximum selector on the PMOS pair's |
+| WTA tails | circuits/wta_tail_n.spice, circuits/wta_tail_p.spice | minimum selector on the NMOS pair's source, maximum selector on the PMOS pair's, each with an enable switch in series with its drivers' sources (nfet 8/0.15, pfet 24/0.15) |
 | Class-AB output | circuits/class_ab_out.spice | 2:3 mirrors from the pair drains to the outputs (lvt 12/8 source units, lvt 2/16 sink units), NMOS sink cascodes and their bias |
 | CMFB | circuits/cmfb.spice | 2 x 30 Mohm res_xhigh_po sense, 0.5 pF sense capacitors, NMOS error pair with a WTA tail, source units (lvt 6/8) and sink units (lvt 4/16) that share the class-AB cascodes |
 | OTA core | circuits/ota_core.spice | the four blocks above; drawn in layout/ |
-| Bias distribution | circuits/bias_dist.spice | NMOS diode on ibias, vbn and vbp lines for 0.5 uA units, replicas for the pseudo-resistor gates (40 NMOS and 160 PMOS units, typed out in circuits/pr_replicas.spice by circuits/pr_replicas.py) |
+| Bias distribution | circuits/bias_dist.spice | NMOS diode on ibias through an enable switch, pulls of vbn to vss and vbp to vdd in power-down, vbn and vbp lines for 0.5 uA units, replicas for the pseudo-resistor gates (40 NMOS and 160 PMOS units, typed out in circuits/pr_replicas.spice by circuits/pr_replicas.py) |
 | Feedback network | circuits/feedback_net.spice | 20 identical 1.25 pF cap_mim_m3_1 units, PMOS and NMOS pseudo-resistor stacks, lvt transmission gates with their series resistors, and the gates' inverter. The PMOS stacks sit in wells of their own on vocm, which supplies the wells' leakage. The NMOS stacks share the substrate, and their replica carries the same body bias |
 | Output chopper | circuits/output_chopper.spice | straight and crossed pairs of lvt transmission gates (nfet 10/0.15, pfet 20/0.35) between the OTA outputs and the pins, three 1.25 pF MIM hold capacitors on each OTA output, and the gate inverters |
-| Chopper driver | circuits/chop_drive.spice | sky130_fd_sc_hd cells on vdd: non-overlapping phases for the input chopper, both pairs while fast_settle is high, and the output chopper's gates opened through the hold |
+| Chopper driver | circuits/chop_drive.spice | sky130_fd_sc_hd cells on vdd: en and en_b from the enable pin, non-overlapping phases for the input chopper, both pairs while fast_settle is high and neither in power-down, and the output chopper's gates opened through the hold |
 | Front end | circuits/pipvane_afe.spice | input_chopper, ota_core, feedback_net, output_chopper, chop_drive and bias_dist |
 | Settle logic | rtl/settle_ctrl.sv | synthesisable SystemVerilog: reset synchroniser, window and wait on one 12-bit down-counter |
 | Chopper divider | rtl/chop_div.sv | chop at 1 MHz/32 or 1 MHz/64, hold and acquire, on one 5-bit counter |
@@ -61,7 +62,7 @@ The control logic, pipvane_ctrl, has the inputs clk (1 MHz), rst_n (asserted asy
 | Control logic | rtl/pipvane_ctrl.sv | settle_ctrl, chop_div and enable_seq, with the synchroniser of chop_en and chop_sel, the change detector that restarts the sequence, and the gates that force the power-down state |
 | Model | pipvane/model.py | the front end's equations in the differential half circuit, fitted at each corner by pipvane/model_bench.py |
 
-The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device generators, and its layout is described in doc/layout.rst. input_chopper, output_chopper, chop_drive, feedback_net and bias_dist are not drawn yet and are simulated as schematics with estimated wire loads. Power-down and the drawing of the rest of the macro are not built yet, and signoff/pending lists them.
+The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device generators, and its layout is described in doc/layout.rst. input_chopper, output_chopper, chop_drive, feedback_net and bias_dist are not drawn yet and are simulated as schematics with estimated wire loads. The drawing of the rest of the macro is not built yet, and signoff/pending lists it.
 
 ## Results
 
@@ -130,11 +131,11 @@ The test command is:
 
     make check
 
-It installs numpy, scipy and pytest from PyPI into build/venv, runs the tests of the measurement and model code, builds the core's layout with `make layout` (into build/layout, from the scripts in layout/) and the Icarus image of pipvane_ctrl, which func and cosim run through d_cosim, runs `signoff run` on every configuration in signoff/, and prints the pending list. Besides the transistor benches, signoff/pipvane.toml runs the model bench at each corner, the logic testbenches in Icarus (benches/logic.py) and the OpenROAD flow of pipvane_ctrl (flow/run.sh), and plants five faults in copies of the project. The command bench cosim (benches/cosim.py) runs pipvane_ctrl alone in ngspice through d_cosim while chop_en, chop_sel, resettle and enable move, and counts the edges of its outputs that miss the timing rules by more than 0.1 us as cosim_failures. signoff/ota_core.toml holds the drawn core alone, and signoff/pipvane.toml the whole front end with the extracted core in place of its schematic. `make sim` runs the whole front end at tt from power-up and prints its function figures. One bench at one corner runs with, for example:
+It installs numpy, scipy, pytest and docutils from PyPI into build/venv, runs the tests of the measurement and model code, parses every document under doc/ with docutils and fails on any warning, builds the core's layout with `make layout` (into build/layout, from the scripts in layout/) and the Icarus image of pipvane_ctrl, which func and cosim run through d_cosim, runs `signoff run` on every configuration in signoff/, and prints the pending list. Besides the transistor benches, signoff/pipvane.toml runs the model bench at each corner, the logic testbenches in Icarus (benches/logic.py) and the OpenROAD flow of pipvane_ctrl (flow/run.sh), and plants six faults in copies of the project. The command bench cosim (benches/cosim.py) runs pipvane_ctrl alone in ngspice through d_cosim while chop_en, chop_sel, resettle and enable move, and counts the edges of its outputs that miss the timing rules by more than 0.1 us as cosim_failures. signoff/ota_core.toml holds the drawn core alone, and signoff/pipvane.toml the whole front end with the extracted core in place of its schematic. `make sim` runs the whole front end at tt from power-up and prints its function figures. One bench at one corner runs with, for example:
 
     PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/pipvane.toml noise --corner ss_cold
 
-Two longer runs stay outside CI and their results are recorded in doc/crossings.rst: `make crossings` runs each block's shortest bench and the chopped benches at the seven crossings of the specification's ranges, and `make mismatch` runs the small-signal benches, with CMRR and PSRR, over 16 fixed mismatch seeds at tt, ss_cold and ff_hot. `make crossing-tables` writes the tables of doc/crossings.rst from the logs that `make crossings` leaves. `make layout-png` redraws doc/ota_core_layout.png, which needs the klayout module of $PYTHON_EXE. `make datasheet` installs matplotlib into build/venv and redraws the datasheet's plots and its table of rows from the runs that `make check` leaves in build/signoff.
+Two longer runs stay outside CI and their results are recorded in doc/crossings.rst: `make crossings` runs each block's shortest bench, the chopped benches and the power-down benches at the seven crossings of the specification's ranges, and `make mismatch` runs the small-signal benches, with CMRR and PSRR, over 16 fixed mismatch seeds at tt, ss_cold and ff_hot. `make crossing-tables` writes the tables of doc/crossings.rst from the logs that `make crossings` leaves. `make layout-png` redraws doc/ota_core_layout.png, which needs the klayout module of $PYTHON_EXE. `make datasheet` installs matplotlib into build/venv and redraws the datasheet's plots and its table of rows from the runs that `make check` leaves in build/signoff.
 
 | Path | Contents |
 |---|---|
