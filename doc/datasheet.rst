@@ -257,7 +257,7 @@ While fast_settle is high both pairs of the input chopper conduct, so both Cin a
      - -4.55 to 4.88
      - -2.73 to 2.65
 
-That residue is under 2% of the 0.6 V full scale (12 mV) when the gates open, so ready waits for no decay. settle_ctrl waits W = 2^12 cycles (4.1 ms at 1 MHz), which covers the pseudo-resistors' gate bias after a power-up: in a scratch transient of bias_dist from a supply ramp, vgp settles within 5 mV in 1.65 ms at ss_cold, 1.17 ms at tt and 0.85 ms at ff_hot, so the wait leaves more than twice that. ready therefore rises 64 + 4096 cycles (4.16 ms) after the start edge at settle_sel = 0 and 8.19 ms after it at settle_sel = 3. The row bias_ready judges that wait on transistors: after a power-up at the logic's own W, the replica gates sit within 0.0001 mV of their final level at every corner (section Power-down and wake). The model still prints the residue that a 12 mV offset, the largest that release_offset admits, leaves when ready rises, 1.98% of full scale at every corner, because 4.1 ms is short against the small-signal time constant R_pr·Cf of 32 to 39 ms. It no longer stands as a row, because no wait that the logic could choose would move it.
+That residue is under 2% of the 0.6 V full scale (12 mV) when the gates open, so ready waits for no decay. settle_ctrl waits W = 2^12 cycles (4.1 ms at 1 MHz), which covers the pseudo-resistors' gate bias after a power-up: in a scratch transient of bias_dist from a supply ramp, vgp settles within 5 mV in 1.65 ms at ss_cold, 1.17 ms at tt and 0.85 ms at ff_hot, so the wait leaves more than twice that. ready therefore rises 64 + 4096 cycles (4.16 ms) after the start edge at settle_sel = 0 and 8.19 ms after it at settle_sel = 3. The row bias_ready judges that wait on transistors: after a power-up at the logic's own W, the replica gates sit within 0.0001 mV of their final level at every corner (section Power-down and wake). The model still prints the residue that a 12 mV offset, the largest that release_offset admits, leaves when ready rises, 1.98% of full scale at every corner, because 4.1 ms is short against the small-signal time constant R_pr·Cf of 32 to 39 ms. It no longer stands as a row, because a wait of a few milliseconds hardly moves it and it could not fail.
 
 Full-scale sampled offset
 -------------------------
