@@ -356,10 +356,10 @@ def draw_wake(data):
     time, enable, fast_settle, ready, outp, outn = data
     fig, (logic, outputs) = figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [1, 2]})
     shown = (time - WAKE_RISE) * 1e6
-    logic.plot(shown, enable + 4, color="black", linewidth=1)
-    logic.plot(shown, fast_settle + 2, color="tab:blue", linewidth=1)
-    logic.plot(shown, ready, color="tab:red", linewidth=1)
-    logic.set_yticks([0.9, 2.9, 4.9], ["ready", "fast_settle", "enable"])
+    supply = float(np.max(enable))
+    for offset, (level, colour) in enumerate(((ready, "tab:red"), (fast_settle, "tab:blue"), (enable, "black"))):
+        logic.plot(shown, offset + 0.7 * level / supply, color=colour, linewidth=1)
+    logic.set_yticks([0.35, 1.35, 2.35], ["ready", "fast_settle", "enable"])
     logic.set_title("Wake at tt, settle_sel = 3, after 10 ms of power-down")
     outputs.plot(shown, outp, color="black", linewidth=1, label="outp")
     outputs.plot(shown, outn, color="black", linewidth=1, linestyle="--", label="outn")

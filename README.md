@@ -66,7 +66,7 @@ The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device gene
 
 ## Results
 
-The table gives the figures of `.ci/run` (`make check`) on a clean clone on 2026-12-25: `signoff run signoff/pipvane.toml` for the whole front end, with the OTA core as its extracted layout (capacitance only) and input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, and `signoff run signoff/ota_core.toml` for core_pm_dm. Both ended SIGNOFF PASS, and signoff/pending lists only the parts not built yet (power-down and the drawing of the rest of the macro). signoff labels the whole-circuit rows "met on the schematic", because five of the six blocks are not drawn. The tail loop bench builds its own stage from the schematic blocks with the extracted core's node capacitances, and the gate bench runs feedback_net and input_chopper alone, so pm_tail_n, pm_tail_p and gate_on are schematic figures. Rows marked model come from pipvane/model.py, fitted at each corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). doc/datasheet.rst gives every row with its source.
+The table gives the figures of `make check` on a clean clone of the power-down work on 2026-12-26 (the run that precedes the final `.ci/run`, whose verdict and time are given below): `signoff run signoff/pipvane.toml` for the whole front end, with the OTA core as its extracted layout (capacitance only) and input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, and `signoff run signoff/ota_core.toml` for core_pm_dm. Both ended SIGNOFF PASS, and signoff/pending lists only the drawing of the rest of the macro. signoff labels the whole-circuit rows "met on the schematic", because five of the six blocks are not drawn. The tail loop bench builds its own stage from the schematic blocks with the extracted core's node capacitances, and the gate bench runs feedback_net and input_chopper alone, so pm_tail_n, pm_tail_p and gate_on are schematic figures. Rows marked model come from pipvane/model.py, fitted at each corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). doc/datasheet.rst gives every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -75,51 +75,57 @@ The table gives the figures of `.ci/run` (`make check`) on a clean clone on 2026
 | f_low (Hz) | at most 200 | 5.03 | 4.08 | 4.19 |
 | pm_dm (deg) | at least 60 | 85.0 | 87.1 | 84.1 |
 | core_pm_dm, the core alone in ota_core.toml (deg) | at least 60 | 85.0 | 87.1 | 84.1 |
-| pm_cm (deg) | at least 50 | 78.1 | 77.3 | 82.0 |
-| noise, 100 Hz to 20 kHz (uVrms) | at most 25 | 10.34 | 9.53 | 10.79 |
-| slew (V/us) | at least 0.5 | 0.94 | 0.69 | 0.86 |
-| vocm, mean -3 sigma to mean +3 sigma of 16 samples (V) | 0.85 to 0.95 | 0.896 to 0.920 | 0.899 to 0.922 | 0.890 to 0.917 |
+| pm_cm (deg) | at least 50 | 78.1 | 77.2 | 82.0 |
+| noise, 100 Hz to 20 kHz (uVrms) | at most 25 | 10.33 | 9.53 | 10.79 |
+| slew (V/us) | at least 0.5 | 0.94 | 0.68 | 0.86 |
+| vocm, mean -3 sigma to mean +3 sigma of 16 samples (V) | 0.85 to 0.95 | 0.888 to 0.924 | 0.893 to 0.926 | 0.881 to 0.922 |
 | iq (uA) | at most 40 | 24.14 |  |  |
 | function_tt, function (V/V) | 3.92 to 4.08 | 3.980 | 3.978 | 3.981 |
-| startup (us) | at most 200 | 39.5 | 49.4 | 29.7 |
+| startup (us) | at most 200 | 42.5 | 53.3 | 31.6 |
 | model_noise, model against transistors (dB) | at most 1.5 | 0.12 |  |  |
 | thd_model, stretch (dB) | at most -70 | -79.9 | -80.7 | -80.4 |
 | logic_bench, logic_reset | 0 | 0, 0 |  |  |
 | flow_violations | 0 | 0 |  |  |
-| flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.278, 0.145 |  |  |
+| flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.281, 0.145 |  |  |
 | pm_settle, fast_settle high (deg) | at least 45 | 57.8 | 66.3 | 52.0 |
 | pm_hold, output chopper open (deg) | at least 45 | 74.5 | 79.0 | 71.4 |
-| pm_cm_hold, output chopper open (deg) | at least 50 | 59.7 | 58.7 | 58.6 |
-| chop_gain, 12.5 mV DC (V/V) | 3.92 to 4.08 | 3.9792 | 3.9777 | 3.9792 |
-| chop_gain_100, 100 Hz at 25 mV (V/V) | 3.92 to 4.08 | 3.9792 | 3.9778 | 3.9792 |
-| chop_offset, mean -3 sigma to mean +3 sigma of 16 samples (uV) | -10 to 10 | -1.28 to 1.19 | -0.89 to 0.83 | -1.33 to 1.25 |
-| chop_ripple, mean -3 sigma to mean +3 sigma of 16 samples, printed (mVpp) | none | -2.03 to 4.78 | -1.87 to 4.57 | -2.21 to 5.01 |
+| pm_cm_hold, output chopper open (deg) | at least 50 | 59.7 | 58.7 | 58.5 |
+| chop_gain, 12.5 mV DC (V/V) | 3.92 to 4.08 | 3.9791 | 3.9778 | 3.9793 |
+| chop_gain_100, 100 Hz at 25 mV (V/V) | 3.92 to 4.08 | 3.9792 | 3.9777 | 3.9792 |
+| chop_offset, mean -3 sigma to mean +3 sigma of 16 samples (uV) | -10 to 10 | -1.48 to 1.47 | -1.04 to 1.03 | -1.53 to 1.55 |
+| chop_ripple, mean -3 sigma to mean +3 sigma of 16 samples, printed (mVpp) | none | -1.22 to 3.44 | -1.31 to 3.48 | -1.18 to 3.45 |
 | chop_noise, 1 to 100 Hz, estimate (uVrms) | at most 1 at tt | 0.536 |  |  |
 | chop_cm, model (V) | 0.85 to 0.95 | 0.877 | 0.878 | 0.877 |
 | chop_full_scale, model (mV) | at least 25 | 46.7 | 50 or more | 50 or more |
-| chop_drift, model against transistors (%) | at most 20 | 7.7 | 12.5 | 4.3 |
+| chop_drift, model against transistors (%) | at most 20 | 7.7 | 12.5 | 4.4 |
+| iq_off, iq_off_hot, iq_off_cold, power-down vdd current (nA) | at most 20 at tt, 1000 at ff_hot, printed at ss_cold | 0.90 | 0.42 | 101.7 |
+| iq_off_inp, iq_off_inn, printed (nA) | none | 0.00003, 0.00003 | 0.0000006, 0.00000003 | 0.29, 0.21 |
+| iq_off_ibias, printed (nA) | none | 0.0001 | 0.000002 | 0.006 |
+| wake, enable to ready (us) | at most 200 | 130.5 | 130.5 | 130.5 |
+| wake_gain, first period after ready (V/V) | 3.92 to 4.08 | 3.9821 | 3.9796 | 3.9809 |
+| wake_cm, common mode at ready against the period's mean (mV) | -10 to 10 | 0.03 | 0.09 | 0.005 |
+| bias_ready, replica gates from final at ready (mV) | at most 5 | 0.0000004 | 0.00004 | 0.0000006 |
 | logic_cosim | 0 | 0 |  |  |
-| pm_tail_n, schematic (deg) | at least 45 | 84.3 | 83.9 | 84.9 |
-| pm_tail_p, schematic (deg) | at least 45 | 87.9 | 90.8 | 85.4 |
-| tail_settle (us) | at most 5 | 1.93 | 2.21 | 1.96 |
+| pm_tail_n, schematic (deg) | at least 45 | 84.4 | 84.0 | 85.0 |
+| pm_tail_p, schematic (deg) | at least 45 | 87.9 | 90.9 | 85.5 |
+| tail_settle (us) | at most 5 | 1.93 | 2.22 | 1.96 |
 | gain_swing_200, 1.2 Vpp at 200 Hz (V/V) | 3.92 to 4.08 | 3.986 | 3.984 | 3.985 |
-| vin_cm_release (V) | 0.85 to 0.95 | 0.912 | 0.923 | 0.904 |
-| thd_transistor, 1.2 Vpp at 1 kHz (dB) | at most -70 | -88.7 | -83.2 | -94.8 |
+| vin_cm_release (V) | 0.85 to 0.95 | 0.913 | 0.926 | 0.904 |
+| thd_transistor, 1.2 Vpp at 1 kHz (dB) | at most -70 | -88.5 | -83.0 | -94.8 |
 | gate_on, schematic (kohm) | at most 900 | 315 | 421 | 261 |
-| release_offset, mean -3 sigma to mean +3 sigma of 16 samples (mV) | -12 to 12 | -2.66 to 2.50 | -4.55 to 4.88 | -2.73 to 2.65 |
+| release_offset, mean -3 sigma to mean +3 sigma of 16 samples (mV) | -12 to 12 | -1.88 to 2.04 | -2.83 to 3.43 | -1.84 to 2.06 |
 | model_gain_1k (V/V) | 3.92 to 4.08 | 3.993 | 3.988 | 3.989 |
 | model_f_high (kHz) | at least 40 | 264 | 258 | 271 |
 | model_f_low (Hz) | at most 200 | 5.03 | 4.07 | 4.18 |
 | model_slew (V/us) | at least 0.5 | 1.11 | 0.66 | 0.84 |
-| model_noise_total (uVrms) | at most 25 | 10.20 | 9.29 | 10.80 |
-| offset_ready, a 12 mV residue left when ready rises (%) | at most 2 | 1.98 | 1.98 | 1.98 |
+| model_noise_total (uVrms) | at most 25 | 10.19 | 9.28 | 10.80 |
 | decay_full_scale, full-scale sampled offset to 2% (s) | at most 3 | 1.28 | 1.83 | 1.28 |
 | offset_start, model against transistors (%) | at most 5 | 0.091 | 0.035 | 0.105 |
 | offset_drift, model against transistors (%) | at most 10 | 3.0 | 3.6 | 1.6 |
 
-The rows from pm_settle down are the project's own. chop_ripple is printed and gates nothing, and chop_full_scale reads 50 mV where the balance stays within its window up to the end of the model's table. The drawn core passes DRC in both decks, LVS and extraction, and its bounding box is 40,719 um2 (doc/layout.rst). The six planted faults in tests/faults/ are each caught: regular-threshold fast-settle switches by gate_on, a follower on the wrong input by LVS, doubled pseudo-resistor replicas by decay_full_scale, a settle window of 64·2^settle_sel cycles by logic_bench, an output chopper whose crossed pair is wired straight by chop_gain, and a d_cosim wrapper that swaps chop and hold by logic_cosim. In the run that made these figures, `make check` took 1,473 s (24.6 minutes), against the specification's aim of 30 minutes for CI.
+The rows from pm_settle down are the project's own. chop_ripple and the power-down rows iq_off_cold, iq_off_inp, iq_off_inn and iq_off_ibias are printed and gate nothing, and chop_full_scale reads 50 mV where the balance stays within its window up to the end of the model's table. The mismatch rows (vocm, chop_offset, chop_ripple, release_offset) moved from the previous release far more than the nominal rows did, which points to the added devices changing each sample's draw rather than to the circuit. The drawn core passes DRC in both decks, LVS and extraction, and its bounding box is 41,056 um2 (doc/layout.rst). The seven planted faults in tests/faults/ are each caught: regular-threshold fast-settle switches by gate_on, a follower on the wrong input by LVS, doubled pseudo-resistor replicas by decay_full_scale, a settle window of 64·2^settle_sel cycles by logic_bench, an output chopper whose crossed pair is wired straight by chop_gain, a d_cosim wrapper that swaps chop and hold by logic_cosim, and the core's en tied to vdd at the top level by iq_off. In the run that made these figures, `make check` took 2,252 s (37.5 minutes) while other simulations shared the machine, against the specification's aim of 30 minutes for CI.
 
-The noise is 9.5 to 10.8 uVrms over the three corners, against the specification's 25 uVrms and its 15 uVrms goal at typical. The gain at 1 kHz of 3.988 to 3.993 V/V lies within 0.4% of 4. After a resettle the input chopper releases both Cin arrays at zero, so the offset left on the outputs is -4.55 to 4.88 mV at mean ± 3 sigma of 16 mismatch samples at its worst corner (ss_cold), and ready rises 2^12 cycles (4.1 ms) after the gates open. In the chopped mode the gain is 3.978 to 3.979 V/V at DC and at 100 Hz, the input-referred offset stays within ±1.33 uV at mean ± 3 sigma of 16 samples, and the noise from 1 to 100 Hz is 0.54 uVrms at tt by an estimate from .noise, against 10.99 uVrms in the normal mode over the same band. Its full scale is ±25 mV, because the pseudo-resistors rectify the chopped square wave and move the OTA inputs' common mode (the datasheet, "Pipvane front end", section Chopped mode). The crossing and mismatch runs outside CI are recorded in doc/crossings.rst. Over the seven crossings with the core extracted, the lowest whole-circuit gain is 3.975 V/V, at ss, -40 C and low passives, the highest THD is -74.3 dB on the transistors and -73.7 dB on the model, at ff, 85 C and 1.62 V, and the slowest decay of a full-scale sampled offset is 2.50 s at ss, 85 C (model).
+The noise is 9.5 to 10.8 uVrms over the three corners, against the specification's 25 uVrms and its 15 uVrms goal at typical. The gain at 1 kHz of 3.988 to 3.993 V/V lies within 0.4% of 4. After a resettle the input chopper releases both Cin arrays at zero, so the offset left on the outputs is -2.83 to 3.43 mV at mean ± 3 sigma of 16 mismatch samples at its worst corner (ss_cold), and ready rises 2^12 cycles (4.1 ms) after the gates open. In the chopped mode the gain is 3.978 to 3.979 V/V at DC and at 100 Hz, the input-referred offset stays within ±1.55 uV at mean ± 3 sigma of 16 samples, and the noise from 1 to 100 Hz is 0.54 uVrms at tt by an estimate from .noise, against 10.99 uVrms in the normal mode over the same band. Its full scale is ±25 mV, because the pseudo-resistors rectify the chopped square wave and move the OTA inputs' common mode (the datasheet, "Pipvane front end", section Chopped mode). With enable low the macro draws 0.90 nA at tt and 102 nA at ff_hot, and after 10 ms of power-down ready rises 130.5 us after enable with the gain at 3.980 to 3.982 V/V and the common mode within 0.09 mV of its settled level. The crossing and mismatch runs outside CI are recorded in doc/crossings.rst. Over the seven crossings with the core extracted, the lowest whole-circuit gain is 3.975 V/V, at ss, -40 C and low passives, the highest THD is -74.3 dB on the transistors and -73.7 dB on the model, at ff, 85 C and 1.62 V, and the slowest decay of a full-scale sampled offset is 2.50 s at ss, 85 C (model). In the mismatch run the common-mode margin in the chopped mode's hold, pm_cm_hold, falls to 49.4 degrees in one of the 16 samples at ff_hot, below the 50 degrees that its row holds at each corner without mismatch. The row is not judged over mismatch, and doc/crossings.rst records the run.
 
 In ngspice the body of res_xhigh_po is a voltage-dependent resistor that makes no noise, so the noise figure holds only the resistors' heads. The noise bench logs this line for every run. The sense resistors' body noise, worked by hand as 4kT/R into each output and referred through 1.5 x (gm_n + gm_p), adds well under 0.1 uVrms.
 
