@@ -126,7 +126,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and cap
 Performance
 -----------
 
-The table gives every row of the specification and of the project at each corner, from ``.ci/run`` (``make check``) on a clean clone of the project on 2026-12-25, which ran ``signoff run signoff/pipvane.toml`` and ``signoff run signoff/ota_core.toml`` and ended SIGNOFF PASS on both. doc/datasheet_table.py wrote the table from that run, and doc/plot_datasheet.py drew the plots below from it. The logic and flow rows are printed under tt, because their benches run once. A transistor figure comes from the OTA core as its extracted layout (capacitance only) with input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, which signoff prints as "met on the schematic". loop_tail builds its own stage from the schematic blocks. Model figures come from pipvane/model.py fitted at that corner. A vocm or release_offset cell gives mean - 3 sigma to mean + 3 sigma of 16 mismatch samples. Rows marked stretch gate nothing.
+The table gives every row of the specification and of the project at each corner, from ``make check`` on a clean clone of commit 4d1b7d6 on 2026-12-26, which ran ``signoff run signoff/pipvane.toml`` and ``signoff run signoff/ota_core.toml`` and ended SIGNOFF PASS on both. doc/datasheet_table.py wrote the table from that run, and doc/plot_datasheet.py drew the plots below from it. The logic and flow rows are printed under tt, because their benches run once. A transistor figure comes from the OTA core as its extracted layout (capacitance only) with input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, which signoff prints as "met on the schematic". loop_tail builds its own stage from the schematic blocks. Model figures come from pipvane/model.py fitted at that corner. A vocm or release_offset cell gives mean - 3 sigma to mean + 3 sigma of 16 mismatch samples. Rows marked stretch gate nothing.
 
 .. include:: datasheet_rows.rst
 
@@ -181,7 +181,7 @@ Large signals
 
 .. image:: slew_step.png
 
-The slew bench steps the differential output by 1.2 V through a 100 ns input edge. The falling edges are the slow ones, because each output sinks about a fifth of the current that it can source (the curves below), and the slowest is outp falling at ss_cold, at 0.69 V/us. The output chopper's hold capacitors, which the chopped mode needs, take it down from 0.88 V/us.
+The slew bench steps the differential output by 1.2 V through a 100 ns input edge. The falling edges are the slow ones, because each output sinks about a fifth of the current that it can source (the curves below), and the slowest is outp falling at ss_cold, at 0.68 V/us. The output chopper's hold capacitors, which the chopped mode needs, take it down from 0.88 V/us.
 
 .. image:: output_stage.png
 
@@ -253,9 +253,9 @@ While fast_settle is high both pairs of the input chopper conduct, so both Cin a
      - ss_cold
      - ff_hot
    * - offset just after release, mean - 3 sigma to mean + 3 sigma (mV)
-     - -2.66 to 2.50
-     - -4.55 to 4.88
-     - -2.73 to 2.65
+     - -1.88 to 2.04
+     - -2.83 to 3.43
+     - -1.84 to 2.06
 
 That residue is under 2% of the 0.6 V full scale (12 mV) when the gates open, so ready waits for no decay. settle_ctrl waits W = 2^12 cycles (4.1 ms at 1 MHz), which covers the pseudo-resistors' gate bias after a power-up: in a scratch transient of bias_dist from a supply ramp, vgp settles within 5 mV in 1.65 ms at ss_cold, 1.17 ms at tt and 0.85 ms at ff_hot, so the wait leaves more than twice that. ready therefore rises 64 + 4096 cycles (4.16 ms) after the start edge at settle_sel = 0 and 8.19 ms after it at settle_sel = 3. The row bias_ready judges that wait on transistors: after a power-up at the logic's own W, the replica gates sit within 0.0001 mV of their final level at every corner (section Power-down and wake). The model still prints the residue that a 12 mV offset, the largest that release_offset admits, leaves when ready rises, 1.98% of full scale at every corner, because 4.1 ms is short against the small-signal time constant R_pr·Cf of 32 to 39 ms. It no longer stands as a row, because a wait of a few milliseconds hardly moves it and it could not fail.
 
@@ -559,7 +559,7 @@ In the whole-circuit bench func, pipvane_ctrl runs in Icarus through d_cosim in 
 Mismatch
 --------
 
-``make mismatch`` runs the small-signal benches over 16 fixed mismatch seeds at tt, ss_cold and ff_hot with the extracted core, and signoff labels the figures schematic ones because input_chopper, output_chopper, chop_drive, feedback_net and bias_dist are not drawn. The ranges below span all 48 samples of the run of 2026-12-25 with the chopped circuit, and the figures of each corner are given in "Crossing and mismatch runs", section Mismatch.
+``make mismatch`` runs the small-signal benches over 16 fixed mismatch seeds at tt, ss_cold and ff_hot with the extracted core, and signoff labels the figures schematic ones because input_chopper, output_chopper, chop_drive, feedback_net and bias_dist are not drawn. The ranges below span all 48 samples of the run of 2026-12-25 with power-down in the circuit, and the figures of each corner are given in "Crossing and mismatch runs", section Mismatch.
 
 .. include:: mismatch_ranges.rst
 
@@ -577,7 +577,7 @@ The OTA core is drawn in Magic from the kit's device generators (doc/layout.rst)
      - Area (um²)
      - Source
    * - ota_core
-     - 40,719
+     - 41,056
      - bounding box of the drawn layout (``make layout``)
    * - feedback_net
      - 17,300
@@ -592,11 +592,11 @@ The OTA core is drawn in Magic from the kit's device generators (doc/layout.rst)
      - 5,200
      - estimate by the same rule, mostly the six hold capacitors
    * - chop_drive
-     - 70
-     - the ten sky130_fd_sc_hd cells' footprints from the kit's LEF (57.6 um²), plus 25% for taps and wiring
+     - 90
+     - the twelve sky130_fd_sc_hd cells' footprints from the kit's LEF (70.1 um²), plus 25% for taps and wiring
    * - front end
-     - 70,300
-     - sum, of which 29,600 um² are estimates
+     - 70,650
+     - sum, of which 29,590 um² are estimates
 
 Changes from the 0.8 V form
 ---------------------------
