@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test layout layout-png cosim check pending crossings crossing-tables mismatch datasheet clean
+.PHONY: all sim test layout layout-png cosim check pending crossings crossing-tables mismatch chip-deck datasheet clean
 
 all: check
 
@@ -97,6 +97,21 @@ mismatch: $(VENV)/.stamp layout
 	    || { echo "$$bench: FAILED, see build/mismatch/$$bench.log"; failed=1; }; \
 	  grep -h "^$$bench " build/mismatch/$$bench.log; \
 	done; exit $$failed
+
+# the macro in a plain chip-level deck over 16 fixed mismatch seeds, on the schematic and the extracted
+# core, outside CI; results in doc/datasheet.rst. CHIP_DECK_BENCHES=chip_deck_plain runs the deck with gmin alone
+CHIP_DECK_BENCHES ?= chip_deck
+CHIP_DECK_CORNERS := tt,ss_cold,ff_hot
+CHIP_DECK_SAMPLES := 16
+chip-deck: layout
+	@mkdir -p build/chip_deck
+	@failed=0; for bench in $(CHIP_DECK_BENCHES); do for view in schematic extracted; do \
+	  out=build/chip_deck/$$bench.$$view; \
+	  signoff sim crossings/chip_deck.toml $$bench --corner $(CHIP_DECK_CORNERS) --samples $(CHIP_DECK_SAMPLES) \
+	    -j $(JOBS) $$(test $$view = schematic && echo --schematic) --out $$out > $$out.log 2>&1; \
+	  echo "== $$bench, $$view"; \
+	  python3 benches/chip_deck_tally.py $$out $$bench $(CHIP_DECK_CORNERS) $(CHIP_DECK_SAMPLES) || failed=1; \
+	done; done; exit $$failed
 
 clean:
 	rm -rf build
