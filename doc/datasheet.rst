@@ -461,6 +461,94 @@ Mismatch
 
 .. include:: mismatch_ranges.rst
 
+Simulating the macro in a chip-level deck
+-----------------------------------------
+
+The OTA inputs are held at DC only by the pseudo-resistors, near 20 Gohm, and the CMFB senses the outputs through 30 Mohm of res_xhigh_po, whose body model in the kit has false solutions far outside the supply. A deck around pipvane_afe needs two ngspice options for its operating point, and it should check that point before it reads any figure. The pins are tied as in the normal mode: fast_settle, chop and hold low, enable at vdd, 1 uA into ibias from its own source and 0.9 V on vocm. The lines below are the core of benches/chip_deck.sp, whose instance of the macro is xafe::
+
+   .option gmin=1e-15 nodedamping
+
+   .control
+   op
+   let out_cm_v = (v(outp) + v(outn)) / 2
+   let out_dm_v = v(outp) - v(outn)
+   let in_cm_v = (v(xafe.vinp) + v(xafe.vinn)) / 2
+   let idd_ua = -i(vdd) * 1e6
+   print out_cm_v out_dm_v in_cm_v idd_ua
+   ac lin 1 1k 1k
+   .endc
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Option
+     - Reason
+   * - gmin=1e-15
+     - ngspice's default of 1 pS across each junction pulls the OTA inputs about 25 mV below the outputs ("Design failures", section "Input common mode pulled by gmin")
+   * - nodedamping
+     - ngspice shortens each Newton step of an operating point whose largest node change exceeds 10 V, by up to a factor of 10. Without it an iterate can carry a sense resistor's body far outside the supply, where its expression overflows. ngspice then prints an error such as "2.1217e+183, 2 out of range for ^" and goes on to the balanced point, but a flow that stops at any ngspice error, as a sign-off run does, loses the run
+
+Neither rshunt nor noopiter is needed, and the two must not be set together. In a scratch run of the deck over the 48 samples of the extracted core, ``option noopiter rshunt=1e16`` in place of nodedamping ended at a false point in 5 samples, with both outputs at -0.87, 2.56 or 2.75 V, or 1.7 V apart, and up to 2 mA through vdd. Each later analysis (ac, noise or tran) solves its operating point again from the same start with the same options, so it repeats the one that was checked.
+
+A balanced point has the levels below. The window is the check that benches/chip_deck.sp applies, and a run that misses any of them has found a false point. The gain at 1 kHz does not show a false point: in a scratch run at ss_cold without mismatch and with gmin stepping switched off (gminsteps=0), ngspice fell back to a short transient (its optran), whose end need not be a DC solution, and stopped with both outputs at 1.13 V and 39 uA flowing into vdd while the gain still read 4.000 V/V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Level
+     - 16 seeds at tt, ss_cold and ff_hot, extracted core
+     - Window of the check
+   * - outputs' common mode, (outp + outn)/2
+     - 0.888 to 0.917 V
+     - 0.85 to 0.95 V
+   * - OTA inputs' common mode, from the nets vinp and vinn of pipvane_afe
+     - 0.887 to 0.917 V
+     - 0.85 to 0.95 V
+   * - differential output, outp - outn
+     - -1.2 to 2.2 mV
+     - -50 to 50 mV
+   * - vdd current, ibias not included
+     - 22.7 to 25.5 uA at tt, 20.1 to 27.6 uA in all
+     - 10 to 40 uA
+   * - gain at 1 kHz, (outp - outn)/(inp - inn)
+     - 3.985 to 3.996 V/V
+     - none
+
+``make chip-deck`` runs benches/chip_deck.sp through ``signoff sim`` at 16 fixed mismatch seeds at each of tt, ss_cold and ff_hot, on the schematic and on the extracted core, and tallies the runs that found the balanced point, the false points and the runs that ngspice failed or marked with an error. ``CHIP_DECK_BENCHES=chip_deck_plain`` runs the same deck with gmin=1e-15 alone. The table gives both runs of 2026-12-26 (``make chip-deck JOBS=2``, with and without that setting) as balanced / false / failed runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Core
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gmin=1e-15 nodedamping
+     - schematic
+     - 16 / 0 / 0
+     - 16 / 0 / 0
+     - 16 / 0 / 0
+   * - gmin=1e-15 nodedamping
+     - extracted
+     - 16 / 0 / 0
+     - 16 / 0 / 0
+     - 16 / 0 / 0
+   * - gmin=1e-15 alone
+     - schematic
+     - 16 / 0 / 0
+     - 15 / 0 / 1
+     - 16 / 0 / 0
+   * - gmin=1e-15 alone
+     - extracted
+     - 16 / 0 / 0
+     - 16 / 0 / 0
+     - 15 / 0 / 1
+
+Both failed runs printed an overflow of a sense resistor's body and then reached the balanced point. In scratch runs with the deck's elements in two other orders, the deck with nodedamping found the balanced point with no error in all 96 runs of each order.
+
 Area
 ----
 
