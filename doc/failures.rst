@@ -227,3 +227,10 @@ Wake flag with two asynchronous controls
 The first enable_seq released the power-down through its own synchroniser of enable, in flops with both an asynchronous reset (enable low) and an asynchronous set (rst_n low with enable high), and the wake flag followed that synchroniser. Icarus ran it, but the flow's SystemVerilog reader stopped at elaboration with "multiple asynchronous loads unsupported". One asynchronous load with a data input would have synthesised to the same cell, but Icarus misses a change of the data while the load is held, so a rise of enable while rst_n is low, with no clock edge before the release, would have read as a wake in simulation and not in the cell.
 
 Fix: the wake flag only needs to know whether enable or rst_n rose last, so enable clocks it (data tied high) and rst_n clears it. enable low resets the settle sequence and the divider through the gate rst_n && enable, and the outputs are forced by one gate each, so no flop has two asynchronous controls.
+
+Operating point in a chip-level deck
+------------------------------------
+
+A deck around pipvane_afe with gmin=1e-15 as its only option (benches/chip_deck_plain.sp) ended at the balanced point in all 96 runs of ``make chip-deck`` (16 seeds at tt, ss_cold and ff_hot, on the schematic and on the extracted core). In two of them, ss_cold seed 5 on the schematic and ff_hot seed 12 on the extracted core, ngspice's first direct iteration overflowed the body expression of a CMFB sense resistor (-4.5e154 and 2.1e183 out of range for ^) before gmin stepping found the point, and that error voids a sign-off run. The extracted sample did so in each of the six forms of the deck that ran it, with its elements in other orders or other names. In scratch runs the project's own small-signal options, noopiter and rshunt=1e16, without their ladder of gmin step factors, let gmin stepping complete at a false point in 5 of the 48 extracted samples, with both outputs at -0.87, 2.56 or 2.75 V, or 1.7 V apart. noopiter alone moved the overflow into gmin stepping, at tt seed 15 and ss_cold seed 6 on the schematic.
+
+Fix: the datasheet's section "Simulating the macro in a chip-level deck" gives ngspice's nodedamping beside gmin=1e-15, and the levels that show a balanced point. With it, ``make chip-deck`` found the balanced point with no error in all 96 runs, and scratch runs with the deck's elements in two other orders did so too. The circuits are unchanged, because the resistors that overflow sit inside the OTA core, and the blocks outside it reach them only through the OTA outputs, which already carry the output chopper's drain junctions to both rails.
