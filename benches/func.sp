@@ -11,7 +11,7 @@ vcm vocm 0 pwl(0 0 10u 0.9)
 * pipvane_ctrl in Icarus in the normal mode, settle_sel = 0, reset released at the end of the ramp
 * the wrapper's clock rises at n + 0.5 us, so the start edge is at 12.5 us and fast_settle falls 64 cycles later
 * make builds the image from benches/pipvane_ctrl_cosim.sv
-* the logic's enable is tied high, because the macro has no enable pin yet
+* the logic's enable and the macro's enable pin are tied high, so the macro stays on
 .param release = 76.5u
 vrstn reset_level 0 pwl(0 0 10u 0 10.01u 1)
 venable enable_level 0 1

@@ -237,3 +237,10 @@ Bias-line pulls alone
 ---------------------
 
 In scratch runs of the power-down transient at tt and ff_hot, removing either the vbn pull-down or the vbp pull-up of bias_dist left the vdd current within 1 nA at tt and 40 nA at ff_hot, because the tails' enable switches and the ibias switch already stop every path. A planted fault in those pulls would therefore not be caught, so the planted fault of power-down ties the core's en to vdd at the top level instead, which brings back the latch of the review's case and reads 62 uA at tt. Both pulls stay, so that vbn and vbp sit at the rails in power-down and not wherever the leakage leaves them.
+
+Operating point in a chip-level deck
+------------------------------------
+
+A deck around pipvane_afe with gmin=1e-15 as its only option (benches/chip_deck_plain.sp) ended at the balanced point in all 96 runs of ``make chip-deck`` (16 seeds at tt, ss_cold and ff_hot, on the schematic and on the extracted core). In two of them, ss_cold seed 5 on the schematic and ff_hot seed 12 on the extracted core, ngspice's first direct iteration overflowed the body expression of a CMFB sense resistor (-4.5e154 and 2.1e183 out of range for ^) before gmin stepping found the point, and that error voids a sign-off run. The extracted sample did so in each of the six forms of the deck that ran it, with its elements in other orders or other names. In scratch runs the project's own small-signal options, noopiter and rshunt=1e16, without their ladder of gmin step factors, let gmin stepping complete at a false point in 5 of the 48 extracted samples, with both outputs at -0.87, 2.56 or 2.75 V, or 1.7 V apart. noopiter alone moved the overflow into gmin stepping, at tt seed 15 and ss_cold seed 6 on the schematic.
+
+Fix: the datasheet's section "Simulating the macro in a chip-level deck" gives ngspice's nodedamping beside gmin=1e-15, and the levels that show a balanced point. With it, ``make chip-deck`` found the balanced point with no error in all 96 runs, and scratch runs with the deck's elements in two other orders did so too. The circuits are unchanged, because the resistors that overflow sit inside the OTA core, and the blocks outside it reach them only through the OTA outputs, which already carry the output chopper's drain junctions to both rails.
