@@ -66,7 +66,7 @@ The OTA core is drawn in Magic by layout/ota_core.tcl from the kit's device gene
 
 ## Results
 
-The table gives the figures of `make check` on a clean clone of the power-down work on 2026-12-26 (the run that precedes the final `.ci/run`, whose verdict and time are given below): `signoff run signoff/pipvane.toml` for the whole front end, with the OTA core as its extracted layout (capacitance only) and input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, and `signoff run signoff/ota_core.toml` for core_pm_dm. Both ended SIGNOFF PASS, and signoff/pending lists only the drawing of the rest of the macro. signoff labels the whole-circuit rows "met on the schematic", because five of the six blocks are not drawn. The tail loop bench builds its own stage from the schematic blocks with the extracted core's node capacitances, and the gate bench runs feedback_net and input_chopper alone, so pm_tail_n, pm_tail_p and gate_on are schematic figures. Rows marked model come from pipvane/model.py, fitted at each corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). doc/datasheet.rst gives every row with its source.
+The table gives the figures of `make check` on a clean clone of commit 4d1b7d6 on 2026-12-26, whose circuits and signoff benches are those of this release: `signoff run signoff/pipvane.toml` for the whole front end, with the OTA core as its extracted layout (capacitance only) and input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, and `signoff run signoff/ota_core.toml` for core_pm_dm. Both ended SIGNOFF PASS, and signoff/pending lists only the drawing of the rest of the macro. signoff labels the whole-circuit rows "met on the schematic", because five of the six blocks are not drawn. The tail loop bench builds its own stage from the schematic blocks with the extracted core's node capacitances, and the gate bench runs feedback_net and input_chopper alone, so pm_tail_n, pm_tail_p and gate_on are schematic figures. Rows marked model come from pipvane/model.py, fitted at each corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives) and ff_hot (1.98 V, 85 C, low passives). doc/datasheet.rst gives every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
