@@ -566,7 +566,7 @@ Mismatch
 Simulating the macro in a chip-level deck
 -----------------------------------------
 
-The OTA inputs are held at DC only by the pseudo-resistors, near 20 Gohm, and the CMFB senses the outputs through 30 Mohm of res_xhigh_po, whose body model in the kit has false solutions far outside the supply. A deck around pipvane_afe needs two ngspice options for its operating point, and it should check that point before it reads any figure. The pins are tied as in the normal mode: fast_settle, chop and hold low, enable at vdd, 1 uA into ibias from its own source and 0.9 V on vocm. The lines below are the core of benches/chip_deck.sp, whose instance of the macro is xafe::
+The OTA inputs are held at DC only by the pseudo-resistors, near 20 Gohm, and the CMFB senses the outputs through 30 Mohm of res_xhigh_po, whose body model in the kit has false solutions far outside the supply. A deck around pipvane_afe takes the two ngspice options below for its operating point, and it should check that point before it reads any figure. The pins are tied as in the normal mode: fast_settle, chop and hold low, enable at vdd, 1 uA into ibias from its own source and 0.9 V on vocm. The lines below are the core of benches/chip_deck.sp, whose instance of the macro is xafe::
 
    .option gmin=1e-15 nodedamping
 
@@ -591,7 +591,9 @@ The OTA inputs are held at DC only by the pseudo-resistors, near 20 Gohm, and th
    * - nodedamping
      - ngspice shortens each Newton step of an operating point whose largest node change exceeds 10 V, by up to a factor of 10. Without it an iterate can carry a sense resistor's body far outside the supply, where its expression overflows. ngspice then prints an error such as "2.1217e+183, 2 out of range for ^" and goes on to the balanced point, but a flow that stops at any ngspice error, as a sign-off run does, loses the run
 
-Neither rshunt nor noopiter is needed, and the two must not be set together. In a scratch run of the deck over the 48 samples of the extracted core, ``option noopiter rshunt=1e16`` in place of nodedamping ended at a false point in 5 samples, with both outputs at -0.87, 2.56 or 2.75 V, or 1.7 V apart, and up to 2 mA through vdd. Each later analysis (ac, noise or tran) solves its operating point again from the same start with the same options, so it repeats the one that was checked.
+The two options were tallied with the deck above at tt, ss_cold and ff_hot, which needed neither rshunt nor noopiter. In a deck with ibias from a pfet mirror, buffered control pins and vocm through 1 kohm, one mismatch sample at sf, 1.62 V, -40 C ended at a false point with them, which the window below flags, and reached the balanced point without nodedamping.
+
+rshunt and noopiter must not be set together. In a scratch run of the deck over the 48 samples of the extracted core, ``option noopiter rshunt=1e16`` in place of nodedamping ended at a false point in 5 samples, with both outputs at -0.87, 2.56 or 2.75 V, or 1.7 V apart, and up to 2 mA through vdd. Each later analysis (ac, noise or tran) solves its operating point again from the same start with the same options, so it repeats the one that was checked.
 
 A balanced point has the levels below. The window is the check that benches/chip_deck.sp applies, and a run that misses any of them has found a false point. The gain at 1 kHz does not show a false point: in a scratch run at ss_cold without mismatch and with gmin stepping switched off (gminsteps=0), ngspice fell back to a short transient (its optran), whose end need not be a DC solution, and stopped with both outputs at 1.13 V and 39 uA flowing into vdd while the gain still read 4.000 V/V.
 
