@@ -126,7 +126,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and cap
 Performance
 -----------
 
-The table gives every row of the specification and of the project at each corner, from ``make check`` on a clean clone of commit 4d1b7d6 on 2026-12-26, which ran ``signoff run signoff/pipvane.toml`` and ``signoff run signoff/ota_core.toml`` and ended SIGNOFF PASS on both. doc/datasheet_table.py wrote the table from that run, and doc/plot_datasheet.py drew the plots below from it. The logic and flow rows are printed under tt, because their benches run once. A transistor figure comes from the OTA core as its extracted layout (capacitance only) with input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, which signoff prints as "met on the schematic". loop_tail builds its own stage from the schematic blocks. Model figures come from pipvane/model.py fitted at that corner. A vocm or release_offset cell gives mean - 3 sigma to mean + 3 sigma of 16 mismatch samples. Rows marked stretch gate nothing.
+The table gives every row of the specification and of the project at each corner, from ``make check`` on a clean clone of commit 4d1b7d6 on 2026-12-26, which ran ``signoff run signoff/pipvane.toml`` and ``signoff run signoff/ota_core.toml`` and ended SIGNOFF PASS on both. doc/plot_datasheet.py drew the plots below from that run. doc/datasheet_table.py wrote the table from the later ``.ci/run`` of commit b96cde9 on the same day, whose circuits are the same and whose benches in signoff differ only by a comment, and which gave the same figure in every cell. The logic and flow rows are printed under tt, because their benches run once. A transistor figure comes from the OTA core as its extracted layout (capacitance only) with input_chopper, output_chopper, chop_drive, feedback_net and bias_dist as schematics with junction areas and estimated wire loads, which signoff prints as "met on the schematic". loop_tail builds its own stage from the schematic blocks. Model figures come from pipvane/model.py fitted at that corner. A vocm or release_offset cell gives mean - 3 sigma to mean + 3 sigma of 16 mismatch samples. Rows marked stretch gate nothing.
 
 .. include:: datasheet_rows.rst
 

@@ -15,6 +15,8 @@ SOURCES = {
     "gate": "schematic",
 }
 EXTRACTED = "extracted core"
+# figures that are estimates: .noise knows no clocked circuit, so the chopped noise is worked out from its densities
+ESTIMATES = {"noise.chop_noise_est_uvrms": "estimate from .noise"}
 
 
 class TableError(Exception):
@@ -83,7 +85,10 @@ def source(row):
     bench = row["figure"].split(".")[0]
     if bench == "ota_core":
         return "layout"
-    return SOURCES.get(bench, EXTRACTED)
+    where = SOURCES.get(bench, EXTRACTED)
+    if row["figure"] in ESTIMATES:
+        where += ", " + ESTIMATES[row["figure"]]
+    return where
 
 
 def table(configs_and_runs):
