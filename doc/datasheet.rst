@@ -591,7 +591,7 @@ The OTA inputs are held at DC only by the pseudo-resistors, near 20 Gohm, and th
    * - nodedamping
      - ngspice shortens each Newton step of an operating point whose largest node change exceeds 10 V, by up to a factor of 10. Without it an iterate can carry a sense resistor's body far outside the supply, where its expression overflows. ngspice then prints an error such as "2.1217e+183, 2 out of range for ^" and goes on to the balanced point, but a flow that stops at any ngspice error, as a sign-off run does, loses the run
 
-The two options were tallied with the deck above at tt, ss_cold and ff_hot, which needed neither rshunt nor noopiter. In a deck with ibias from a pfet mirror, buffered control pins and vocm through 1 kohm, one mismatch sample at sf, 1.62 V, -40 C ended at a false point with them, which the window below flags, and reached the balanced point without nodedamping.
+The two options were tallied with the deck above at tt, ss_cold and ff_hot, which needed neither rshunt nor noopiter. In a scratch run of a deck with ibias from a pfet mirror, buffered control pins and vocm through 1 kohm, one mismatch sample of the extracted core at sf, 1.62 V, -40 C ended at a false point with them, which the window below flags, and reached the balanced point without nodedamping.
 
 rshunt and noopiter must not be set together. In a scratch run of the deck over the 48 samples of the extracted core, ``option noopiter rshunt=1e16`` in place of nodedamping ended at a false point in 5 samples, with both outputs at -0.87, 2.56 or 2.75 V, or 1.7 V apart, and up to 2 mA through vdd. Each later analysis (ac, noise or tran) solves its operating point again from the same start with the same options, so it repeats the one that was checked.
 
